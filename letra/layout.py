@@ -1,0 +1,92 @@
+"""Drawing helpers shared by the cell generators."""
+
+import math
+
+import klayout.db as kdb
+
+from letra import rules
+from letra.rules import rule, snap
+
+
+class DrawError(ValueError):
+    pass
+
+
+class Drawing:
+    """A one-cell layout in um, on the sky130A grid."""
+
+    def __init__(self, name):
+        self.layout = kdb.Layout()
+        self.layout.dbu = rules.DBU
+        self.top = self.layout.create_cell(name)
+        self.name = name
+        self._layers = {}
+
+    def layer_index(self, name):
+        if name not in self._layers:
+            number, datatype = rules.layer(name)
+            self._layers[name] = self.layout.layer(number, datatype)
+        return self._layers[name]
+
+    def rect(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        if x2 <= x1 or y2 <= y1:
+            raise DrawError(f"empty {layer} rectangle ({x1}, {y1}) to ({x2}, {y2}) in {self.name}")
+        box = kdb.DBox(x1, y1, x2, y2)
+        self.top.shapes(self.layer_index(layer)).insert(box)
+        return box
+
+    def label(self, layer, text, x, y):
+        """Put a port label on a metal: the drawing layer must already cover (x, y)."""
+        self.top.shapes(self.layer_index(layer + "_label")).insert(kdb.DText(text, snap(x), snap(y)))
+        pin = layer + "_pin"
+        if pin in rules.LAYERS:
+            half = 0.005
+            self.rect(pin, x - half, y - half, x + half, y + half)
+
+    def region(self, layer):
+        return kdb.Region(self.top.begin_shapes_rec(self.layer_index(layer)))
+
+    def bbox(self):
+        return self.top.dbbox()
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def cut_count(span, size, space, enclosure):
+    """Number of cuts of one size that fit along a span with the given enclosure at both ends."""
+    room = span - 2 * enclosure
+    if room < size - 1e-9:
+        return 0
+    return int(math.floor((room - size) / (size + space) + 1e-9)) + 1
+
+
+def cut_row(drawing, layer, x1, x2, y1, y2, size, space, enclosure_x, enclosure_y=None):
+    """Centre an array of square cuts inside a box, keeping the enclosures; returns the count."""
+    if enclosure_y is None:
+        enclosure_y = enclosure_x
+    nx = cut_count(x2 - x1, size, space, enclosure_x)
+    ny = cut_count(y2 - y1, size, space, enclosure_y)
+    if nx == 0 or ny == 0:
+        raise DrawError(f"no room for a {layer} cut in ({x1}, {y1}) to ({x2}, {y2}) of {drawing.name}")
+    width = nx * size + (nx - 1) * space
+    height = ny * size + (ny - 1) * space
+    x0 = snap((x1 + x2 - width) / 2)
+    y0 = snap((y1 + y2 - height) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x = x0 + i * (size + space)
+            y = y0 + j * (size + space)
+            drawing.rect(layer, x, y, x + size, y + size)
+    return nx * ny
+
+
+class Built:
+    """What a generator returns: the drawing, the cell's SPICE schematic and its ports in order."""
+
+    def __init__(self, drawing, spice, ports):
+        self.drawing = drawing
+        self.spice = spice
+        self.ports = list(ports)
