@@ -1,8 +1,4 @@
-"""Layers and design rules of sky130A used by the LETRA cells.
-
-Rule names follow the kit's DRC decks (the KLayout deck sky130A_mr.drc and the
-Magic tech file's drc section). Every length is in um.
-"""
+"""Layers and rules of sky130A, named after the rules of the kit's DRC decks (lengths in um)."""
 
 KIT = "sky130A"
 GRID = 0.005

@@ -1,0 +1,2 @@
+[[cell]
+name = "letra_broken"

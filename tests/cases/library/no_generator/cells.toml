@@ -1,0 +1,3 @@
+[[cell]]
+name = "letra_orphan"
+w = 1.0

@@ -1,0 +1,3 @@
+[[cell]]
+name = "letra_same"
+generator = "guard_ring"
