@@ -99,6 +99,8 @@ RULES = {
     # implants and markers
     "nsdm.2": 0.38,           # nsdm width
     "psdm.2": 0.38,           # psdm width
+    "nsdm.1": 0.38,           # nsdm spacing
+    "psdm.1": 0.38,           # psdm spacing
     "nsdm.enclosure": 0.125,  # implant enclosure of diffusion (nsd.5a, psd.5a)
     "lvtn.1a": 0.38,          # lvtn width
     "hvi.1": 0.6,             # hvi width
@@ -125,3 +127,8 @@ def layer(name):
 def snap(value):
     """Round a length to the manufacturing grid."""
     return round(round(value / GRID) * GRID, 6)
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise ValueError(f"kit {kit!r} is not served: the rules here are those of {KIT}")
