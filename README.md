@@ -19,7 +19,7 @@ The design notes are in `doc/`, starting with `doc/design_review.rst`.
 | KLayout | 0.30.8, and the klayout Python module 0.30.12 in `$PYTHON_EXE` | layout generators, DRC deck |
 | xschem | 3.4.7 | schematics of the blocks, netlisted in batch mode |
 | signoff | 1.6c | sign-off of every configuration in `signoff/` |
-| Python | 3.11, with numpy, scipy and pytest from PyPI | generators, sizing, tests |
+| Python | 3.11, with numpy and pytest from PyPI | generators, checks, tests |
 
 The process kit is sky130A under `$PDK_ROOT`.
 
@@ -37,7 +37,8 @@ make
 make test
 ```
 
-`make` creates a virtual environment in `.venv` from `$PYTHON_EXE` with its site packages (that Python provides klayout), installs numpy and scipy, builds every layout and netlist from source into `build/`, and runs `signoff run` on every configuration.
+`make` creates a virtual environment in `.venv` from `$PYTHON_EXE` with its site packages (that Python provides klayout), installs numpy and pytest, builds every layout and netlist from source into `build/`, and runs `signoff run` on every configuration.
+scipy is left out until the sizing code of the regulator imports it, because we only install what the project imports.
 `make test` does the same set-up and build, runs pytest, and then the same sign-off.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
