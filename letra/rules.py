@@ -44,6 +44,7 @@ RULES = {
     "nwell.2a": 1.27,         # nwell spacing
     # diffusion and tap
     "difftap.1": 0.15,        # diff and tap width
+    "difftap.2": 0.42,        # transistor width (diffusion under a gate) outside SRAM
     "difftap.3": 0.27,        # diff and tap spacing
     "difftap.8": 0.18,        # nwell enclosure of p+ diffusion
     "difftap.9": 0.34,        # n+ diffusion to nwell spacing
@@ -57,6 +58,7 @@ RULES = {
     "difftap.20": 0.76,       # thick-oxide diffusion in nwell to p+ tap
     # poly
     "poly.1a": 0.15,          # poly width (thin-oxide minimum channel length)
+    "poly.1b": 0.5,           # thick-oxide channel length
     "poly.2": 0.21,           # poly spacing
     "poly.4": 0.075,          # poly to diffusion spacing
     "poly.5": 0.055,          # poly to tap spacing
@@ -72,6 +74,7 @@ RULES = {
     "licon.8a": 0.08,         # poly enclosure of licon on one pair of sides
     "licon.11": 0.055,        # diffusion licon to gate spacing
     "licon.14": 0.19,         # poly licon to diffusion spacing
+    "licon.9": 0.11,          # poly licon to psdm spacing
     "npc.1": 0.27,            # npc width
     "npc.enclosure": 0.1,     # npc enclosure of poly licon (licon.15)
     # local interconnect
@@ -87,6 +90,7 @@ RULES = {
     "m1.4": 0.03,             # met1 enclosure of mcon
     "m1.5": 0.06,             # met1 enclosure of mcon on one pair of sides
     "m1.6": 0.083,            # met1 area
+    "m1.3ab": 0.28,           # met1 spacing to met1 wider than 3 um
     "via.1a": 0.15,           # via size
     "via.2": 0.17,            # via spacing
     "via.4a": 0.055,          # met1 enclosure of via
@@ -96,6 +100,7 @@ RULES = {
     "m2.4": 0.055,            # met2 enclosure of via
     "m2.5": 0.085,            # met2 enclosure of via on one pair of sides
     "m2.6": 0.0676,           # met2 area
+    "m2.3ab": 0.28,           # met2 spacing to met2 wider than 3 um
     # implants and markers
     "nsdm.2": 0.38,           # nsdm width
     "psdm.2": 0.38,           # psdm width
@@ -103,6 +108,7 @@ RULES = {
     "psdm.1": 0.38,           # psdm spacing
     "nsdm.enclosure": 0.125,  # implant enclosure of diffusion (nsd.5a, psd.5a)
     "lvtn.1a": 0.38,          # lvtn width
+    "lvtn.4b": 0.18,          # lvtn enclosure of the gate
     "hvi.1": 0.6,             # hvi width
     "hvi.2a": 0.7,            # hvi spacing
     "hvi.enclosure": 0.18,    # hvi enclosure of diffusion (hvi.4)

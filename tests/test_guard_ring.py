@@ -4,7 +4,7 @@ import pytest
 from letra import build, rules
 from letra.cells import guard_ring
 from letra.layout import Drawing, DrawError
-from letra.rules import rule
+from letra.rules import GRID, rule
 
 UM = 1000
 
@@ -233,3 +233,142 @@ def test_library_cells_build():
         built = build.draw(entry)
         assert built.ports == ["B"]
         assert port_on_met1(built.drawing, "B")
+
+
+# rings around a placed cell
+
+class Placed:
+    def __init__(self, bbox, well=None, thick=None):
+        self.bbox = bbox
+        if well is not False:
+            self.well = well
+        if thick is not None:
+            self.thick = thick
+
+
+def cell_with_layers(drawing, x, y, well):
+    """A small stand-in cell: one p+ diffusion in an nwell, or one n+ diffusion, with its implant."""
+    diff = drawing.rect("diff", x + 0.3, y + 0.3, x + 1.3, y + 0.8)
+    implant = "psdm" if well else "nsdm"
+    drawing.rect(implant, diff.left - 0.125, diff.bottom - 0.125, diff.right + 0.125, diff.top + 0.125)
+    if well:
+        return drawing.rect("nwell", diff.left - 0.18, diff.bottom - 0.18, diff.right + 0.18, diff.top + 0.18)
+    return drawing.bbox()
+
+
+@pytest.mark.parametrize("tap, thick", [("ptap", False), ("ntap", False), ("ptap", True), ("ntap", True)])
+def test_around_a_box(tap, thick):
+    box = kdb.DBox(1.0, -2.0, 4.5, 3.25)
+    drawing = Drawing("around")
+    placed = guard_ring.around(drawing, box, tap, thick=thick)
+    clearance = rule("nsdm.1") + rule("nsdm.enclosure")
+    assert guard_ring.around_clearance(tap, thick) == pytest.approx(clearance)
+    assert placed.inner == kdb.DBox(1.0 - clearance, -2.0 - clearance, 4.5 + clearance, 3.25 + clearance)
+    for layer in ("tap", "li", "met1"):
+        assert loop_around(drawing, layer, dbox(1.0, -2.0, 4.5, 3.25)) is None, layer
+
+    ring_width = guard_ring.default_width()
+    well = 0
+    if tap == "ntap":
+        well = rule("difftap.19") if thick else rule("difftap.10")
+    outer = max(rule("nsdm.enclosure"), well, rule("hvi.enclosure") if thick else 0)
+    grow = clearance + ring_width + outer
+    assert drawing.bbox() == kdb.DBox(1.0 - grow, -2.0 - grow, 4.5 + grow, 3.25 + grow)
+
+
+@pytest.mark.parametrize("tap, well", [("ptap", False), ("ntap", True)])
+def test_around_a_placed_cell(tap, well):
+    drawing = Drawing("around_cell")
+    cell_box = cell_with_layers(drawing, 2.0, 1.0, well)
+    cell = Placed(drawing.bbox(), well=cell_box if well else None)
+    placed = guard_ring.around(drawing, cell, tap)
+    assert loop_around(drawing, "tap", dbox(cell.bbox.left, cell.bbox.bottom, cell.bbox.right, cell.bbox.top)) is None
+
+    # the ring's implant keeps its spacing to the cell's implant of either type
+    ring_implant = drawing.region(guard_ring.implant(tap)) - drawing.region(guard_ring.implant(tap)).interacting(
+        drawing.region("diff"))
+    for layer in ("nsdm", "psdm"):
+        inner = drawing.region(layer).interacting(drawing.region("diff"))
+        assert ring_implant.separation_check(inner, round(rule("nsdm.1") * UM)).is_empty(), layer
+    assert drawing.region("tap").separation_check(drawing.region("diff"), round(rule("difftap.3") * UM)).is_empty()
+    if tap == "ntap":
+        assert drawing.region("nwell").merged().count() == 1
+        opening = dbox(placed.inner.left, placed.inner.bottom, placed.inner.right, placed.inner.top)
+        assert (kdb.Region(opening) - drawing.region("nwell")).is_empty()
+    else:
+        assert drawing.region("tap").separation_check(
+            drawing.region("nwell"), round(rule("difftap.11") * UM)).is_empty()
+
+
+def test_around_takes_the_clearance_asked_for():
+    drawing = Drawing("wide")
+    placed = guard_ring.around(drawing, kdb.DBox(0, 0, 2, 2), "ptap", clearance=1.2)
+    assert placed.inner == kdb.DBox(-1.2, -1.2, 3.2, 3.2)
+
+
+@pytest.mark.parametrize("tap, thick, name", [
+    ("ptap", False, r"psdm\.1"),
+    ("ntap", False, r"nsdm\.1"),
+    ("ptap", True, r"psdm\.1"),
+    ("ntap", True, r"nsdm\.1"),
+])
+def test_around_clearance_just_under_the_rule(tap, thick, name):
+    least = guard_ring.around_clearance(tap, thick)
+    guard_ring.around(Drawing("at"), kdb.DBox(0, 0, 2, 2), tap, thick=thick, clearance=least)
+    with pytest.raises(DrawError, match=name):
+        guard_ring.around(Drawing("under"), kdb.DBox(0, 0, 2, 2), tap, thick=thick, clearance=least - GRID)
+
+
+def test_thick_ptap_limits_name_their_rules():
+    names = [name for _, name in guard_ring.around_limits("ptap", True)]
+    assert "difftap.20" in names and "difftap.15b" in names
+    values = dict((name, value) for value, name in guard_ring.around_limits("ptap", True))
+    assert values["difftap.20"] == pytest.approx(rule("difftap.20") - rule("difftap.17"))
+
+
+def test_ntap_ring_refuses_a_cell_without_nwell():
+    cell = Placed(kdb.DBox(0, 0, 2, 2), well=None)
+    with pytest.raises(DrawError, match="no nwell"):
+        guard_ring.around(Drawing("no_well"), cell, "ntap")
+    guard_ring.around(Drawing("no_well"), cell, "ptap")
+
+
+@pytest.mark.parametrize("ring_thick, cell_thick", [(False, True), (True, False)])
+def test_oxide_must_match(ring_thick, cell_thick):
+    cell = Placed(kdb.DBox(0, 0, 2, 2), well=kdb.DBox(0, 0, 2, 2), thick=cell_thick)
+    with pytest.raises(DrawError, match="oxide"):
+        guard_ring.around(Drawing("mixed"), cell, "ntap", thick=ring_thick)
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "neither"),
+    ((0, 0, 2, 2), "neither"),
+    (kdb.Box(0, 0, 2000, 2000), "neither"),
+    (kdb.DBox(), "no area"),
+    (kdb.DBox(0, 0, 0, 2), "no area"),
+    (Placed(kdb.DBox(0, 0, 2, 2), well="nwell"), "well"),
+])
+def test_around_garbled_content(content, message):
+    drawing = Drawing("garbled")
+    with pytest.raises(DrawError, match=message):
+        guard_ring.around(drawing, content, "ptap")
+    assert drawing.region("tap").is_empty()
+
+
+@pytest.mark.parametrize("keyword, value, message", [
+    ("tap", "nokit", "unknown tap type"),
+    ("thick", 1, "thick"),
+    ("clearance", "wide", "clearance"),
+    ("clearance", float("inf"), "clearance"),
+    ("width", 0.2, r"licon\.5a"),
+])
+def test_around_garbled_arguments(keyword, value, message):
+    arguments = dict(tap="ptap", thick=False)
+    arguments[keyword] = value
+    with pytest.raises(DrawError, match=message):
+        guard_ring.around(Drawing("garbled"), kdb.DBox(0, 0, 2, 2), **arguments)
+
+
+def test_unknown_kit():
+    with pytest.raises(ValueError, match="nokit"):
+        guard_ring.draw("letra_ring_test", "ptap", 2, 2, kit="nokit")

@@ -5,7 +5,7 @@ import math
 import klayout.db as kdb
 
 from letra.layout import Built, Drawing, DrawError, cut_row
-from letra.rules import GRID, rule, snap
+from letra.rules import GRID, check_kit, rule, snap
 
 TAPS = ("ptap", "ntap")
 
@@ -150,8 +150,70 @@ def ring(drawing, tap, x1, y1, x2, y2, thick=False, width=None, clearance=None):
     return Ring(tap, thick, width, kdb.DBox(ix1, iy1, ix2, iy2), kdb.DBox(ox1, oy1, ox2, oy2), outer, met1)
 
 
-def draw(name, tap, inner_width, inner_height, thick=False, width=None):
+def around_limits(tap, thick):
+    """Least tap-to-box clearance for each rule, when the box holds wells and implants and its diffusion sits an implant enclosure inside."""
+    inset = rule("nsdm.enclosure")
+    limits = [(rule(f"{implant(tap)}.1") + inset, f"{implant(tap)}.1 with nsdm.enclosure")]
+    if thick:
+        name = "difftap.15b" if tap == "ptap" else "difftap.15a"
+        limits.append((rule(name) - inset, name))
+    else:
+        limits.append((rule("difftap.3") - inset, "difftap.3"))
+    if tap == "ptap":
+        limits.append((rule("difftap.11"), "difftap.11"))
+        if thick:
+            # thick diffusion in an nwell of the box sits at least difftap.17 or .19 inside the well edge
+            limits.append((rule("difftap.20") - min(rule("difftap.17"), rule("difftap.19")), "difftap.20"))
+    return limits
+
+
+def around_clearance(tap, thick):
+    return _up(max(value for value, _ in around_limits(tap, thick)))
+
+
+def _content(content):
+    """The box of what a ring will hold, and whether that holds an nwell (None when unknown)."""
+    if isinstance(content, kdb.DBox):
+        box, well = content, None
+    elif isinstance(getattr(content, "bbox", None), kdb.DBox):
+        box = content.bbox
+        well = None
+        if hasattr(content, "well"):
+            if content.well is not None and not isinstance(content.well, kdb.DBox):
+                raise DrawError(f"well {content.well!r} of the placed cell is neither a box nor None")
+            well = content.well is not None
+    else:
+        raise DrawError(f"{content!r} is neither a kdb.DBox nor a placed cell with a .bbox")
+    if box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise DrawError(f"box {box} to ring has no area")
+    return box, well
+
+
+def around(drawing, content, tap, thick=False, clearance=None, width=None):
+    """Ring a box or a placed cell; the box must include the cell's wells, implants and marker."""
+    _check_tap(tap)
+    _check_thick(thick)
+    box, well = _content(content)
+    held = getattr(content, "thick", None)
+    if isinstance(held, bool) and held != thick:
+        raise DrawError(f"a {'thick' if thick else 'thin'}-oxide ring can't hold a "
+                        f"{'thick' if held else 'thin'}-oxide cell")
+    if tap == "ntap" and well is False:
+        raise DrawError("an ntap ring fills its nwell over what it holds, and this cell has no nwell")
+
+    if clearance is None:
+        clearance = around_clearance(tap, thick)
+    clearance = _length("ring clearance", clearance)
+    for least, name in around_limits(tap, thick):
+        if clearance < least - 1e-9:
+            raise DrawError(f"ring clearance {clearance} um is under {least:.3f} um ({name})")
+    return ring(drawing, tap, box.left, box.bottom, box.right, box.top,
+                thick=thick, width=width, clearance=clearance)
+
+
+def draw(name, tap, inner_width, inner_height, thick=False, width=None, kit="sky130A"):
     """A ring on its own, its tap opening inner_width by inner_height um, with port B on met1."""
+    check_kit(kit)
     _check_tap(tap)
     for parameter, value in (("inner_width", inner_width), ("inner_height", inner_height)):
         if _length(parameter, value) <= 0:

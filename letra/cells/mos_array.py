@@ -1,0 +1,438 @@
+"""MOS finger arrays with a dummy finger at each end of every row, their own body taps and met1/met2 straps."""
+
+import math
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from letra.layout import Built, Drawing, DrawError, cut_count, cut_row
+from letra.rules import GRID, check_kit, rule, snap
+
+PREFIX = "sky130_fd_pr__"
+PORTS = ("D", "G", "S", "B")
+
+
+@dataclass(frozen=True)
+class Device:
+    polarity: str
+    thick: bool
+    native: bool
+    min_w: float
+    min_l: float
+    w_rule: str
+    l_rule: str
+
+
+NVT_RULE = "the kit's nfet_05v0_nvt models, whose shortest bin is 0.9 um"
+
+DEVICES = {
+    "nfet_01v8": Device("n", False, False, rule("difftap.2"), rule("poly.1a"), "difftap.2", "poly.1a"),
+    "pfet_01v8": Device("p", False, False, rule("difftap.2"), rule("poly.1a"), "difftap.2", "poly.1a"),
+    "nfet_g5v0d10v5": Device("n", True, False, rule("difftap.2"), rule("poly.1b"), "difftap.2", "poly.1b"),
+    "pfet_g5v0d10v5": Device("p", True, False, rule("difftap.2"), rule("poly.1b"), "difftap.2", "poly.1b"),
+    "nfet_05v0_nvt": Device("n", True, True, rule("difftap.2"), 0.9, "difftap.2", NVT_RULE),
+}
+
+# The kit models nfet_05v0_nvt only at these finger sizes (w, l in um).
+NVT_SIZES = {
+    (0.42, 0.9), (0.42, 1.0), (0.7, 0.9),
+    (1.0, 0.9), (1.0, 2.0), (1.0, 4.0), (1.0, 8.0), (1.0, 25.0),
+    (10.0, 0.9), (10.0, 2.0), (10.0, 4.0),
+}
+
+# S and D spine width, set by the wiring loss of the mos bench
+SPINE = 1.0
+
+
+@dataclass
+class Array:
+    """What place() drew, in the drawing's own um."""
+
+    device: str
+    w: float
+    l: float
+    fingers: int
+    rows: int
+    bbox: kdb.DBox
+    well: kdb.DBox
+    ports: dict
+    devices: list
+
+    def lines(self, nets=None, prefix=""):
+        """Device lines with D, G, S and B renamed (nets={"D": "out"}) and a prefix after each X."""
+        nets = dict(nets or {})
+        renamed = []
+        for line in self.devices:
+            name, *terminals, model, w, l = line.split()
+            terminals = [nets.get(terminal, terminal) for terminal in terminals]
+            renamed.append(" ".join([f"X{prefix}{name[1:]}", *terminals, model, w, l]))
+        return renamed
+
+
+# argument checks
+
+def _check_device(device):
+    if not isinstance(device, str) or device.removeprefix(PREFIX) not in DEVICES:
+        raise DrawError(f"unknown device type {device!r}, expected one of {', '.join(DEVICES)}")
+    return device.removeprefix(PREFIX)
+
+
+def _length(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DrawError(f"{name} {value!r} is not a length in um")
+    if abs(value / GRID - round(value / GRID)) > 1e-6:
+        raise DrawError(f"{name} {value} um is off the {GRID} um grid")
+    return snap(value)
+
+
+def _count(name, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise DrawError(f"{name} {value!r} is not a whole number of at least 1")
+    return value
+
+
+def check_size(device, w, l, fingers=1, rows=1):
+    """The device name without prefix and the sizes, checked against the kit's minima."""
+    device = _check_device(device)
+    facts = DEVICES[device]
+    w = _length("w", w)
+    l = _length("l", l)
+    if w < facts.min_w - 1e-9:
+        raise DrawError(f"w {w} um of {device} is under {facts.min_w} um ({facts.w_rule})")
+    if l < facts.min_l - 1e-9:
+        raise DrawError(f"l {l} um of {device} is under {facts.min_l} um ({facts.l_rule})")
+    if facts.native and (w, l) not in NVT_SIZES:
+        sizes = ", ".join(f"{a:g}/{b:g}" for a, b in sorted(NVT_SIZES))
+        raise DrawError(f"{device} has no kit model at w {w} um, l {l} um; the modelled w/l are {sizes}")
+    return device, w, l, _count("fingers", fingers), _count("rows", rows)
+
+
+# dimensions
+
+def sd_space():
+    """Contacted source or drain between two gates."""
+    return snap(rule("licon.1") + 2 * rule("licon.11"))
+
+
+def end_space():
+    """Diffusion beyond an outer gate, with its contact column."""
+    return snap(max(rule("poly.7"), rule("licon.11") + rule("licon.1") + rule("licon.5a")))
+
+
+def tap_height():
+    return snap(rule("licon.1") + 2 * rule("licon.5c"))
+
+
+def rail_width():
+    """met1 width of the G and B spines."""
+    return snap(rule("via.1a") + 2 * rule("via.4a"))
+
+
+def bus_height():
+    """Least met2 bus that holds a via row with via.5a and m2.5 above and below."""
+    return snap(rule("via.1a") + 2 * rule("via.5a"))
+
+
+def dummy_space(device):
+    return rule("difftap.15a") if DEVICES[device].thick else rule("difftap.3")
+
+
+def tap_space(device):
+    return rule("difftap.15b") if DEVICES[device].thick else rule("difftap.3")
+
+
+def well_enclosure(device):
+    return rule("difftap.17") if DEVICES[device].thick else rule("difftap.8")
+
+
+def band_height(w):
+    """Height of the met1 stripes of a row, which carry the S bus below and the D bus above."""
+    return snap(max(w, 2 * bus_height() + rule("m2.3ab")))
+
+
+def gate_gap(device, w):
+    """Diffusion to the gate bus: poly end cap, poly licon to diffusion, and the G strap clear of the stripes."""
+    gap = max(rule("poly.8"), rule("licon.14") - rule("licon.8a"),
+              (band_height(w) - w) / 2 + rule("m1.2") + rule("m1.4") - rule("licon.8a"))
+    if DEVICES[device].polarity == "p":
+        gap = max(gap, rule("licon.9") + rule("nsdm.enclosure") - rule("licon.8a"))
+    return snap(gap)
+
+
+def tap_gap(device, w):
+    """Tap strip to the diffusion above it, keeping the met1 stripes clear of the tap's met1."""
+    return snap(max(tap_space(device), rule("m1.2") + (band_height(w) - w) / 2))
+
+
+def row_pitch(device, w):
+    """Bottom of one tap strip to the bottom of the next."""
+    above = gate_gap(device, w) + rule("licon.8a") + rule("licon.1") + rule("licon.14")
+    return snap(tap_height() + tap_gap(device, w) + w + above)
+
+
+def stripe_metal(device, l):
+    """met1 on a source or drain stripe: as wide as the stripe pitch allows, short of the dummy."""
+    widest = rule("licon.1") + 2 * dummy_space(device)
+    return snap(max(rule("via.1a") + 2 * rule("via.4a"), min(widest, l + sd_space() - rule("m1.2"))))
+
+
+def diff_width(fingers, l):
+    return snap(2 * end_space() + fingers * l + (fingers - 1) * sd_space())
+
+
+def dummy_width(l):
+    return snap(2 * end_space() + l)
+
+
+def columns(device, w, l, fingers):
+    """x of the S spine, G spine, left dummy, array, right dummy, B spine and D spine, and the total width."""
+    spine_space = rule("m1.3ab")
+    x_gate = SPINE + spine_space
+    x_left = x_gate + rail_width() + rule("m1.2")
+    x_array = x_left + dummy_width(l) + dummy_space(device)
+    x_right = x_array + diff_width(fingers, l) + dummy_space(device)
+    x_body = x_right + dummy_width(l) + rule("m1.2")
+    x_drain = x_body + rail_width() + spine_space
+    return [snap(x) for x in (0, x_gate, x_left, x_array, x_right, x_body, x_drain, x_drain + SPINE)]
+
+
+def outer_grow(device):
+    """How far implants, well and marker reach beyond the tap strips."""
+    facts = DEVICES[device]
+    grow = rule("nsdm.enclosure")
+    if facts.polarity == "p":
+        grow = max(grow, well_enclosure(device))
+    if facts.thick:
+        grow = max(grow, rule("hvi.enclosure"))
+    return grow
+
+
+def _box(x1, y1, x2, y2):
+    return kdb.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+
+
+CUTS = {
+    "licon": ("licon.1", "licon.2"),
+    "mcon": ("ct.1", "ct.2"),
+    "via": ("via.1a", "via.2"),
+}
+
+
+class _Plan:
+    """Every shape of one array with the bottom tap strip at y 0 and the S spine at x 0."""
+
+    def __init__(self, device, w, l, fingers, rows):
+        self.device = device
+        self.facts = DEVICES[device]
+        self.w, self.l, self.fingers, self.rows = w, l, fingers, rows
+        self.model = PREFIX + device
+        self.shapes = []
+        self.cuts = []
+        self.real = []
+        self.dummies = []
+        self.diffs = []
+
+        (self.x_source, self.x_gate, self.x_left, self.x_array, self.x_right,
+         self.x_body, self.x_drain, self.width) = columns(device, w, l, fingers)
+        self.pitch = row_pitch(device, w)
+        self.height = snap(rows * self.pitch + tap_height())
+        self._draw()
+
+    def add(self, layer, x1, y1, x2, y2):
+        box = _box(x1, y1, x2, y2)
+        self.shapes.append((layer, box))
+        return box
+
+    def cut(self, layer, box, enclosure_x, enclosure_y):
+        size, space = (rule(name) for name in CUTS[layer])
+        if not cut_count(box.width(), size, space, enclosure_x) or not cut_count(box.height(), size, space, enclosure_y):
+            raise DrawError(f"no room for a {layer} cut in {box} of a {self.device} array")
+        self.cuts.append((layer, box, size, space, enclosure_x, enclosure_y))
+
+    def _draw(self):
+        rail = rail_width()
+        tap_h = tap_height()
+
+        # body tap strips under every row and over the last
+        self.taps = []
+        for index in range(self.rows + 1):
+            y = index * self.pitch
+            strip = self.add("tap", self.x_left, y, self.x_body + rail, y + tap_h)
+            self.add("li", strip.left, strip.bottom, strip.right, strip.top)
+            self.add("met1", strip.left, strip.bottom, strip.right, strip.top)
+            self.cut("licon", strip, rule("licon.7"), rule("licon.5c"))
+            self.cut("mcon", strip, rule("m1.5"), rule("m1.4"))
+            self.taps.append(strip)
+
+        # S and D spines on met1 and met2, B spine on met1
+        self.spine_s = self.add("met1", self.x_source, 0, self.x_source + SPINE, self.height)
+        self.spine_d = self.add("met1", self.x_drain, 0, self.x_drain + SPINE, self.height)
+        for spine in (self.spine_s, self.spine_d):
+            self.add("met2", spine.left, spine.bottom, spine.right, spine.top)
+            self.cut("via", spine, rule("via.5a"), rule("via.5a"))
+        self.spine_b = self.add("met1", self.x_body, 0, self.x_body + rail, self.height)
+
+        straps = [self._row(row) for row in range(self.rows)]
+        self.spine_g = self.add("met1", self.x_gate, straps[0].bottom, self.x_gate + rail, straps[-1].top)
+
+        # implants, well and markers
+        grow = rule("nsdm.enclosure")
+        diff_implant, tap_implant = ("nsdm", "psdm") if self.facts.polarity == "n" else ("psdm", "nsdm")
+        for strip in self.taps:
+            self.add(tap_implant, strip.left - grow, strip.bottom - grow, strip.right + grow, strip.top + grow)
+        for box in self.diffs:
+            self.add(diff_implant, box.left - grow, box.bottom - grow, box.right + grow, box.top + grow)
+            if self.facts.native:
+                lvtn = rule("lvtn.4b")
+                self.add("lvtn", box.left - lvtn, box.bottom - lvtn, box.right + lvtn, box.top + lvtn)
+
+        front = kdb.DBox(self.taps[0].left, 0, self.taps[0].right, self.height)
+        self.well = None
+        marker = front.enlarged(rule("hvi.enclosure"), rule("hvi.enclosure"))
+        if self.facts.polarity == "p":
+            enclosure = well_enclosure(self.device)
+            self.well = self.add("nwell", front.left - enclosure, front.bottom - enclosure,
+                                 front.right + enclosure, front.top + enclosure)
+            marker = self.well
+        if self.facts.thick:
+            self.add("hvi", marker.left, marker.bottom, marker.right, marker.top)
+
+    def _row(self, row):
+        """One row over tap strip number row; returns its G strap."""
+        w, l, n = self.w, self.l, self.fingers
+        licon = rule("licon.1")
+        end, sd = end_space(), sd_space()
+        band = band_height(w)
+        bottom = self.taps[row].top + tap_gap(self.device, w)
+        top = bottom + w
+        band_bottom = bottom - (band - w) / 2
+        band_top = band_bottom + band
+        bus = (band - rule("m2.3ab")) / 2
+        gate_bottom = top + gate_gap(self.device, w)
+        cut_bottom = gate_bottom + rule("licon.8a")
+        cut_top = cut_bottom + licon
+        gate_top = cut_top + rule("licon.8a")
+        size = f"w={w:g} l={l:g}"
+
+        array = self.add("diff", self.x_array, bottom, self.x_array + diff_width(n, l), top)
+        islands = [self.add("diff", x, bottom, x + dummy_width(l), top) for x in (self.x_left, self.x_right)]
+        self.diffs.append(_box(islands[0].left, bottom, islands[1].right, top))
+
+        # source and drain stripes: every licon and mcon that fits, li, and met1 over the band
+        gates = [array.left + end + k * (l + sd) for k in range(n)]
+        contacts = [array.left + rule("licon.5a")] + [x + l + rule("licon.11") for x in gates]
+        low, high = self._contact_span(bottom, top)
+        metal = stripe_metal(self.device, l)
+        stripes = {"S": [], "D": []}
+        for k, x in enumerate(contacts):
+            self.cut("licon", _box(x, bottom, x + licon, top), 0, rule("licon.5c"))
+            self.add("li", x, low - rule("li.5"), x + licon, high + rule("li.5"))
+            self.cut("mcon", _box(x, low, x + licon, high), 0, 0)
+            middle = x + licon / 2
+            stripe = self.add("met1", middle - metal / 2, band_bottom, middle + metal / 2, band_top)
+            stripes["S" if k % 2 == 0 else "D"].append(stripe)
+
+        # S bus along the bottom of the band out to the S spine, D bus along the top out to the D spine
+        s_bus = self.add("met2", self.x_source, band_bottom, stripes["S"][-1].right, band_bottom + bus)
+        d_bus = self.add("met2", stripes["D"][0].left, band_top - bus, self.width, band_top)
+        for net, bus_box in (("S", s_bus), ("D", d_bus)):
+            for stripe in stripes[net]:
+                self.cut("via", _box(stripe.left, bus_box.bottom, stripe.right, bus_box.top),
+                         rule("via.4a"), rule("via.5a"))
+
+        # gates joined by a poly bus above the row, contacted along its length to the G strap
+        for x in gates:
+            self.add("poly", x, bottom - rule("poly.8"), x + l, gate_bottom)
+        reach = max(0, (licon + 2 * rule("licon.8") - (gates[-1] + l - gates[0])) / 2)
+        poly_bus = self.add("poly", gates[0] - reach, gate_bottom, gates[-1] + l + reach, gate_top)
+        self.cut("licon", poly_bus, rule("licon.8"), rule("licon.8a"))
+        li_bus = self.add("li", poly_bus.left + rule("licon.8") - rule("li.5"), cut_bottom,
+                          poly_bus.right - rule("licon.8") + rule("li.5"), cut_top)
+        self.cut("mcon", li_bus, 0, 0)
+        strap = self.add("met1", self.x_gate, cut_bottom - rule("m1.4"), li_bus.right + rule("m1.5"),
+                         cut_top + rule("m1.4"))
+
+        # dummies: gate, source and drain joined on li and taken down to the tap strip
+        pads = []
+        for island in islands:
+            x = island.left + end
+            self.add("poly", x, bottom - rule("poly.8"), x + l, gate_bottom)
+            reach = max(0, (licon + 2 * rule("licon.8") - l) / 2)
+            pad = self.add("poly", x - reach, gate_bottom, x + l + reach, gate_top)
+            self.cut("licon", pad, rule("licon.8"), rule("licon.8a"))
+            pads.append(pad)
+            outer = island.left + rule("licon.5a")
+            inner = island.right - rule("licon.5a") - licon
+            for column in (outer, inner):
+                self.cut("licon", _box(column, bottom, column + licon, top), 0, rule("licon.5c"))
+                self.add("li", column, self.taps[row].top, column + licon, cut_top)
+            self.add("li", outer, cut_bottom, inner + licon, cut_top)
+
+        grow = rule("npc.enclosure")
+        self.add("npc", pads[0].left + rule("licon.8") - grow, cut_bottom - grow,
+                 pads[1].right - rule("licon.8") + grow, cut_top + grow)
+
+        first = row * n
+        self.real += [f"XM{first + k + 1} D G S B {self.model} {size}" for k in range(n)]
+        self.dummies += [f"XD{2 * row + k + 1} B B B B {self.model} {size}" for k in range(2)]
+        return strap
+
+    @staticmethod
+    def _contact_span(bottom, top):
+        """y span of a licon column centred on diffusion from bottom to top."""
+        licon, space = rule("licon.1"), rule("licon.2")
+        count = cut_count(top - bottom, licon, space, rule("licon.5c"))
+        height = count * licon + (count - 1) * space
+        low = snap((bottom + top - height) / 2)
+        return low, snap(low + height)
+
+
+def place(drawing, device, w, l, fingers=1, rows=1, x=0, y=0):
+    """Draw an array into drawing with the lower-left of everything drawn at (x, y)."""
+    device, w, l, fingers, rows = check_size(device, w, l, fingers, rows)
+    x, y = _length("x", x), _length("y", y)
+    plan = _Plan(device, w, l, fingers, rows)
+
+    grow = outer_grow(device)
+    dx, dy = snap(x - plan.x_source), snap(y + grow)
+
+    def moved(box):
+        return None if box is None else box.moved(dx, dy)
+
+    for layer, box in plan.shapes:
+        box = moved(box)
+        drawing.rect(layer, box.left, box.bottom, box.right, box.top)
+    for layer, box, size, space, enclosure_x, enclosure_y in plan.cuts:
+        box = moved(box)
+        cut_row(drawing, layer, box.left, box.right, box.bottom, box.top, size, space, enclosure_x, enclosure_y)
+
+    bbox = kdb.DBox()
+    for _, box in plan.shapes:
+        bbox += moved(box)
+    ports = {"D": moved(plan.spine_d), "G": moved(plan.spine_g), "S": moved(plan.spine_s), "B": moved(plan.spine_b)}
+    return Array(device, w, l, fingers, rows, bbox, moved(plan.well), ports, plan.real + plan.dummies)
+
+
+def draw(name, device, w, l, fingers=1, rows=1, kit="sky130A"):
+    """One array on its own, ports D G S B labelled on met1."""
+    check_kit(kit)
+    if not isinstance(name, str) or not name:
+        raise DrawError(f"cell name {name!r} is not a name")
+    device, w, l, fingers, rows = check_size(device, w, l, fingers, rows)
+
+    drawing = Drawing(name)
+    array = place(drawing, device, w, l, fingers=fingers, rows=rows)
+    for port in PORTS:
+        center = array.ports[port].center()
+        drawing.label("met1", port, center.x, center.y)
+
+    lines = [
+        f"* {name}: {device} finger array, {fingers} finger(s) in {rows} row(s) of w {w:g} um, l {l:g} um,",
+        "* and one dummy at each end of every row with every terminal on B.",
+        "* Generated by letra.cells.mos_array.",
+        f".subckt {name} {' '.join(PORTS)}",
+        *array.devices,
+        ".ends",
+        "",
+    ]
+    return Built(drawing, "\n".join(lines), PORTS)

@@ -1,0 +1,277 @@
+"""Closed tap rings and end dummies, checked on the shapes of a GDS."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from letra import rules
+
+USAGE = """\
+Every MOS gate (poly over diff) must sit inside a closed tap ring, and the ring
+must be contacted by licon and mcon and closed on li and met1 as well. In every
+row of gates the outermost gate at each end must be a dummy, which means its
+poly is joined through licon, li, mcon and metal to a tap. A cell with no gate
+is taken as a ring cell, and its tap must be one closed ring.
+
+Fingers are taken to run vertically, so a row is a set of gates whose extents
+in y overlap, ordered by x. Cells are read from the GDS layers alone.
+
+Run it on the ringed arrays and the ring cells. Bare MOS arrays carry no ring
+by design, so pass --no-ring for them, which keeps the dummy rule and drops the
+ring rule (a cell with no gate then fails, because nothing is left to check).
+Exit status is 0 only when every file passes."""
+
+CONDUCTORS = ("sd", "tap", "poly", "li", "met1", "met2", "met3")
+CUTS = (("licon", ("sd", "tap", "poly"), "li"), ("mcon", ("li",), "met1"),
+        ("via", ("met1",), "met2"), ("via2", ("met2",), "met3"))
+READ = ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def read_layout(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such file")
+    if path.stat().st_size == 0:
+        raise LayoutError(f"{path}: file is empty")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"{path}: can't be read as a layout ({str(error).strip()})") from None
+    tops = list(layout.each_top_cell())
+    if not tops:
+        raise LayoutError(f"{path}: holds no cell")
+    return layout
+
+
+def layer_region(layout, cell, name):
+    number, datatype = rules.layer(name)
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def hull(polygon):
+    return kdb.Region(kdb.Polygon(list(polygon.each_point_hull())))
+
+
+def interior_point(polygon):
+    piece = polygon.decompose_trapezoids()[0]
+    points = list(piece.each_point())
+    return kdb.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
+
+
+class CellShapes:
+    """Merged layers of one cell, flattened, and the nets that join them."""
+
+    def __init__(self, layout, cell):
+        self.name = cell.name
+        self.dbu = layout.dbu
+        self.layers = {name: layer_region(layout, cell, name) for name in READ}
+        self.layers["sd"] = self.layers["diff"] - self.layers["poly"]
+        self.gates = [kdb.Region(polygon) for polygon in
+                      (self.layers["poly"] & self.layers["diff"]).merged().each()]
+        self._connect()
+
+    def _connect(self):
+        # the nets are traced on a flat copy, so every probe lands in one circuit
+        self.flat = kdb.Layout()
+        self.flat.dbu = self.dbu
+        top = self.flat.create_cell(self.name)
+        indices = {}
+        for number, name in enumerate(CONDUCTORS + tuple(cut for cut, _, _ in CUTS)):
+            indices[name] = self.flat.layer(1000 + number, 0)
+            top.shapes(indices[name]).insert(self.layers[name])
+        self.netlist = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.flat, top, []))
+        self.net_layers = {name: self.netlist.make_layer(index, name) for name, index in indices.items()}
+        for name in CONDUCTORS:
+            self.netlist.connect(self.net_layers[name])
+        for cut, below, above in CUTS:
+            self.netlist.connect(self.net_layers[cut])
+            for name in below + (above,):
+                self.netlist.connect(self.net_layers[cut], self.net_layers[name])
+        self.netlist.extract_netlist()
+        self.tap_nets = set()
+        for polygon in self.layers["tap"].each():
+            net = self.net_at("tap", interior_point(polygon))
+            if net is not None:
+                self.tap_nets.add(net)
+
+    def net_at(self, layer, point):
+        net = self.netlist.probe_net(self.net_layers[layer], point)
+        return None if net is None else net.cluster_id
+
+    def um(self, value):
+        return f"{value * self.dbu:.3f}"
+
+    def where(self, region):
+        center = region.bbox().center()
+        return f"({self.um(center.x)}, {self.um(center.y)}) um"
+
+    def span(self, box):
+        return f"({self.um(box.left)}, {self.um(box.bottom)}) to ({self.um(box.right)}, {self.um(box.top)}) um"
+
+
+def closed_around(shapes, layer, contact, content):
+    """Polygons of a layer that touch the contact region and close a loop around the content."""
+    found = []
+    for polygon in shapes.layers[layer].interacting(contact).each():
+        if polygon.holes() == 0:
+            continue
+        if (content - hull(polygon)).is_empty():
+            found.append(polygon)
+    return found
+
+
+def check_ring(shapes, tap, content, what):
+    """Contacts and li and met1 loops of one tap ring around the content."""
+    where = shapes.span(tap.bbox())
+    licons = shapes.layers["licon"] & kdb.Region(tap)
+    if licons.is_empty():
+        return [f"the tap ring at {where} has no licon"]
+
+    li = kdb.Region(closed_around(shapes, "li", licons, content))
+    if li.is_empty():
+        return [f"open li ring on the tap ring at {where} around {what}"]
+    mcons = shapes.layers["mcon"] & li
+    if mcons.is_empty():
+        return [f"the li ring at {where} has no mcon to met1"]
+
+    if not closed_around(shapes, "met1", mcons, content):
+        return [f"open met1 ring on the tap ring at {where} around {what}"]
+    return []
+
+
+def ring_cell(shapes):
+    taps = list(shapes.layers["tap"].each())
+    if not taps:
+        return ["holds neither a MOS gate nor a tap ring"]
+    if len(taps) != 1 or taps[0].holes() != 1:
+        holes = ", ".join(str(polygon.holes()) for polygon in taps)
+        return [f"open tap ring: the tap is {len(taps)} polygon(s) with {holes} hole(s), not one closed ring"]
+    hole = kdb.Region(kdb.Polygon(list(taps[0].each_point_hole(0))))
+    return check_ring(shapes, taps[0], hole, "its opening")
+
+
+def enclosing_ring(taps, gate):
+    """Index of the smallest closed tap polygon whose outline holds the gate, or None."""
+    best = None
+    for number, polygon in enumerate(taps):
+        if polygon.holes() == 0 or not (gate - hull(polygon)).is_empty():
+            continue
+        if best is None or polygon.area() < taps[best].area():
+            best = number
+    return best
+
+
+def group_by_ring(shapes):
+    taps = list(shapes.layers["tap"].each())
+    groups = {}
+    outside = []
+    problems = []
+    for gate in shapes.gates:
+        number = enclosing_ring(taps, gate)
+        if number is not None:
+            groups.setdefault(number, []).append(gate)
+            continue
+        outside.append(gate)
+        if any((gate - kdb.Region(polygon.bbox())).is_empty() for polygon in taps):
+            problems.append(f"open tap ring around the gate at {shapes.where(gate)}")
+        else:
+            problems.append(f"the gate at {shapes.where(gate)} is outside every tap ring")
+    return [(taps[number], gates) for number, gates in groups.items()], outside, problems
+
+
+def rows_of(gates):
+    rows = []
+    for gate in sorted(gates, key=lambda g: (g.bbox().bottom, g.bbox().left)):
+        box = gate.bbox()
+        if rows and box.bottom < rows[-1]["top"]:
+            rows[-1]["gates"].append(gate)
+            rows[-1]["top"] = max(rows[-1]["top"], box.top)
+        else:
+            rows.append({"bottom": box.bottom, "top": box.top, "gates": [gate]})
+    return rows
+
+
+def check_dummies(shapes, gates):
+    problems = []
+    for row in rows_of(gates):
+        line = sorted(row["gates"], key=lambda g: g.bbox().center().x)
+        name = f"row at y {shapes.um(row['bottom'])} to {shapes.um(row['top'])} um"
+        if len(line) < 3:
+            problems.append(f"{name} has {len(line)} gate(s), too few for a finger between two dummies")
+            continue
+        for side, gate in (("left", line[0]), ("right", line[-1])):
+            if shapes.net_at("poly", gate.bbox().center()) not in shapes.tap_nets:
+                problems.append(f"{name} has no dummy at its {side} end "
+                                f"(the gate at {shapes.where(gate)} is not tied to a tap)")
+    return problems
+
+
+def check_cell(layout, cell, ring=True):
+    shapes = CellShapes(layout, cell)
+    if not shapes.gates:
+        if not ring:
+            return ["holds no MOS gate (poly over diff), and --no-ring leaves nothing to check"]
+        return ring_cell(shapes)
+    if not ring:
+        return check_dummies(shapes, shapes.gates)
+
+    groups, outside, problems = group_by_ring(shapes)
+    for tap, gates in groups:
+        content = kdb.Region()
+        for gate in gates:
+            content += gate
+        problems += check_ring(shapes, tap, content, f"{len(gates)} gate(s)")
+        problems += check_dummies(shapes, gates)
+    if outside:
+        problems += check_dummies(shapes, outside)
+    return problems
+
+
+def check_file(path, ring=True):
+    """Problems found in every top cell of one GDS, each naming the file and the cell."""
+    try:
+        layout = read_layout(path)
+    except LayoutError as error:
+        return [str(error)]
+    problems = []
+    for cell in layout.each_top_cell():
+        top = layout.cell(cell)
+        if top.bbox().empty():
+            problems.append(f"{path}: {top.name}: the cell is empty")
+            continue
+        problems += [f"{path}: {top.name}: {problem}" for problem in check_cell(layout, top, ring)]
+    return problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m letra.layout_check", description=USAGE,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("gds", nargs="+", help="GDS files to check")
+    parser.add_argument("--no-ring", action="store_true", help="check the end dummies only")
+    args = parser.parse_args(argv)
+
+    failed = 0
+    for path in args.gds:
+        problems = check_file(path, ring=not args.no_ring)
+        if problems:
+            failed += 1
+            for problem in problems:
+                print(f"FAIL {problem}")
+        else:
+            print(f"pass {path}")
+    print(f"layout_check: {failed} of {len(args.gds)} file(s) failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

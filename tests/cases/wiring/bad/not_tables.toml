@@ -1,0 +1,1 @@
+cell = ["letra_mos_a", "letra_mos_b"]
