@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all venv build signoff test clean
+.PHONY: all venv build benches check-layout check-original signoff test clean
 
 all: signoff
 
@@ -19,6 +19,18 @@ venv: $(VENV)/.done
 
 build: venv
 	$(PY) -m letra.build
+	$(PY) benches/mos_deck.py --out build/benches/mos.sp
+
+# the committed deck is regenerated here and compared with the build by signoff's rebuilt check
+benches: venv
+	$(PY) benches/mos_deck.py
+
+check-layout: build
+	$(PY) -m letra.layout_check build/gds/letra_ring_*.gds build/gds/letra_ringed_*.gds
+	$(PY) -m letra.layout_check --no-ring build/gds/letra_mos_*.gds
+
+check-original: build
+	$(PY) -m letra.original build/gds/*.gds
 
 signoff: build
 	@for config in $(CONFIGS); do \
@@ -30,6 +42,7 @@ signoff: build
 test: build
 	$(PY) -m pytest -q tests; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "pytest collected no tests"; elif [ $$rc -ne 0 ]; then exit $$rc; fi
+	$(MAKE) --no-print-directory check-layout check-original
 	$(MAKE) --no-print-directory signoff
 
 clean:
