@@ -20,6 +20,7 @@ POLARITY = {
 }
 VDS = 0.1
 FIGURE = "wiring_loss_pct"
+KEYS = {"name", "generator", "device", "w", "l", "fingers", "rows", "kit"}
 SPICE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
@@ -53,6 +54,14 @@ def check_cell(entry, path):
     name = entry.get("name")
     if not isinstance(name, str) or not SPICE_NAME.fullmatch(name):
         raise DeckError(f"{path}: a cell has no usable name ({name!r})")
+
+    # A misspelt size (finger = 4) would otherwise fall back to its default and size the reference wrongly.
+    unknown = sorted(set(entry) - KEYS)
+    if unknown:
+        raise DeckError(f"{path}: {name} has unknown keys {', '.join(unknown)}")
+    if entry.get("generator", "mos_array") != "mos_array":
+        raise DeckError(f"{path}: {name} is drawn by {entry['generator']!r}, not by mos_array")
+
     device = entry.get("device")
     if not isinstance(device, str):
         raise DeckError(f"{path}: {name} has no device")
@@ -93,7 +102,7 @@ def deck(cells, sources):
         model = PREFIX + cell["device"]
         count = cell["fingers"] * cell["rows"]
         size = f"w={number(cell['w'])} l={number(cell['l'])} m={count}"
-        lines.append(f"* {cell['name']}, {cell['fingers']} fingers in {cell['rows']} rows")
+        lines.append(f"* {cell['name']}: fingers {cell['fingers']}, rows {cell['rows']}")
         if POLARITY[cell["device"]] == "n":
             lines += [
                 f"varray{index} da{index} 0 {{vds}}",

@@ -12,11 +12,17 @@ USAGE = """\
 Every MOS gate (poly over diff) must sit inside a closed tap ring, and the ring
 must be contacted by licon and mcon and closed on li and met1 as well. In every
 row of gates the outermost gate at each end must be a dummy, which means its
-poly is joined through licon, li, mcon and metal to a tap. A cell with no gate
-is taken as a ring cell, and its tap must be one closed ring.
+poly and the diffusion on both sides of it are joined through licon, li, mcon
+and metal to a tap of its body type (a ptap, under psdm, for a gate under
+nsdm, and an ntap, under nsdm, for a gate under psdm). A cell with no gate is
+taken as a ring cell, and its tap must be one closed ring. A closed tap ring
+that holds no gate, such as the outer ring of a double ring, must be closed on
+li and met1 too.
 
-Fingers are taken to run vertically, so a row is a set of gates whose extents
-in y overlap, ordered by x. Cells are read from the GDS layers alone.
+Fingers must run vertically (poly crossing the diffusion from bottom to top),
+so a row is a set of gates whose extents in y overlap, ordered by x. A gate
+that runs the other way fails, because its row can't be read. Cells are read
+from the GDS layers alone.
 
 Run it on the ringed arrays and the ring cells. Bare MOS arrays carry no ring
 by design, so pass --no-ring for them, which keeps the dummy rule and drops the
@@ -26,7 +32,7 @@ Exit status is 0 only when every file passes."""
 CONDUCTORS = ("sd", "tap", "poly", "li", "met1", "met2", "met3")
 CUTS = (("licon", ("sd", "tap", "poly"), "li"), ("mcon", ("li",), "met1"),
         ("via", ("met1",), "met2"), ("via2", ("met2",), "met3"))
-READ = ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")
+READ = ("diff", "tap", "nsdm", "psdm", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")
 
 
 class LayoutError(ValueError):
@@ -35,8 +41,10 @@ class LayoutError(ValueError):
 
 def read_layout(path):
     path = Path(path)
-    if not path.is_file():
+    if not path.exists():
         raise LayoutError(f"{path}: no such file")
+    if not path.is_file():
+        raise LayoutError(f"{path}: not a file")
     if path.stat().st_size == 0:
         raise LayoutError(f"{path}: file is empty")
     layout = kdb.Layout()
@@ -62,6 +70,10 @@ def hull(polygon):
     return kdb.Region(kdb.Polygon(list(polygon.each_point_hull())))
 
 
+def holes(polygon):
+    return kdb.Region([kdb.Polygon(list(polygon.each_point_hole(number))) for number in range(polygon.holes())])
+
+
 def interior_point(polygon):
     piece = polygon.decompose_trapezoids()[0]
     points = list(piece.each_point())
@@ -76,6 +88,7 @@ class CellShapes:
         self.dbu = layout.dbu
         self.layers = {name: layer_region(layout, cell, name) for name in READ}
         self.layers["sd"] = self.layers["diff"] - self.layers["poly"]
+        self.poly_outside = self.layers["poly"] - self.layers["diff"]
         self.gates = [kdb.Region(polygon) for polygon in
                       (self.layers["poly"] & self.layers["diff"]).merged().each()]
         self._connect()
@@ -98,11 +111,19 @@ class CellShapes:
             for name in below + (above,):
                 self.netlist.connect(self.net_layers[cut], self.net_layers[name])
         self.netlist.extract_netlist()
-        self.tap_nets = set()
+        self.tap_nets = {"ptap": set(), "ntap": set()}
         for polygon in self.layers["tap"].each():
+            kind = self.implant(kdb.Region(polygon))
             net = self.net_at("tap", interior_point(polygon))
-            if net is not None:
-                self.tap_nets.add(net)
+            if kind is not None and net is not None:
+                self.tap_nets[kind + "tap"].add(net)
+
+    def implant(self, region):
+        """p or n when one select implant covers the whole region, else None."""
+        for kind, layer in (("p", "psdm"), ("n", "nsdm")):
+            if (region - self.layers[layer]).is_empty():
+                return kind
+        return None
 
     def net_at(self, layer, point):
         net = self.netlist.probe_net(self.net_layers[layer], point)
@@ -154,39 +175,70 @@ def ring_cell(shapes):
     if not taps:
         return ["holds neither a MOS gate nor a tap ring"]
     if len(taps) != 1 or taps[0].holes() != 1:
-        holes = ", ".join(str(polygon.holes()) for polygon in taps)
-        return [f"open tap ring: the tap is {len(taps)} polygon(s) with {holes} hole(s), not one closed ring"]
-    hole = kdb.Region(kdb.Polygon(list(taps[0].each_point_hole(0))))
-    return check_ring(shapes, taps[0], hole, "its opening")
+        counts = ", ".join(str(polygon.holes()) for polygon in taps)
+        return [f"open tap ring: the tap is {len(taps)} polygon(s) with {counts} hole(s), not one closed ring"]
+    return check_ring(shapes, taps[0], holes(taps[0]), "its opening")
 
 
 def enclosing_ring(taps, gate):
-    """Index of the smallest closed tap polygon whose outline holds the gate, or None."""
-    best = None
+    """Index of the closed tap polygon with the smallest outline that holds the gate, or None."""
+    best, least = None, None
     for number, polygon in enumerate(taps):
-        if polygon.holes() == 0 or not (gate - hull(polygon)).is_empty():
+        outline = hull(polygon)
+        if polygon.holes() == 0 or not (gate - outline).is_empty():
             continue
-        if best is None or polygon.area() < taps[best].area():
-            best = number
+        if least is None or outline.area() < least:
+            best, least = number, outline.area()
     return best
 
 
 def group_by_ring(shapes):
+    """Gates by the closed ring that holds them; the rest by the open tap shape around them, if any."""
     taps = list(shapes.layers["tap"].each())
-    groups = {}
-    outside = []
-    problems = []
+    groups, opened, loose = {}, {}, []
     for gate in shapes.gates:
         number = enclosing_ring(taps, gate)
         if number is not None:
             groups.setdefault(number, []).append(gate)
             continue
-        outside.append(gate)
-        if any((gate - kdb.Region(polygon.bbox())).is_empty() for polygon in taps):
-            problems.append(f"open tap ring around the gate at {shapes.where(gate)}")
+        around = [index for index, polygon in enumerate(taps) if (gate - kdb.Region(polygon.bbox())).is_empty()]
+        if around:
+            opened.setdefault(around[0], []).append(gate)
         else:
-            problems.append(f"the gate at {shapes.where(gate)} is outside every tap ring")
-    return [(taps[number], gates) for number, gates in groups.items()], outside, problems
+            loose.append(gate)
+
+    problems = [f"open tap ring at {shapes.span(taps[number].bbox())} around {len(gates)} gate(s)"
+                for number, gates in sorted(opened.items())]
+    if loose:
+        first = min(loose, key=lambda gate: (gate.bbox().left, gate.bbox().bottom))
+        problems.append(f"{len(loose)} gate(s) outside every tap ring, the first at {shapes.where(first)}")
+    outside = [gate for gates in opened.values() for gate in gates] + loose
+    return taps, groups, outside, problems
+
+
+def vertical(shapes, gate):
+    """Poly leaves the gate through its top and its bottom edge."""
+    box = gate.bbox()
+    above = kdb.Region(kdb.Box(box.left, box.top, box.right, box.top + 1))
+    below = kdb.Region(kdb.Box(box.left, box.bottom - 1, box.right, box.bottom))
+    return not (shapes.poly_outside & above).is_empty() and not (shapes.poly_outside & below).is_empty()
+
+
+def check_fingers(shapes, gates):
+    return [f"the gate at {shapes.where(gate)} is not a vertical finger (its poly does not cross the "
+            f"diffusion from bottom to top), so its row can't be read" for gate in gates if not vertical(shapes, gate)]
+
+
+def loose_terminals(shapes, gate, body):
+    """Where a dummy's poly or its diffusion on either side fails to reach a body tap net."""
+    nets = shapes.tap_nets[body]
+    loose = []
+    if shapes.net_at("poly", gate.bbox().center()) not in nets:
+        loose.append("its poly")
+    for piece in shapes.layers["sd"].interacting(gate).each():
+        if shapes.net_at("sd", interior_point(piece)) not in nets:
+            loose.append(f"its diffusion at {shapes.where(kdb.Region(piece))}")
+    return loose
 
 
 def rows_of(gates):
@@ -210,9 +262,16 @@ def check_dummies(shapes, gates):
             problems.append(f"{name} has {len(line)} gate(s), too few for a finger between two dummies")
             continue
         for side, gate in (("left", line[0]), ("right", line[-1])):
-            if shapes.net_at("poly", gate.bbox().center()) not in shapes.tap_nets:
-                problems.append(f"{name} has no dummy at its {side} end "
-                                f"(the gate at {shapes.where(gate)} is not tied to a tap)")
+            kind = shapes.implant(gate)
+            if kind is None:
+                problems.append(f"{name}: the gate at {shapes.where(gate)} at its {side} end is covered by "
+                                f"neither nsdm nor psdm, so its body tap can't be told")
+                continue
+            body = "ptap" if kind == "n" else "ntap"
+            loose = loose_terminals(shapes, gate, body)
+            if loose:
+                problems.append(f"{name} has no dummy at its {side} end: the gate at {shapes.where(gate)} "
+                                f"has {' and '.join(loose)} loose from every {body}")
     return problems
 
 
@@ -222,16 +281,22 @@ def check_cell(layout, cell, ring=True):
         if not ring:
             return ["holds no MOS gate (poly over diff), and --no-ring leaves nothing to check"]
         return ring_cell(shapes)
+    problems = check_fingers(shapes, shapes.gates)
+    if problems:
+        return problems
     if not ring:
         return check_dummies(shapes, shapes.gates)
 
-    groups, outside, problems = group_by_ring(shapes)
-    for tap, gates in groups:
-        content = kdb.Region()
-        for gate in gates:
-            content += gate
-        problems += check_ring(shapes, tap, content, f"{len(gates)} gate(s)")
-        problems += check_dummies(shapes, gates)
+    taps, groups, outside, problems = group_by_ring(shapes)
+    for number, tap in enumerate(taps):
+        if number in groups:
+            content = kdb.Region()
+            for gate in groups[number]:
+                content += gate
+            problems += check_ring(shapes, tap, content, f"{len(groups[number])} gate(s)")
+            problems += check_dummies(shapes, groups[number])
+        elif tap.holes():
+            problems += check_ring(shapes, tap, holes(tap), "its opening")
     if outside:
         problems += check_dummies(shapes, outside)
     return problems

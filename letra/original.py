@@ -40,8 +40,10 @@ class OriginalError(ValueError):
 
 def read_layout(path):
     path = Path(path)
-    if not path.is_file():
+    if not path.exists():
         raise OriginalError(f"{path}: no such file")
+    if not path.is_file():
+        raise OriginalError(f"{path}: not a file")
     if path.stat().st_size == 0:
         raise OriginalError(f"{path}: file is empty")
     layout = kdb.Layout()

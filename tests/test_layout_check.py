@@ -7,7 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from letra import layout_check
-from letra.cells import guard_ring
+from letra.cells import guard_ring, mos_array, ringed_array
 from letra.layout import Drawing
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,41 +17,61 @@ ROW_HEIGHT = 2.5
 
 # test arrays
 #
-# Fingers are drawn to be read, not to pass DRC: vertical poly over one diffusion
-# strip per row, a poly licon above each finger, and li from a dummy's licon out
-# to the left or right. The li is cut short of the tap unless a tie is asked for.
+# Drawn to be read, not to pass DRC. Each row has a dummy on its own diffusion island
+# at each end and the real fingers on one strip between them, all vertical poly. A
+# dummy's poly licon and the licons on its diffusion either side are joined by an li
+# comb, which a tie carries on to the tap. The real fingers are left loose.
 
-def draw_array(drawing, fingers=3, rows=1, x=0.0, y=0.0, left=True, right=True):
-    width = 0.3 + fingers * PITCH
+ISLAND = 0.9
+DUMMY = 0.375
+
+
+def dummy(drawing, left, bottom):
+    """A dummy island at x left with its li comb; returns the comb's outer x on each side."""
+    gate = left + DUMMY
+    drawing.rect("diff", left, bottom, left + ISLAND, bottom + 1)
+    drawing.rect("poly", gate, bottom - 0.13, gate + 0.15, bottom + 1.4)
+    drawing.rect("licon", gate - 0.01, bottom + 1.15, gate + 0.16, bottom + 1.32)
+    for column in (left + 0.1, left + 0.63):
+        drawing.rect("licon", column, bottom + 0.4, column + 0.17, bottom + 0.57)
+        drawing.rect("li", column - 0.05, bottom + 0.36, column + 0.22, bottom + 1.36)
+    drawing.rect("li", left + 0.05, bottom + 1.11, left + ISLAND - 0.05, bottom + 1.36)
+    return left + 0.05, left + ISLAND - 0.05
+
+
+def draw_array(drawing, fingers=1, rows=1, x=0.0, y=0.0, left=True, right=True, implant="nsdm"):
+    """Rows of fingers between two dummies; returns the box and a tie (side, bottom, comb edge, tied) per dummy."""
+    strip = 0.3 + (fingers - 1) * PITCH + 0.15 + 0.3 if fingers else 0
+    start = x + ISLAND + 0.3
+    end = start + strip + 0.3 if fingers else start
     ties = []
     for row in range(rows):
         bottom = y + row * ROW_HEIGHT
-        drawing.rect("diff", x, bottom, x + width, bottom + 1)
+        if fingers:
+            drawing.rect("diff", start, bottom, start + strip, bottom + 1)
         for finger in range(fingers):
-            gate = x + 0.3 + finger * PITCH
+            gate = start + 0.3 + finger * PITCH
             drawing.rect("poly", gate, bottom - 0.13, gate + 0.15, bottom + 1.4)
-            drawing.rect("licon", gate - 0.01, bottom + 1.15, gate + 0.16, bottom + 1.32)
-            drawing.rect("li", gate - 0.05, bottom + 1.11, gate + 0.2, bottom + 1.36)
-        first = x + 0.3
-        last = x + 0.3 + (fingers - 1) * PITCH
-        ties.append(("left", bottom, first, left))
-        ties.append(("right", bottom, last, right))
-    return kdb.DBox(x, y - 0.13, x + width, y + (rows - 1) * ROW_HEIGHT + 1.4), ties
+        ties.append(("left", bottom, dummy(drawing, x, bottom)[0], left))
+        ties.append(("right", bottom, dummy(drawing, end, bottom)[1], right))
+    box = kdb.DBox(x, y - 0.13, end + ISLAND, y + (rows - 1) * ROW_HEIGHT + 1.4)
+    drawing.rect(implant, box.left - 0.125, box.bottom - 0.125, box.right + 0.125, box.top + 0.125)
+    return box, ties
 
 
-def tie(drawing, ties, inner):
-    """li from each dummy licon to the ring's inner edge, and on into the tap when tied."""
-    for side, bottom, gate, tied in ties:
-        reach = 0.1 if tied else -0.2
+def tie(drawing, ties, inner, reach=0.1):
+    """li from each dummy comb to the ring's inner edge, on into the tap when tied and short of it when not."""
+    for side, bottom, edge, tied in ties:
+        step = reach if tied else -0.2
         if side == "left":
-            drawing.rect("li", inner.left - reach, bottom + 1.11, gate, bottom + 1.36)
+            drawing.rect("li", inner.left - step, bottom + 1.11, edge, bottom + 1.36)
         else:
-            drawing.rect("li", gate + 0.15, bottom + 1.11, inner.right + reach, bottom + 1.36)
+            drawing.rect("li", edge, bottom + 1.11, inner.right + step, bottom + 1.36)
 
 
 def ringed(name, tap="ptap", **array):
     drawing = Drawing(name)
-    box, ties = draw_array(drawing, **array)
+    box, ties = draw_array(drawing, implant="nsdm" if tap == "ptap" else "psdm", **array)
     placed = guard_ring.ring(drawing, tap, box.left, box.bottom, box.right, box.top)
     tie(drawing, ties, placed.inner)
     return drawing, placed
@@ -167,7 +187,7 @@ def test_cell_with_neither_gate_nor_tap_fails(tmp_path):
 
 # arrays in rings
 
-@pytest.mark.parametrize("fingers, rows", [(3, 1), (6, 1), (4, 2)])
+@pytest.mark.parametrize("fingers, rows", [(1, 1), (4, 1), (3, 2)])
 def test_ringed_array_passes(tmp_path, fingers, rows):
     drawing, _ = ringed("ringed", fingers=fingers, rows=rows)
     assert problems(drawing, tmp_path) == []
@@ -182,14 +202,59 @@ def test_missing_left_dummy_fails(tmp_path):
     drawing, _ = ringed("no_left", fingers=4, left=False)
     found = problems(drawing, tmp_path)
     assert len(found) == 1
-    assert "no dummy at its left end" in found[0] and "(0.375, 0.500) um" in found[0]
+    assert "row at y 0.000 to 1.000 um has no dummy at its left end: the gate at (0.450, 0.500) um has its poly" in found[0]
 
 
 def test_missing_right_dummy_fails(tmp_path):
     drawing, _ = ringed("no_right", fingers=4, right=False)
     found = problems(drawing, tmp_path)
     assert len(found) == 1
-    assert "no dummy at its right end" in found[0] and "(1.875, 0.500) um" in found[0]
+    assert "has no dummy at its right end: the gate at (4.200, 0.500) um has its poly" in found[0]
+
+
+@pytest.mark.parametrize("loose, box, expected", [
+    ("poly", (0.36, 1.15, 0.54, 1.32), "has its poly loose from every ptap"),
+    ("outer diffusion", (0.1, 0.4, 0.27, 0.57), "has its diffusion at (0.187, 0.500) um loose"),
+    ("inner diffusion", (0.63, 0.4, 0.8, 0.57), "has its diffusion at (0.712, 0.500) um loose"),
+])
+def test_dummy_with_one_terminal_loose_fails(tmp_path, loose, box, expected):
+    drawing, _ = ringed("one_loose", fingers=2)
+    cut(drawing, "licon", kdb.DBox(*box))
+    found = problems(drawing, tmp_path)
+    assert len(found) == 1
+    assert "no dummy at its left end" in found[0] and expected in found[0]
+
+
+@pytest.mark.parametrize("reach, passes", [(0.0, True), (-0.005, False)])
+def test_dummy_tie_that_just_reaches_the_ring(tmp_path, reach, passes):
+    drawing = Drawing("reach")
+    box, ties = draw_array(drawing, fingers=2)
+    placed = guard_ring.ring(drawing, "ptap", box.left, box.bottom, box.right, box.top)
+    tie(drawing, ties, placed.inner, reach=reach)
+    found = problems(drawing, tmp_path)
+    if passes:
+        assert found == []
+    else:
+        assert len(found) == 2 and "left end" in found[0] and "right end" in found[1]
+
+
+@pytest.mark.parametrize("implant, tap, body", [("nsdm", "ntap", "ptap"), ("psdm", "ptap", "ntap")])
+def test_dummies_tied_to_a_tap_of_the_wrong_type_fail(tmp_path, implant, tap, body):
+    drawing = Drawing("wrong_body")
+    box, ties = draw_array(drawing, fingers=2, implant=implant)
+    placed = guard_ring.ring(drawing, tap, box.left, box.bottom, box.right, box.top)
+    tie(drawing, ties, placed.inner)
+    found = problems(drawing, tmp_path)
+    assert len(found) == 2
+    assert all(f"loose from every {body}" in problem for problem in found)
+
+
+def test_gate_without_a_select_implant_fails(tmp_path):
+    drawing, _ = ringed("no_implant", fingers=2)
+    drawing.top.shapes(drawing.layer_index("nsdm")).clear()
+    found = problems(drawing, tmp_path)
+    assert len(found) == 2
+    assert all("covered by neither nsdm nor psdm, so its body tap can't be told" in problem for problem in found)
 
 
 def test_missing_dummy_in_the_second_row_only_fails(tmp_path):
@@ -203,15 +268,24 @@ def test_missing_dummy_in_the_second_row_only_fails(tmp_path):
 
 
 def test_row_of_two_gates_fails(tmp_path):
-    drawing, _ = ringed("two_gates", fingers=2)
-    assert "too few for a finger between two dummies" in joined(problems(drawing, tmp_path))
+    drawing, _ = ringed("two_gates", fingers=0)
+    found = problems(drawing, tmp_path)
+    assert len(found) == 1 and "has 2 gate(s), too few for a finger between two dummies" in found[0]
+
+
+def test_horizontal_fingers_fail(tmp_path):
+    drawing, _ = ringed("turned", fingers=3)
+    drawing.top.transform(kdb.Trans(kdb.Trans.R90))
+    found = problems(drawing, tmp_path)
+    assert len(found) == 5
+    assert all("is not a vertical finger" in problem and "its row can't be read" in problem for problem in found)
 
 
 def test_ringed_array_with_a_gap_in_tap_only_fails(tmp_path):
     drawing, placed = ringed("array_gap_tap", fingers=4)
     cut(drawing, "tap", right_side_gap(placed))
     found = joined(problems(drawing, tmp_path))
-    assert "open tap ring around the gate" in found
+    assert "open tap ring at (-0.680, -0.810) to (5.330, 2.080) um around 6 gate(s)" in found
     assert "open met1" not in found
 
 
@@ -227,7 +301,7 @@ def test_array_outside_its_ring_fails(tmp_path):
     box, ties = draw_array(drawing, fingers=3)
     guard_ring.ring(drawing, "ptap", box.left + 20, box.bottom, box.right + 20, box.top)
     found = joined(problems(drawing, tmp_path))
-    assert "is outside every tap ring" in found
+    assert "5 gate(s) outside every tap ring, the first at (0.450, 0.500) um" in found
     assert "no dummy at its left end" in found and "no dummy at its right end" in found
 
 
@@ -235,13 +309,15 @@ def test_one_array_in_its_ring_and_one_outside_fails(tmp_path):
     drawing, _ = ringed("half", fingers=3)
     draw_array(drawing, fingers=3, x=30, left=False, right=False)
     found = problems(drawing, tmp_path)
-    assert sum("outside every tap ring" in problem for problem in found) == 3
-    assert all("(3" in problem for problem in found if "outside" in problem)
+    assert len(found) == 3
+    assert "5 gate(s) outside every tap ring, the first at (30.450, 0.500) um" in found[0]
+    assert "no dummy at its left end: the gate at (30.450, 0.500) um" in found[1]
+    assert "no dummy at its right end: the gate at (33.700, 0.500) um" in found[2]
 
 
 @pytest.mark.parametrize("inner_first", [True, False])
-@pytest.mark.parametrize("opened, expected", [("inner", "open met1 ring"), ("outer", None)])
-def test_nested_rings_judge_the_inner_one(tmp_path, inner_first, opened, expected):
+@pytest.mark.parametrize("opened, expected", [("inner", "open met1 ring"), ("outer", "open met1 ring"), (None, None)])
+def test_nested_rings_are_both_judged(tmp_path, inner_first, opened, expected):
     drawing = Drawing("nested")
     box, ties = draw_array(drawing, fingers=3)
     order = [("inner", 0.27), ("outer", 3.0)]
@@ -250,26 +326,48 @@ def test_nested_rings_judge_the_inner_one(tmp_path, inner_first, opened, expecte
     placed = {name: guard_ring.ring(drawing, "ptap", box.left, box.bottom, box.right, box.top, clearance=clearance)
               for name, clearance in order}
     tie(drawing, ties, placed["inner"].inner)
-    cut(drawing, "met1", right_side_gap(placed[opened]))
+    if opened:
+        cut(drawing, "met1", right_side_gap(placed[opened]))
     found = problems(drawing, tmp_path)
     if expected is None:
         assert found == []
     else:
         assert len(found) == 1 and expected in found[0]
+        around = "5 gate(s)" if opened == "inner" else "its opening"
+        assert found[0].endswith(around)
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_wide_inner_ring_holds_the_gates(tmp_path, inner_first):
+    # the inner ring has more tap area than the outer one, so only its outline tells them apart
+    drawing = Drawing("wide_inner")
+    box, ties = draw_array(drawing, fingers=3)
+    order = [("inner", 0.27, 2.0), ("outer", 3.0, None)]
+    if not inner_first:
+        order.reverse()
+    placed = {name: guard_ring.ring(drawing, "ptap", box.left, box.bottom, box.right, box.top,
+                                    clearance=clearance, width=width)
+              for name, clearance, width in order}
+    assert drawing.region("tap").merged().count() == 2
+    tie(drawing, ties, placed["inner"].inner)
+    cut(drawing, "met1", right_side_gap(placed["inner"]))
+    found = problems(drawing, tmp_path)
+    assert len(found) == 1 and "open met1 ring" in found[0] and found[0].endswith("around 5 gate(s)")
 
 
 # bare arrays
 
 def body_tap(drawing, box, ties):
     """Tap strips either side of a bare array, with every requested tie run to the nearer one on li."""
-    for side, bottom, gate, tied in ties:
+    for side, bottom, edge, tied in ties:
         if side == "left":
             tap = kdb.DBox(box.left - 1.0, box.bottom, box.left - 0.6, box.top)
-            strip = (tap.right - 0.05, gate)
+            strip = (tap.right - 0.05, edge)
         else:
             tap = kdb.DBox(box.right + 0.6, box.bottom, box.right + 1.0, box.top)
-            strip = (gate + 0.15, tap.left + 0.05)
+            strip = (edge, tap.left + 0.05)
         drawing.rect("tap", tap.left, tap.bottom, tap.right, tap.top)
+        drawing.rect("psdm", tap.left - 0.125, tap.bottom - 0.125, tap.right + 0.125, tap.top + 0.125)
         drawing.rect("licon", tap.left + 0.1, tap.bottom + 0.1, tap.left + 0.27, tap.bottom + 0.27)
         drawing.rect("li", tap.left, tap.bottom, tap.right, tap.top)
         if tied:
@@ -289,6 +387,15 @@ def test_bare_array_with_no_ring(tmp_path, left, right, expected):
         assert len(found) == 1 and expected in found[0]
 
 
+def test_bare_array_with_taps_of_no_implant_fails(tmp_path):
+    drawing = Drawing("bare_no_psdm")
+    box, ties = draw_array(drawing, fingers=4)
+    body_tap(drawing, box, ties)
+    drawing.top.shapes(drawing.layer_index("psdm")).clear()
+    found = problems(drawing, tmp_path, ring=False)
+    assert len(found) == 2 and all("loose from every ptap" in problem for problem in found)
+
+
 def test_bare_array_fails_the_ring_rule(tmp_path):
     drawing = Drawing("bare_ringed")
     box, ties = draw_array(drawing, fingers=4)
@@ -301,11 +408,85 @@ def test_ring_cell_with_no_ring_option_fails(tmp_path):
     assert "leaves nothing to check" in joined(problems(built.drawing, tmp_path, ring=False))
 
 
+# cells from the generators
+
+def first_gate(drawing, last=False):
+    """The leftmost (or rightmost) gate of the bottom row of a drawing."""
+    gates = (drawing.region("poly") & drawing.region("diff")).merged()
+    bottom = min(gate.bbox().bottom for gate in gates.each())
+    row = [gate for gate in gates.each() if gate.bbox().bottom == bottom]
+    return kdb.Region(sorted(row, key=lambda gate: gate.bbox().left)[-1 if last else 0])
+
+
+def drop_licons(drawing, over):
+    """Remove every licon that touches a region."""
+    licons = drawing.region("licon").merged()
+    index = drawing.layer_index("licon")
+    drawing.top.shapes(index).clear()
+    drawing.top.shapes(index).insert(licons.not_interacting(over))
+
+
+def test_generated_arrays_pass_with_no_ring(tmp_path):
+    for device in ("nfet_01v8", "pfet_g5v0d10v5"):
+        built = mos_array.draw(f"real_{device}", device, 0.42 if device == "nfet_01v8" else 1.0,
+                               0.15 if device == "nfet_01v8" else 0.5, fingers=2, rows=2)
+        assert problems(built.drawing, tmp_path, ring=False) == []
+
+
+def test_generated_array_with_its_left_dummy_poly_loose_fails(tmp_path):
+    built = mos_array.draw("real_poly", "nfet_01v8", 0.42, 0.15, fingers=2, rows=2)
+    drawing = built.drawing
+    gate = first_gate(drawing)
+    pad = drawing.region("poly").merged().interacting(gate) - drawing.region("diff")
+    drop_licons(drawing, pad)
+    found = problems(drawing, tmp_path, ring=False)
+    assert len(found) == 1
+    assert "has no dummy at its left end" in found[0] and "has its poly loose from every ptap" in found[0]
+
+
+def test_generated_array_with_its_right_dummy_diffusion_loose_fails(tmp_path):
+    built = mos_array.draw("real_sd", "nfet_01v8", 0.42, 0.15, fingers=2, rows=2)
+    drawing = built.drawing
+    gate = first_gate(drawing, last=True)
+    pieces = (drawing.region("diff") - drawing.region("poly")).merged().interacting(gate)
+    outer = max(pieces.each(), key=lambda piece: piece.bbox().left)
+    drop_licons(drawing, kdb.Region(outer))
+    found = problems(drawing, tmp_path, ring=False)
+    assert len(found) == 1
+    assert "has no dummy at its right end" in found[0] and "has its diffusion at" in found[0]
+    assert "its poly" not in found[0]
+
+
+def test_generated_array_turned_fails(tmp_path):
+    built = mos_array.draw("real_turned", "nfet_01v8", 0.42, 0.15, fingers=1)
+    built.drawing.top.transform(kdb.Trans(kdb.Trans.R270))
+    found = problems(built.drawing, tmp_path, ring=False)
+    assert len(found) == 3 and all("not a vertical finger" in problem for problem in found)
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_generated_ringed_array_passes_and_fails_with_a_gap(tmp_path, device):
+    drawing = ringed_array.draw(f"real_{device}", device, 0.42, 0.15, fingers=2, rows=2).drawing
+    assert problems(drawing, tmp_path) == []
+    ring = next(polygon for polygon in drawing.region("tap").merged().each() if polygon.holes())
+    hole = kdb.Polygon(list(ring.each_point_hole(0))).bbox()
+    middle = hole.center().y
+    gap = kdb.Box(hole.right - 10, middle - 150, ring.bbox().right + 10, middle + 150).to_dtype(drawing.layout.dbu)
+    for layer in ("tap", "li", "met1"):
+        cut(drawing, layer, gap)
+    found = problems(drawing, tmp_path)
+    assert len(found) == 1 and "open tap ring at" in found[0] and found[0].endswith("around 8 gate(s)")
+
+
 # files
 
 def test_missing_file_fails(tmp_path):
     found = layout_check.check_file(tmp_path / "absent.gds")
     assert found == [f"{tmp_path / 'absent.gds'}: no such file"]
+
+
+def test_folder_given_as_a_file_fails(tmp_path):
+    assert layout_check.check_file(tmp_path) == [f"{tmp_path}: not a file"]
 
 
 def test_empty_file_fails(tmp_path):
@@ -366,17 +547,19 @@ def test_guard_ring_gap_patch_opens_every_ring(tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "letra", copy / "letra", ignore=shutil.ignore_patterns("__pycache__"))
     patch = ROOT / "tests" / "faults" / "guard_ring_gap.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0]
     subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy, check=True)
     script = (
         "import sys\n"
-        "from letra.cells import guard_ring\n"
-        "from letra.layout import Drawing\n"
-        "built = guard_ring.draw('opened', 'ptap', 4, 3)\n"
-        "built.drawing.write(sys.argv[1])\n"
+        "from letra.cells import guard_ring, ringed_array\n"
+        "guard_ring.draw('opened', 'ptap', 4, 3).drawing.write(sys.argv[1])\n"
+        "ringed_array.draw('opened_array', 'nfet_01v8', 0.42, 0.15, fingers=2).drawing.write(sys.argv[2])\n"
     )
-    path = tmp_path / "opened.gds"
-    subprocess.run([sys.executable, "-c", script, str(path)], cwd=copy, check=True)
-    result = subprocess.run([sys.executable, "-m", "letra.layout_check", str(path)],
+    ring, array = tmp_path / "opened.gds", tmp_path / "opened_array.gds"
+    subprocess.run([sys.executable, "-c", script, str(ring), str(array)], cwd=copy, check=True)
+    result = subprocess.run([sys.executable, "-m", "letra.layout_check", str(ring), str(array)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
-    assert "open tap ring" in result.stdout
+    assert f"FAIL {ring}: opened: open tap ring" in result.stdout
+    assert f"FAIL {array}: opened_array: open tap ring at" in result.stdout
+    assert "layout_check: 2 of 2 file(s) failed" in result.stdout

@@ -1,23 +1,31 @@
 import importlib.util
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from letra import build as letra_build
+
 ROOT = Path(__file__).resolve().parent.parent
 WIRING = Path(__file__).parent / "cases" / "wiring"
 STANDIN_LIST = WIRING / "standin.toml"
 LIBRARY_LIST = ROOT / "letra" / "library" / "mos_array.toml"
 BENCH = ROOT / "benches" / "mos.sp"
-EXTRACTED_CELL = "letra_mos_nfet_01v8_multi"
-EXTRACTED = ROOT / "build" / "extracted" / f"{EXTRACTED_CELL}.spice"
+LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 
-spec = importlib.util.spec_from_file_location("mos_deck", ROOT / "benches" / "mos_deck.py")
-mos_deck = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(mos_deck)
+
+def load_generator(path, name="mos_deck"):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+mos_deck = load_generator(ROOT / "benches" / "mos_deck.py")
 
 VDD = 1.8
 VDS = mos_deck.VDS
@@ -28,6 +36,35 @@ SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
 """
+
+
+def kit_library():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    assert path.is_file(), f"{path} is missing"
+    return path
+
+
+def run_ngspice(folder, deck):
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        pytest.fail("ngspice is not on PATH")
+    output = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(output)
+    assert result.returncode == 0, output
+    assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output
+    return output
+
+
+def patched_generator(folder, patch):
+    """A copy of the deck generator with a planted bug applied."""
+    (folder / "benches").mkdir(parents=True)
+    shutil.copy(ROOT / "benches" / "mos_deck.py", folder / "benches")
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return load_generator(folder / "benches" / "mos_deck.py", f"mos_deck_{patch.stem}")
 
 
 # Stand-in ladder
@@ -113,15 +150,13 @@ def triode_loss(ladder, reference):
     return 100 * (1 - (nodes[3] / r3) / reference["id"])
 
 
-def run_deck(folder, cells, listing=STANDIN_LIST, netlists=None):
-    """Run the generated deck as signoff would, with models, cells and vdd prepended."""
+def run_deck(folder, cells, listing=STANDIN_LIST, generator=mos_deck):
+    """Run the generated deck as signoff would, with models, stand-in cells and vdd prepended."""
     deck = folder / "mos.sp"
-    assert mos_deck.main(["--cells", str(listing), "--out", str(deck)]) == 0
+    assert generator.main(["--cells", str(listing), "--out", str(deck)]) == 0
     lines = deck.read_text().splitlines()
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
-    assert kit.is_file(), kit
-    netlists = netlists or [WIRING / f"{cell['name']}.spice" for cell in cells]
-    head = [lines[0], f".lib {kit} tt"]
+    netlists = [WIRING / f"{cell['name']}.spice" for cell in cells]
+    head = [lines[0], f".lib {kit_library()} tt"]
     head += [f".include {netlist}" for netlist in netlists]
     head.append(f".param vdd={VDD}")
 
@@ -135,30 +170,30 @@ def run_deck(folder, cells, listing=STANDIN_LIST, netlists=None):
 
     run = folder / "run.sp"
     run.write_text("\n".join(head + body) + "\n")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    assert result.returncode == 0, output
-    assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output
-    return output
+    return run_ngspice(folder, run)
+
+
+def bench_figures(output):
+    """Figure and reference current of each cell, in the order the deck prints them."""
+    pattern = r"^(\w+): iref (\S+) A, iarray \S+ A\s*^wiring_loss_pct = (\S+)$"
+    found = re.findall(pattern, output, re.MULTILINE)
+    assert len(found) == len(re.findall(r"^wiring_loss_pct = ", output, re.MULTILINE)), output
+    return {name: dict(figure=float(figure), iref=float(iref)) for name, iref, figure in found}
 
 
 def read_run(output, cells):
-    figures = [float(value) for value in re.findall(r"^wiring_loss_pct = (\S+)$", output, re.MULTILINE)]
-    names = re.findall(r"^(\w+): iref \S+ A, iarray \S+ A$", output, re.MULTILINE)
-    assert names == [cell["name"] for cell in cells], output
-    assert len(figures) == len(cells), output
+    figures = bench_figures(output)
+    assert list(figures) == [cell["name"] for cell in cells], output
 
     results = {}
-    for index, (cell, figure) in enumerate(zip(cells, figures), 1):
+    for index, cell in enumerate(cells, 1):
         reference = {}
         for name in ("id", "gds", "gm", "gmbs"):
             pattern = rf"^@m\.xref{index}\.\S+\[{name}\] = (\S+)$"
             match = re.search(pattern, output, re.MULTILINE)
             assert match, f"no {name} for xref{index}"
             reference[name] = abs(float(match.group(1)))
-        results[cell["name"]] = dict(figure=figure, reference=reference)
+        results[cell["name"]] = dict(figure=figures[cell["name"]]["figure"], reference=reference)
     return results
 
 
@@ -170,14 +205,27 @@ def standin(tmp_path_factory):
 
 # Figure against the hand calculation
 
+def check_hand_calculation(cell, result):
+    ladder = read_ladder(cell)
+    figure = result["figure"]
+    reference = result["reference"]
+    assert figure == pytest.approx(triode_loss(ladder, reference), rel=0.005)
+    assert figure == pytest.approx(plain_loss(ladder, reference["id"]), rel=0.10)
+
+
 @pytest.mark.parametrize("cell", ["letra_mos_standin", "letra_mos_standin_under",
                                   "letra_mos_standin_over", "letra_mos_standin_p"])
 def test_figure_matches_hand_calculation(standin, cell):
-    ladder = read_ladder(cell)
-    figure = standin[cell]["figure"]
-    reference = standin[cell]["reference"]
-    assert figure == pytest.approx(triode_loss(ladder, reference), rel=0.005)
-    assert figure == pytest.approx(plain_loss(ladder, reference["id"]), rel=0.10)
+    check_hand_calculation(cell, standin[cell])
+
+
+def test_planted_pmos_sense_bug_misses_the_hand_calculation(tmp_path):
+    generator = patched_generator(tmp_path / "copy", WIRING / "pmos_sense.patch")
+    cells = generator.read_cells([STANDIN_LIST])
+    results = read_run(run_deck(tmp_path, cells, generator=generator), cells)
+    check_hand_calculation("letra_mos_standin", results["letra_mos_standin"])
+    with pytest.raises(AssertionError):
+        check_hand_calculation("letra_mos_standin_p", results["letra_mos_standin_p"])
 
 
 def test_figures_fall_on_the_side_of_the_limit_that_the_hand_calculation_gives(standin):
@@ -231,6 +279,8 @@ def test_kit_prefix_and_defaults(tmp_path):
     ("zero_width", r"zero_width\.toml: letra_mos_narrow needs a positive w"),
     ("zero_fingers", r"zero_fingers\.toml: letra_mos_empty_row needs a whole number of fingers"),
     ("twice", r"twice\.toml: letra_mos_same is listed twice"),
+    ("unknown_key", r"unknown_key\.toml: letra_mos_misspelt has unknown keys finger"),
+    ("other_generator", r"other_generator\.toml: letra_ring_ptap_small is drawn by 'guard_ring'"),
     ("missing", r"missing\.toml"),
 ])
 def test_bad_list_fails_and_keeps_the_old_deck(tmp_path, capsys, case, message):
@@ -271,7 +321,7 @@ def spice_number(text, where):
 
 
 def read_netlist(path, cell):
-    """Ports, resistors and MOS devices of one subcircuit of a flat netlist."""
+    """Ports, resistors and kit MOS devices of one subcircuit of a flat netlist."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -297,8 +347,14 @@ def read_netlist(path, cell):
                 break
         elif keyword[0] == "r" and len(words) >= 4:
             resistors.append((words[1], words[2], spice_number(words[3], where)))
-        elif keyword[0] in "xm" and len(words) >= 6 and words[5].startswith("sky130_fd_pr__"):
-            devices.append(dict(zip(("d", "g", "s", "b"), words[1:5])))
+        elif keyword[0] in "xm" and len(words) >= 6 and words[5].startswith(mos_deck.PREFIX):
+            values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            if "w" not in values or "l" not in values:
+                raise NetlistError(f"{where}: {words[0]} has no w or l")
+            device = dict(zip(("d", "g", "s", "b"), words[1:5]), model=words[5],
+                          w=spice_number(values["w"], where), l=spice_number(values["l"], where),
+                          m=int(spice_number(values.get("m", "1"), where)))
+            devices.append(device)
         elif keyword[0] == "c" or keyword.startswith("."):
             continue
         else:
@@ -357,24 +413,43 @@ def resistance_to(resistors, port, targets):
 
 
 def strap_resistance(ports, resistors, devices):
-    """Series resistance on D and S, with the drains and the sources of the active fingers each shorted."""
+    """Series resistance on D and S, with the drains and the sources of the active fingers each shorted.
+
+    Magic names either diffusion of a finger first, so each finger's ends are sorted by net here.
+    Shorting the finger ends gives a lower bound of the strap, as every finger then sees the same bias.
+    """
     drain, gate, source = ports[:3]
     active = [device for device in devices if net_of(device["g"]) == gate]
     if not active:
         raise NetlistError(f"no device has its gate on {gate}")
+    drains, sources = set(), set()
     for device in active:
-        if net_of(device["d"]) != drain or net_of(device["s"]) != source:
+        ends = {net_of(device["d"]): device["d"], net_of(device["s"]): device["s"]}
+        if set(ends) != {drain, source}:
             raise NetlistError(f"device {device} is not between {drain} and {source}")
-    drains = {device["d"] for device in active}
-    sources = {device["s"] for device in active}
-    return resistance_to(resistors, drain, drains), resistance_to(resistors, source, sources), len(active)
+        drains.add(ends[drain])
+        sources.add(ends[source])
+    return resistance_to(resistors, drain, drains), resistance_to(resistors, source, sources), active
 
 
 def test_strap_resistance_of_the_standin():
     # Shorting the drains shorts R2 and shorting the sources shorts R4, which leaves R1 and R3.
     ports, resistors, devices = read_netlist(WIRING / "letra_mos_standin.spice", "letra_mos_standin")
     assert ports == ["D", "G", "S", "B"]
-    assert strap_resistance(ports, resistors, devices) == (pytest.approx(2.0), pytest.approx(1.0), 2)
+    drain, source, active = strap_resistance(ports, resistors, devices)
+    assert (drain, source) == (pytest.approx(2.0), pytest.approx(1.0))
+    assert [(device["w"], device["l"], device["m"]) for device in active] == [(2.0, 0.15, 4)] * 2
+
+
+def test_strap_resistance_with_a_finger_listed_source_first():
+    resistors = [("D", "D__1", 3.0), ("D", "D__2", 3.0), ("S", "S__1", 5.0), ("S__1", "S__2", 7.0)]
+    devices = [dict(d="D__1", g="G__1", s="S__1", b="B"), dict(d="S__2", g="G", s="D__2", b="B")]
+    drain, source, active = strap_resistance(["D", "G", "S", "B"], resistors, devices)
+    assert (drain, source, len(active)) == (pytest.approx(1.5), pytest.approx(5.0), 2)
+
+    devices.append(dict(d="D__1", g="G", s="B__1", b="B"))
+    with pytest.raises(NetlistError, match="is not between D and S"):
+        strap_resistance(["D", "G", "S", "B"], resistors, devices)
 
 
 def test_strap_resistance_of_a_mesh():
@@ -397,28 +472,172 @@ def test_bad_netlist(case, message):
         read_netlist(WIRING / "bad" / f"{case}.spice", "letra_mos_standin")
 
 
-@pytest.mark.skipif(not EXTRACTED.exists(),
-                    reason=f"{EXTRACTED.relative_to(ROOT)} is absent; signoff extract writes it")
-def test_extracted_cell_against_strap_estimate(tmp_path):
-    (cell,) = [cell for cell in mos_deck.read_cells([LIBRARY_LIST]) if cell["name"] == EXTRACTED_CELL]
-    listing = tmp_path / "cell.toml"
-    listing.write_text("[[cell]]\n" + "".join(f"{key} = {value!r}\n".replace("'", '"')
-                                              for key, value in cell.items()))
-    (result,) = read_run(run_deck(tmp_path, [cell], listing, [EXTRACTED]), [cell]).values()
+# Second method on freshly drawn and extracted cells
+#
+# The library's mos_array cells are drawn into a scratch root, extracted by signoff with
+# resistance, and run through the mos bench at tt by signoff sim. The estimate takes the
+# strap resistance from the extracted netlist and R_on from the kit device alone:
+#
+#   loss = 100 * (R_D + R_S) / (R_D + R_S + R_on)
+#
+# It ignores how the triode curve bends and how current spreads along the straps, so it is
+# held to a factor of 1.5 either way. A factor-2 error or a swapped VDS falls outside.
 
-    drain, source, fingers = strap_resistance(*read_netlist(EXTRACTED, EXTRACTED_CELL))
-    assert fingers == cell["fingers"] * cell["rows"]
-    on = VDS / result["reference"]["id"]
-    estimate = 100 * (drain + source) / (drain + source + on)
-    print(f"{EXTRACTED_CELL}: R_D {drain:.4g} ohm, R_S {source:.4g} ohm, R_on {on:.4g} ohm, "
-          f"estimate {estimate:.4g} %, bench {result['figure']:.4g} % (tt)")
-    assert 1 / 1.5 < result["figure"] / estimate < 1.5
+LIBRARY_CELLS = [cell["name"] for cell in mos_deck.read_cells([LIBRARY_LIST])]
+SECOND_METHOD_TOLERANCE = 1.5
+
+
+def run_tool(command, folder, codes=(0,)):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        pytest.fail(f"{command[0]} is not on PATH")
+    output = result.stdout + result.stderr
+    assert result.returncode in codes, f"{' '.join(command)} exited {result.returncode}:\n{output}"
+    return output
+
+
+def write_config(root, cells, deck):
+    lines = [
+        f'include = "{LIMITS}"',
+        'name = "mos-second-method"',
+        "",
+        "[library]",
+        'layout = "build/gds/{cell}.gds"',
+        'schematic = "build/spice/{cell}.spice"',
+        'parasitics = "rc"',
+        "",
+    ]
+    for cell in cells:
+        lines += ["[[cell]]", f'name = "{cell}"', ""]
+    lines += ["[[bench]]", 'name = "mos"', f'deck = "{deck.name}"', ""]
+    config = root / "config.toml"
+    config.write_text("\n".join(lines))
+    return config
+
+
+def signoff_bench(root, cells, generator=mos_deck):
+    """Bench figures of the cells already drawn under root, from signoff sim at tt."""
+    listing = root / "cells.toml"
+    entries = [cell for cell in mos_deck.read_cells([LIBRARY_LIST]) if cell["name"] in cells]
+    listing.write_text("".join("[[cell]]\n" + "".join(f"{key} = {value!r}\n".replace("'", '"')
+                                                       for key, value in entry.items()) + "\n"
+                               for entry in entries))
+    deck = root / "mos.sp"
+    assert generator.main(["--cells", str(listing), "--out", str(deck)]) == 0
+    config = write_config(root, cells, deck)
+
+    # signoff sim exits 1 when a figure misses its row, which is no fault of the run itself
+    output = run_tool(["signoff", "sim", config.name, "mos", "--corner", "tt"], root, codes=(0, 1))
+    assert re.search(r"^mos tt: wiring_loss_pct=", output, re.MULTILINE), output
+    match = re.search(r"runs in (\S+)$", output, re.MULTILINE)
+    assert match, f"signoff sim names no run folder:\n{output}"
+    log = root / match.group(1) / "mos" / "tt" / "run.log"
+    assert log.is_file(), f"{log} is missing after signoff sim:\n{output}"
+    text = log.read_text()
+    assert not re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE), log
+    figures = bench_figures(text)
+    assert list(figures) == cells, log
+    return figures
+
+
+def kit_on_resistance(folder, devices):
+    """R_on of each kit device alone, gate at VDD and VDS 0.1 V, tt at 27 C, from one ngspice run."""
+    lines = ["kit devices alone at full gate drive and VDS 0.1 V", f".lib {kit_library()} tt", ".temp 27",
+             f"vhigh high 0 {VDD}"]
+    for index, device in enumerate(devices, 1):
+        size = f"w={device['w']:g} l={device['l']:g} m={device['m']}"
+        if "pfet" in device["model"]:
+            lines += [f"vd{index} d{index} 0 {VDD - VDS:g}", f"x{index} d{index} 0 high high {device['model']} {size}"]
+        else:
+            lines += [f"vd{index} d{index} 0 {VDS:g}", f"x{index} d{index} high 0 0 {device['model']} {size}"]
+    lines += [".control", "op"]
+    lines += [f'echo "current{index} = $&i(vd{index})"' for index in range(1, len(devices) + 1)]
+    lines += [".endc", ".end", ""]
+    deck = folder / "kit.sp"
+    deck.write_text("\n".join(lines))
+    output = run_ngspice(folder, deck)
+
+    resistances = []
+    for index, device in enumerate(devices, 1):
+        match = re.search(rf"^current{index} = (\S+)$", output, re.MULTILINE)
+        assert match, f"no current for {device['model']} in {deck}"
+        current = float(match.group(1))
+        # Drain current flows into an NMOS out of vd, and out of a PMOS into vd
+        assert (current > 0) == ("pfet" in device["model"]), (device, current)
+        resistances.append(VDS / abs(current))
+    return resistances
+
+
+def strap_estimate(netlist, cell):
+    drain, source, active = strap_resistance(*read_netlist(netlist, cell))
+    sizes = {(device["model"], device["w"], device["l"]) for device in active}
+    assert len(sizes) == 1, f"{cell} has fingers of several sizes: {sizes}"
+    (model, w, l), = sizes
+    return dict(drain=drain, source=source, model=model, w=w, l=l, m=sum(device["m"] for device in active))
+
+
+def agrees(figure, estimate):
+    return 1 / SECOND_METHOD_TOLERANCE < figure / estimate < SECOND_METHOD_TOLERANCE
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    root = tmp_path_factory.mktemp("extracted")
+    entries = [entry for entry in letra_build.read_library() if entry["name"] in LIBRARY_CELLS]
+    assert [entry["name"] for entry in entries] == LIBRARY_CELLS
+    letra_build.build(entries, root / "build")
+
+    figures = signoff_bench(root, LIBRARY_CELLS)
+    write_config(root, LIBRARY_CELLS, root / "mos.sp")
+    run_tool(["signoff", "extract", "config.toml", *LIBRARY_CELLS], root)
+    straps = {}
+    for cell in LIBRARY_CELLS:
+        netlist = root / "build" / "extracted" / f"{cell}.spice"
+        assert netlist.is_file(), f"signoff extract wrote no {netlist}"
+        straps[cell] = strap_estimate(netlist, cell)
+    on = kit_on_resistance(root, list(straps.values()))
+    for cell, resistance in zip(LIBRARY_CELLS, on):
+        straps[cell]["on"] = resistance
+    return dict(root=root, figures=figures, straps=straps)
+
+
+@pytest.mark.parametrize("cell", LIBRARY_CELLS)
+def test_extracted_cell_against_strap_estimate(extracted, cell):
+    (entry,) = [entry for entry in mos_deck.read_cells([LIBRARY_LIST]) if entry["name"] == cell]
+    strap = extracted["straps"][cell]
+    bench = extracted["figures"][cell]
+    assert strap["m"] == entry["fingers"] * entry["rows"]
+    assert (strap["w"], strap["l"]) == (pytest.approx(entry["w"]), pytest.approx(entry["l"]))
+
+    wire = strap["drain"] + strap["source"]
+    estimate = 100 * wire / (wire + strap["on"])
+    print(f"{cell}: R_D {strap['drain']:.4g} ohm, R_S {strap['source']:.4g} ohm, R_on {strap['on']:.4g} ohm, "
+          f"estimate {estimate:.4g} %, bench {bench['figure']:.4g} % (tt)")
+
+    # The bench's reference is the same kit device, though signoff takes the models from another file of the kit.
+    assert VDS / abs(bench["iref"]) == pytest.approx(strap["on"], rel=0.02)
+    assert agrees(bench["figure"], estimate), (bench["figure"], estimate)
+
+
+@pytest.mark.parametrize("patch", ["pmos_sense", "double_reference"])
+def test_planted_bug_misses_the_strap_estimate(extracted, tmp_path, patch):
+    cell = "letra_mos_pfet_01v8_multi"
+    generator = patched_generator(tmp_path / "copy", WIRING / f"{patch}.patch")
+    root = tmp_path / "root"
+    shutil.copytree(extracted["root"] / "build" / "gds", root / "build" / "gds")
+    shutil.copytree(extracted["root"] / "build" / "spice", root / "build" / "spice")
+    figure = signoff_bench(root, [cell], generator)[cell]["figure"]
+
+    strap = extracted["straps"][cell]
+    wire = strap["drain"] + strap["source"]
+    estimate = 100 * wire / (wire + strap["on"])
+    assert agrees(extracted["figures"][cell]["figure"], estimate)
+    assert not agrees(figure, estimate), (figure, estimate)
 
 
 # Committed deck
 
-@pytest.mark.xfail(not LIBRARY_LIST.exists(), strict=False,
-                   reason="letra/library/mos_array.toml is not written yet")
 def test_committed_deck_is_current():
     cells = mos_deck.read_cells([LIBRARY_LIST])
     assert BENCH.read_text() == mos_deck.deck(cells, ["letra/library/mos_array.toml"])

@@ -91,6 +91,33 @@ def test_copy_with_one_poly_shape_left_out_passes(tmp_path, capsys):
     assert code == 0
 
 
+def test_copy_with_one_poly_shape_moved_by_one_grid_step_passes(tmp_path, capsys):
+    shapes = kit_shapes(*INVERTER)
+    polygons = list(shapes["poly"].each())
+    shapes["poly"] = kdb.Region(polygons[1:]) + kdb.Region(polygons[0]).moved(5, 0)
+    path = write_copy(tmp_path / "moved.gds", shapes)
+    code, out = run(capsys, path)
+    assert code == 0 and f"pass {path}" in out
+
+
+def test_copy_placed_as_a_child_cell_fails(tmp_path, capsys):
+    shapes = kit_shapes(*INVERTER)
+    layout = kdb.Layout()
+    layout.dbu = rules.DBU
+    child = layout.create_cell("letra_inner")
+    for layer in COPIED:
+        child.shapes(layout.layer(*rules.layer(layer))).insert(shapes[layer])
+    top = layout.create_cell("letra_outer")
+    top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(kdb.Trans.R180, 9000, 4000)))
+    top.shapes(layout.layer(*rules.layer("met1"))).insert(kdb.Box(-3000, -3000, -2000, -2000))
+    path = tmp_path / "nested.gds"
+    layout.write(str(path))
+    code, out = run(capsys, path)
+    assert code == 1
+    assert f"FAIL {path}: letra_inner equals the kit cell sky130_fd_sc_hd__inv_1" in out
+    assert "letra_outer equals" not in out
+
+
 def test_copy_without_met1_passes(tmp_path, capsys):
     path = write_copy(tmp_path / "no_met1.gds", kit_shapes(*INVERTER), layers=("diff", "tap", "poly"))
     code, _ = run(capsys, path)
@@ -164,11 +191,13 @@ def test_unset_pdk_root_fails(tmp_path, capsys, monkeypatch):
     assert code == 1 and "PDK_ROOT is not set" in out
 
 
-@pytest.mark.parametrize("content, message", [(None, "no such file"), (b"", "file is empty"),
+@pytest.mark.parametrize("content, message", [(None, "no such file"), ("folder", "not a file"), (b"", "file is empty"),
                                               (b"\x00\x06\x00\x02\x02\x58garbled", "can't be read as a layout")])
 def test_bad_gds_fails(tmp_path, capsys, content, message):
     path = tmp_path / "bad.gds"
-    if content is not None:
+    if content == "folder":
+        path.mkdir()
+    elif content is not None:
         path.write_bytes(content)
     ring = tmp_path / "ring.gds"
     guard_ring.draw("letra_ring", "ptap", 4, 3).drawing.write(ring)
