@@ -1,4 +1,4 @@
-"""Closed tap rings and end dummies, checked on the shapes of a GDS."""
+"""Closed tap rings, their joins to the taps they hold, and end dummies, checked on the shapes of a GDS."""
 
 import argparse
 import sys
@@ -19,6 +19,16 @@ taken as a ring cell, and its tap must be one closed ring. A closed tap ring
 that holds no gate, such as the outer ring of a double ring, must be closed on
 li and met1 too.
 
+Every tap inside a closed ring that has the ring's type (a ptap in a ptap ring,
+an ntap in an ntap ring) must be on the ring's net through licon, li, mcon and
+metal. Wells and substrate don't count here, because LVS joins a ring to its
+inner taps through them and so never sees a missing bridge. A tap is judged
+against the innermost ring that holds it, and a closed ring inside another one
+is a ring of its own, so it need not join the outer ring. A ring or an inner
+tap covered by neither nsdm nor psdm fails, because its type can't be told.
+One line is printed for every ring checked, with the count of inner taps
+joined.
+
 Fingers must run vertically (poly crossing the diffusion from bottom to top),
 so a row is a set of gates whose extents in y overlap, ordered by x. A gate
 that runs the other way fails, because its row can't be read. Cells are read
@@ -26,7 +36,7 @@ from the GDS layers alone.
 
 Run it on the ringed arrays and the ring cells. Bare MOS arrays carry no ring
 by design, so pass --no-ring for them, which keeps the dummy rule and drops the
-ring rule (a cell with no gate then fails, because nothing is left to check).
+ring rules (a cell with no gate then fails, because nothing is left to check).
 Exit status is 0 only when every file passes."""
 
 CONDUCTORS = ("sd", "tap", "poly", "li", "met1", "met2", "met3")
@@ -180,12 +190,12 @@ def ring_cell(shapes):
     return check_ring(shapes, taps[0], holes(taps[0]), "its opening")
 
 
-def enclosing_ring(taps, gate):
-    """Index of the closed tap polygon with the smallest outline that holds the gate, or None."""
+def enclosing_ring(taps, region):
+    """Index of the closed tap polygon with the smallest outline that holds the region, or None."""
     best, least = None, None
     for number, polygon in enumerate(taps):
         outline = hull(polygon)
-        if polygon.holes() == 0 or not (gate - outline).is_empty():
+        if polygon.holes() == 0 or not (region - outline).is_empty():
             continue
         if least is None or outline.area() < least:
             best, least = number, outline.area()
@@ -275,12 +285,70 @@ def check_dummies(shapes, gates):
     return problems
 
 
-def check_cell(layout, cell, ring=True):
+def check_bridges(shapes, notes):
+    """Every inner tap of a closed ring's own type must be on the ring's net without wells or substrate."""
+    taps = list(shapes.layers["tap"].each())
+    inside = {}
+    for polygon in taps:
+        # a closed ring inside another one is a ring of its own, judged by itself
+        if polygon.holes():
+            continue
+        number = enclosing_ring(taps, kdb.Region(polygon))
+        if number is not None:
+            inside.setdefault(number, []).append(polygon)
+
+    problems = []
+    for number, ring in enumerate(taps):
+        if not ring.holes():
+            continue
+        where = shapes.span(ring.bbox())
+        kind = shapes.implant(kdb.Region(ring))
+        if kind is None:
+            problems.append(f"the tap ring at {where} is covered by neither nsdm nor psdm, "
+                            f"so its inner taps can't be judged")
+            notes.append(f"tap ring at {where} has no select implant: FAIL")
+            continue
+        tap = kind + "tap"
+        ring_net = shapes.net_at("tap", interior_point(ring))
+        if ring_net is None:
+            problems.append(f"the net of the {tap} ring at {where} can't be traced")
+            notes.append(f"{tap} ring at {where} has no net: FAIL")
+            continue
+        held = sorted(inside.get(number, []), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+        own, loose, found = [], [], []
+        for polygon in held:
+            inner = shapes.implant(kdb.Region(polygon))
+            if inner is None:
+                found.append(f"the tap at {shapes.span(polygon.bbox())} inside the {tap} ring at {where} is "
+                             f"covered by neither nsdm nor psdm, so it can't be told whether it must join the ring")
+                continue
+            if inner != kind:
+                continue
+            own.append(polygon)
+            if shapes.net_at("tap", interior_point(polygon)) != ring_net:
+                loose.append(polygon)
+                found.append(f"the {tap} at {shapes.span(polygon.bbox())} inside the {tap} ring at {where} "
+                             f"is not joined to the ring through licon, li, mcon and metal")
+        problems += found
+        verdict = "FAIL" if found else "pass"
+        if own:
+            joined = len(own) - len(loose)
+            notes.append(f"{tap} ring at {where} joins {joined} of {len(own)} inner {tap}(s): {verdict}")
+        else:
+            notes.append(f"{tap} ring at {where} holds no inner {tap}: {verdict}")
+    return problems
+
+
+def check_cell(layout, cell, ring=True, notes=None):
+    """Problems of one cell; with the ring rule on, one line for every closed ring goes to notes."""
+    if notes is None:
+        notes = []
     shapes = CellShapes(layout, cell)
     if not shapes.gates:
         if not ring:
             return ["holds no MOS gate (poly over diff), and --no-ring leaves nothing to check"]
-        return ring_cell(shapes)
+        problems = ring_cell(shapes)
+        return problems or check_bridges(shapes, notes)
     problems = check_fingers(shapes, shapes.gates)
     if problems:
         return problems
@@ -299,11 +367,13 @@ def check_cell(layout, cell, ring=True):
             problems += check_ring(shapes, tap, holes(tap), "its opening")
     if outside:
         problems += check_dummies(shapes, outside)
-    return problems
+    return problems + check_bridges(shapes, notes)
 
 
-def check_file(path, ring=True):
-    """Problems found in every top cell of one GDS, each naming the file and the cell."""
+def check_file(path, ring=True, notes=None):
+    """Problems found in every top cell of one GDS, each naming the file and the cell; ring lines go to notes."""
+    if notes is None:
+        notes = []
     try:
         layout = read_layout(path)
     except LayoutError as error:
@@ -314,7 +384,9 @@ def check_file(path, ring=True):
         if top.bbox().empty():
             problems.append(f"{path}: {top.name}: the cell is empty")
             continue
-        problems += [f"{path}: {top.name}: {problem}" for problem in check_cell(layout, top, ring)]
+        lines = []
+        problems += [f"{path}: {top.name}: {problem}" for problem in check_cell(layout, top, ring, lines)]
+        notes += [f"{path}: {top.name}: {line}" for line in lines]
     return problems
 
 
@@ -327,7 +399,10 @@ def main(argv=None):
 
     failed = 0
     for path in args.gds:
-        problems = check_file(path, ring=not args.no_ring)
+        notes = []
+        problems = check_file(path, ring=not args.no_ring, notes=notes)
+        for note in notes:
+            print(f"ring {note}")
         if problems:
             failed += 1
             for problem in problems:

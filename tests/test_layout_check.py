@@ -355,6 +355,160 @@ def test_wide_inner_ring_holds_the_gates(tmp_path, inner_first):
     assert len(found) == 1 and "open met1 ring" in found[0] and found[0].endswith("around 5 gate(s)")
 
 
+# taps inside a ring
+
+ROOMY = 2.0
+
+
+def roomy(name, tap="ptap"):
+    """A test array in a ring with room for taps between them; returns the drawing, the ring and the array box."""
+    drawing = Drawing(name)
+    box, ties = draw_array(drawing, fingers=2, implant="nsdm" if tap == "ptap" else "psdm")
+    placed = guard_ring.ring(drawing, tap, box.left, box.bottom, box.right, box.top, clearance=ROOMY)
+    tie(drawing, ties, placed.inner)
+    return drawing, placed, box
+
+
+def inner_tap(drawing, x, y, implant="psdm", join=None, reach=0.1):
+    """A 1 by 0.4 um tap island at (x, y) with a licon under an li pad, run on li into join's left edge if given."""
+    drawing.rect("tap", x, y, x + 1.0, y + 0.4)
+    if implant:
+        drawing.rect(implant, x - 0.125, y - 0.125, x + 1.125, y + 0.525)
+    drawing.rect("licon", x + 0.4, y + 0.115, x + 0.57, y + 0.285)
+    drawing.rect("li", x + 0.3, y + 0.05, x + 0.67, y + 0.35)
+    if join is not None:
+        drawing.rect("li", join.left - reach, y + 0.05, x + 0.67, y + 0.35)
+    return f"({x:.3f}, {y:.3f}) to ({x + 1.0:.3f}, {y + 0.4:.3f}) um"
+
+
+def ring_span(placed):
+    box = placed.tap_outer
+    return f"({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f}) um"
+
+
+def checked(drawing, tmp_path):
+    notes = []
+    found = layout_check.check_file(write(drawing, tmp_path), notes=notes)
+    return found, notes
+
+
+@pytest.mark.parametrize("reach, passes", [(0.0, True), (-0.005, False)])
+def test_inner_tap_bridge_that_just_reaches_the_ring(tmp_path, reach, passes):
+    drawing, placed, box = roomy("bridge_reach")
+    where = inner_tap(drawing, box.left, box.bottom - 1.5, join=placed.inner, reach=reach)
+    found, notes = checked(drawing, tmp_path)
+    if passes:
+        assert found == []
+        assert notes[0].endswith(f"ptap ring at {ring_span(placed)} joins 1 of 1 inner ptap(s): pass")
+    else:
+        assert len(found) == 1
+        assert found[0].endswith(f"the ptap at {where} inside the ptap ring at {ring_span(placed)} "
+                                 f"is not joined to the ring through licon, li, mcon and metal")
+        assert notes[0].endswith("joins 0 of 1 inner ptap(s): FAIL")
+
+
+def test_inner_tap_joined_on_met1_passes(tmp_path):
+    drawing, placed, box = roomy("bridge_met1")
+    x, y = box.left, box.bottom - 1.5
+    inner_tap(drawing, x, y)
+    drawing.rect("mcon", x + 0.4, y + 0.115, x + 0.57, y + 0.285)
+    drawing.rect("met1", placed.inner.left - 0.1, y + 0.02, x + 0.7, y + 0.38)
+    found, notes = checked(drawing, tmp_path)
+    assert found == [] and notes[0].endswith("joins 1 of 1 inner ptap(s): pass")
+
+
+@pytest.mark.parametrize("tap, implant, required", [
+    ("ptap", "nsdm", False), ("ptap", "psdm", True), ("ntap", "psdm", False), ("ntap", "nsdm", True)])
+def test_only_inner_taps_of_the_ring_type_must_join(tmp_path, tap, implant, required):
+    # the ntap ring fills its nwell over the loose tap, and that well must not count as a join
+    drawing, placed, box = roomy("other_type", tap=tap)
+    where = inner_tap(drawing, box.left, box.bottom - 1.5, implant=implant)
+    found, notes = checked(drawing, tmp_path)
+    if required:
+        assert len(found) == 1 and found[0].endswith(f"the {tap} at {where} inside the {tap} ring at "
+                                                     f"{ring_span(placed)} is not joined to the ring through "
+                                                     f"licon, li, mcon and metal")
+        assert notes[0].endswith(f"joins 0 of 1 inner {tap}(s): FAIL")
+    else:
+        assert found == []
+        assert notes[0].endswith(f"{tap} ring at {ring_span(placed)} holds no inner {tap}: pass")
+
+
+@pytest.mark.parametrize("loose_first", [True, False])
+@pytest.mark.parametrize("loose_side", ["left", "right"])
+def test_two_inner_taps_with_one_loose_fail(tmp_path, loose_first, loose_side):
+    drawing, placed, box = roomy("one_of_two")
+    y = box.bottom - 1.5
+    spots = {"left": box.left, "right": box.right - 1.0}
+    order = [(loose_side, None), ("right" if loose_side == "left" else "left", placed.inner)]
+    if not loose_first:
+        order.reverse()
+    where = {}
+    for side, join in order:
+        if join is not None and side == "right":
+            # the right tap joins the right side of the ring, so its li does not cross the left tap
+            where[side] = inner_tap(drawing, spots[side], y)
+            drawing.rect("li", spots[side] + 0.3, y + 0.05, placed.inner.right + 0.1, y + 0.35)
+        else:
+            where[side] = inner_tap(drawing, spots[side], y, join=join)
+    found, notes = checked(drawing, tmp_path)
+    assert len(found) == 1
+    assert f"the ptap at {where[loose_side]} inside the ptap ring" in found[0]
+    assert notes[0].endswith("joins 1 of 2 inner ptap(s): FAIL")
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_inner_taps_are_judged_by_the_innermost_ring(tmp_path, inner_first):
+    drawing = Drawing("nested_taps")
+    box, ties = draw_array(drawing, fingers=2)
+    order = [("inner", ROOMY), ("outer", 5.0)]
+    if not inner_first:
+        order.reverse()
+    placed = {name: guard_ring.ring(drawing, "ptap", box.left, box.bottom, box.right, box.top, clearance=clearance)
+              for name, clearance in order}
+    tie(drawing, ties, placed["inner"].inner)
+    inner_tap(drawing, box.left, box.bottom - 1.5, join=placed["inner"].inner)
+    between = inner_tap(drawing, box.left, box.bottom - 4.0)
+    found, notes = checked(drawing, tmp_path)
+
+    # the rings are not joined to each other, and the tap inside the inner one needs only that one
+    assert len(found) == 1
+    assert found[0].endswith(f"the ptap at {between} inside the ptap ring at {ring_span(placed['outer'])} "
+                             f"is not joined to the ring through licon, li, mcon and metal")
+    lines = sorted(note.split(": ", 2)[2] for note in notes)
+    assert lines == sorted([f"ptap ring at {ring_span(placed['inner'])} joins 1 of 1 inner ptap(s): pass",
+                            f"ptap ring at {ring_span(placed['outer'])} joins 0 of 1 inner ptap(s): FAIL"])
+
+
+def test_inner_tap_with_no_select_implant_fails(tmp_path):
+    drawing, placed, box = roomy("untyped_tap")
+    where = inner_tap(drawing, box.left, box.bottom - 1.5, implant=None, join=placed.inner)
+    found, notes = checked(drawing, tmp_path)
+    assert len(found) == 1
+    assert found[0].endswith(f"the tap at {where} inside the ptap ring at {ring_span(placed)} is covered by "
+                             f"neither nsdm nor psdm, so it can't be told whether it must join the ring")
+    assert notes[0].endswith("holds no inner ptap: FAIL")
+
+
+def test_ring_whose_net_cannot_be_traced_fails(tmp_path, monkeypatch):
+    drawing, placed, box = roomy("untraced")
+    inner_tap(drawing, box.left, box.bottom - 1.5, join=placed.inner)
+    monkeypatch.setattr(layout_check.CellShapes, "net_at", lambda shapes, layer, point: None)
+    found, notes = checked(drawing, tmp_path)
+    assert found[-1].endswith(f"the net of the ptap ring at {ring_span(placed)} can't be traced")
+    assert notes[0].endswith("has no net: FAIL")
+
+
+def test_ring_with_no_select_implant_fails(tmp_path):
+    drawing, placed, box = roomy("untyped_ring")
+    inner_tap(drawing, box.left, box.bottom - 1.5, join=placed.inner)
+    drawing.top.shapes(drawing.layer_index("psdm")).clear()
+    found, notes = checked(drawing, tmp_path)
+    assert any(problem.endswith(f"the tap ring at {ring_span(placed)} is covered by neither nsdm nor psdm, "
+                                f"so its inner taps can't be judged") for problem in found)
+    assert notes[0].endswith(f"tap ring at {ring_span(placed)} has no select implant: FAIL")
+
+
 # bare arrays
 
 def body_tap(drawing, box, ties):
@@ -478,6 +632,43 @@ def test_generated_ringed_array_passes_and_fails_with_a_gap(tmp_path, device):
     assert len(found) == 1 and "open tap ring at" in found[0] and found[0].endswith("around 8 gate(s)")
 
 
+def tap_spans(drawing, box):
+    """Tap polygons inside a box, each as the check prints its span."""
+    dbu = drawing.layout.dbu
+    inside = drawing.region("tap").merged() & kdb.Region(box.to_itype(dbu))
+    boxes = sorted((polygon.bbox() for polygon in inside.each()), key=lambda b: (b.left, b.bottom))
+    return [f"({b.left * dbu:.3f}, {b.bottom * dbu:.3f}) to ({b.right * dbu:.3f}, {b.top * dbu:.3f}) um"
+            for b in boxes]
+
+
+BRIDGED = [("nfet_01v8", 0.42, 0.15, 2, 1, "ptap"), ("pfet_01v8", 1.0, 0.15, 3, 2, "ntap"),
+           ("pfet_g5v0d10v5", 2.0, 0.5, 4, 2, "ntap")]
+
+
+@pytest.mark.parametrize("device, w, l, fingers, rows, tap", BRIDGED)
+def test_generated_ringed_array_joins_its_body_taps(tmp_path, device, w, l, fingers, rows, tap):
+    drawing = ringed_array.draw(f"bridged_{device}", device, w, l, fingers=fingers, rows=rows).drawing
+    found, notes = checked(drawing, tmp_path)
+    assert found == []
+    assert len(notes) == 1 and notes[0].endswith(f"joins {rows + 1} of {rows + 1} inner {tap}(s): pass")
+
+
+@pytest.mark.parametrize("device, w, l, fingers, rows, tap", BRIDGED)
+def test_generated_ringed_array_without_its_bridge_fails(tmp_path, device, w, l, fingers, rows, tap):
+    # the cell as ringed_array draws it, less the met1 join from B to the ring
+    drawing = Drawing(f"unbridged_{device}")
+    placed = mos_array.place(drawing, device, w, l, fingers=fingers, rows=rows)
+    placed_ring = guard_ring.around(drawing, placed, tap, thick=device.endswith("g5v0d10v5"))
+    found, notes = checked(drawing, tmp_path)
+    spans = tap_spans(drawing, placed.bbox)
+    assert len(spans) == rows + 1
+    assert found == [f"{tmp_path / drawing.name}.gds: {drawing.name}: the {tap} at {span} inside the {tap} ring at "
+                     f"{ring_span(placed_ring)} is not joined to the ring through licon, li, mcon and metal"
+                     for span in spans]
+    assert notes == [f"{tmp_path / drawing.name}.gds: {drawing.name}: {tap} ring at {ring_span(placed_ring)} "
+                     f"joins 0 of {rows + 1} inner {tap}(s): FAIL"]
+
+
 # files
 
 def test_missing_file_fails(tmp_path):
@@ -535,6 +726,23 @@ def test_command_exits_zero_only_when_every_file_passes(tmp_path, capsys):
     assert sorted(tmp_path.iterdir()) == before
 
 
+def test_command_prints_a_line_for_every_ring(tmp_path, capsys):
+    good = write(ringed_array.draw("bridged", "nfet_01v8", 0.42, 0.15, fingers=2).drawing, tmp_path)
+    drawing = Drawing("unbridged")
+    placed = mos_array.place(drawing, "nfet_01v8", 0.42, 0.15, fingers=2)
+    placed_ring = guard_ring.around(drawing, placed, "ptap")
+    bad = write(drawing, tmp_path)
+
+    assert layout_check.main([str(good), str(bad)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    span = ring_span(placed_ring)
+    assert lines[0] == f"ring {good}: bridged: ptap ring at {span} joins 2 of 2 inner ptap(s): pass"
+    assert lines[1] == f"pass {good}"
+    assert lines[2] == f"ring {bad}: unbridged: ptap ring at {span} joins 0 of 2 inner ptap(s): FAIL"
+    assert all(line.startswith(f"FAIL {bad}: unbridged: the ptap at") for line in lines[3:5])
+    assert lines[5:] == ["layout_check: 1 of 2 file(s) failed"]
+
+
 def test_command_without_files_is_refused(capsys):
     with pytest.raises(SystemExit) as stop:
         layout_check.main([])
@@ -543,12 +751,18 @@ def test_command_without_files_is_refused(capsys):
 
 # fault patch
 
-def test_guard_ring_gap_patch_opens_every_ring(tmp_path):
+def patched_copy(tmp_path, name):
+    """A copy of the letra package with one fault patch applied."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "letra", copy / "letra", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / "guard_ring_gap.patch"
+    patch = ROOT / "tests" / "faults" / name
     assert "deliberate test bug" in patch.read_text().splitlines()[0]
     subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy, check=True)
+    return copy
+
+
+def test_guard_ring_gap_patch_opens_every_ring(tmp_path):
+    copy = patched_copy(tmp_path, "guard_ring_gap.patch")
     script = (
         "import sys\n"
         "from letra.cells import guard_ring, ringed_array\n"
@@ -563,3 +777,21 @@ def test_guard_ring_gap_patch_opens_every_ring(tmp_path):
     assert f"FAIL {ring}: opened: open tap ring" in result.stdout
     assert f"FAIL {array}: opened_array: open tap ring at" in result.stdout
     assert "layout_check: 2 of 2 file(s) failed" in result.stdout
+
+
+def test_no_bridge_patch_leaves_the_body_taps_loose(tmp_path):
+    copy = patched_copy(tmp_path, "ringed_array_no_bridge.patch")
+    script = (
+        "import sys\n"
+        "from letra.cells import ringed_array\n"
+        "ringed_array.draw('unbridged', 'pfet_g5v0d10v5', 2, 0.5, fingers=4, rows=2).drawing.write(sys.argv[1])\n"
+    )
+    array = tmp_path / "unbridged.gds"
+    subprocess.run([sys.executable, "-c", script, str(array)], cwd=copy, check=True)
+    result = subprocess.run([sys.executable, "-m", "letra.layout_check", str(array)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert f"ring {array}: unbridged: ntap ring at" in result.stdout
+    assert "joins 0 of 3 inner ntap(s): FAIL" in result.stdout
+    assert result.stdout.count(f"FAIL {array}: unbridged: the ntap at") == 3
+    assert result.stdout.count("is not joined to the ring through licon, li, mcon and metal") == 3

@@ -96,7 +96,7 @@ def draw(name, device, w, l, fingers=1, rows=1, kit="sky130A"):
     placed_ring = guard_ring.around(drawing, placed, tap, thick=facts.thick)
 
     # LVS ties the ring to the array's taps through the well or substrate even with no metal
-    # between them, so a missing join shows only in our own net tests.
+    # between them, so a missing join shows only in letra.layout_check and our own net tests.
     join_body(drawing, placed.ports["B"], placed_ring)
 
     for port in ("D", "G", "S"):
