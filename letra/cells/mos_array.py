@@ -53,6 +53,8 @@ class Array:
     l: float
     fingers: int
     rows: int
+    contact_columns: int
+    sd_height: float
     bbox: kdb.DBox
     well: kdb.DBox
     ports: dict
@@ -91,7 +93,7 @@ def _count(name, value):
     return value
 
 
-def check_size(device, w, l, fingers=1, rows=1):
+def check_size(device, w, l, fingers=1, rows=1, contact_columns=1, sd_height=None):
     """The device name without prefix and the sizes, checked against the kit's minima."""
     device = _check_device(device)
     facts = DEVICES[device]
@@ -104,19 +106,46 @@ def check_size(device, w, l, fingers=1, rows=1):
     if facts.native and (w, l) not in NVT_SIZES:
         sizes = ", ".join(f"{a:g}/{b:g}" for a, b in sorted(NVT_SIZES))
         raise DrawError(f"{device} has no kit model at w {w} um, l {l} um; the modelled w/l are {sizes}")
-    return device, w, l, _count("fingers", fingers), _count("rows", rows)
+
+    # The widening is split evenly above and below the gate, so it must halve onto the grid.
+    sd_height = w if sd_height is None else _length("sd_height", sd_height)
+    if sd_height < w - 1e-9:
+        raise DrawError(f"sd_height {sd_height} um is under w {w} um")
+    if abs((sd_height - w) / (2 * GRID) - round((sd_height - w) / (2 * GRID))) > 1e-6:
+        raise DrawError(f"sd_height {sd_height} um must exceed w {w} um by a multiple of {2 * GRID:g} um")
+
+    counts = (_count("fingers", fingers), _count("rows", rows), _count("contact_columns", contact_columns))
+    return (device, w, l, *counts, sd_height)
 
 
 # dimensions
 
-def sd_space():
+def contact_space():
+    """Source and drain licons sit at the mcon pitch, so every licon carries its own mcon.
+
+    At licon.2 Magic merges neighbouring cuts into one contact area, and its resistance
+    extraction then gave wide contact areas more resistance, not less.
+    """
+    return max(rule("licon.2"), rule("ct.2"))
+
+
+def contact_width(contact_columns=1):
+    return snap(contact_columns * rule("licon.1") + (contact_columns - 1) * contact_space())
+
+
+def contact_gap(widened=False):
+    """Gate to its nearest licon column: licon.11, or poly.4 to a widened region and licon.5a inside it."""
+    return snap(rule("poly.4") + rule("licon.5a")) if widened else rule("licon.11")
+
+
+def sd_space(contact_columns=1, widened=False):
     """Contacted source or drain between two gates."""
-    return snap(rule("licon.1") + 2 * rule("licon.11"))
+    return snap(contact_width(contact_columns) + 2 * contact_gap(widened))
 
 
-def end_space():
-    """Diffusion beyond an outer gate, with its contact column."""
-    return snap(max(rule("poly.7"), rule("licon.11") + rule("licon.1") + rule("licon.5a")))
+def end_space(contact_columns=1, widened=False):
+    """Diffusion beyond an outer gate, with its contact columns."""
+    return snap(max(rule("poly.7"), contact_gap(widened) + contact_width(contact_columns) + rule("licon.5a")))
 
 
 def tap_height():
@@ -145,52 +174,61 @@ def well_enclosure(device):
     return rule("difftap.17") if DEVICES[device].thick else rule("difftap.8")
 
 
-def band_height(w):
+def band_height(sd_height):
     """Height of the met1 stripes of a row, which carry the S bus below and the D bus above."""
-    return snap(max(w, 2 * bus_height() + rule("m2.3ab")))
+    return snap(max(sd_height, 2 * bus_height() + rule("m2.3ab")))
 
 
-def gate_gap(device, w):
-    """Diffusion to the gate bus: poly end cap, poly licon to diffusion, and the G strap clear of the stripes."""
-    gap = max(rule("poly.8"), rule("licon.14") - rule("licon.8a"),
-              (band_height(w) - w) / 2 + rule("m1.2") + rule("m1.4") - rule("licon.8a"))
+def gate_gap(device, w, sd_height=None):
+    """Gate diffusion to the gate bus: poly end cap, poly licon to diffusion, and the G strap clear of the stripes."""
+    sd_height = w if sd_height is None else sd_height
+    widening = (sd_height - w) / 2
+    gap = max(rule("poly.8"), widening + rule("licon.14") - rule("licon.8a"),
+              (band_height(sd_height) - w) / 2 + rule("m1.2") + rule("m1.4") - rule("licon.8a"))
     if DEVICES[device].polarity == "p":
-        gap = max(gap, rule("licon.9") + rule("nsdm.enclosure") - rule("licon.8a"))
+        gap = max(gap, widening + rule("licon.9") + rule("nsdm.enclosure") - rule("licon.8a"))
     return snap(gap)
 
 
-def tap_gap(device, w):
-    """Tap strip to the diffusion above it, keeping the met1 stripes clear of the tap's met1."""
-    return snap(max(tap_space(device), rule("m1.2") + (band_height(w) - w) / 2))
+def tap_gap(device, w, sd_height=None):
+    """Tap strip to the gate diffusion above it, keeping the met1 stripes clear of the tap's met1."""
+    sd_height = w if sd_height is None else sd_height
+    return snap(max((sd_height - w) / 2 + tap_space(device), rule("m1.2") + (band_height(sd_height) - w) / 2))
 
 
-def row_pitch(device, w):
+def row_pitch(device, w, sd_height=None):
     """Bottom of one tap strip to the bottom of the next."""
-    above = gate_gap(device, w) + rule("licon.8a") + rule("licon.1") + rule("licon.14")
-    return snap(tap_height() + tap_gap(device, w) + w + above)
+    clearance = rule("licon.14")
+    if DEVICES[device].polarity == "n":
+        # The tap strip above an n row is P+, so its psdm (not the tap itself) sets the gap to the poly licons.
+        clearance = max(clearance, rule("licon.9") + rule("nsdm.enclosure"))
+    above = gate_gap(device, w, sd_height) + rule("licon.8a") + rule("licon.1") + clearance
+    return snap(tap_height() + tap_gap(device, w, sd_height) + w + above)
 
 
-def stripe_metal(device, l):
+def stripe_metal(device, l, contact_columns=1, widened=False):
     """met1 on a source or drain stripe: as wide as the stripe pitch allows, short of the dummy."""
-    widest = rule("licon.1") + 2 * dummy_space(device)
-    return snap(max(rule("via.1a") + 2 * rule("via.4a"), min(widest, l + sd_space() - rule("m1.2"))))
+    widest = contact_width(contact_columns) + 2 * dummy_space(device)
+    pitch = l + sd_space(contact_columns, widened)
+    return snap(max(rule("via.1a") + 2 * rule("via.4a"), min(widest, pitch - rule("m1.2"))))
 
 
-def diff_width(fingers, l):
-    return snap(2 * end_space() + fingers * l + (fingers - 1) * sd_space())
+def diff_width(fingers, l, contact_columns=1, widened=False):
+    end, sd = end_space(contact_columns, widened), sd_space(contact_columns, widened)
+    return snap(2 * end + fingers * l + (fingers - 1) * sd)
 
 
 def dummy_width(l):
     return snap(2 * end_space() + l)
 
 
-def columns(device, w, l, fingers):
+def columns(device, w, l, fingers, contact_columns=1, widened=False):
     """x of the S spine, G spine, left dummy, array, right dummy, B spine and D spine, and the total width."""
     spine_space = rule("m1.3ab")
     x_gate = SPINE + spine_space
     x_left = x_gate + rail_width() + rule("m1.2")
     x_array = x_left + dummy_width(l) + dummy_space(device)
-    x_right = x_array + diff_width(fingers, l) + dummy_space(device)
+    x_right = x_array + diff_width(fingers, l, contact_columns, widened) + dummy_space(device)
     x_body = x_right + dummy_width(l) + rule("m1.2")
     x_drain = x_body + rail_width() + spine_space
     return [snap(x) for x in (0, x_gate, x_left, x_array, x_right, x_body, x_drain, x_drain + SPINE)]
@@ -221,10 +259,12 @@ CUTS = {
 class _Plan:
     """Every shape of one array with the bottom tap strip at y 0 and the S spine at x 0."""
 
-    def __init__(self, device, w, l, fingers, rows):
+    def __init__(self, device, w, l, fingers, rows, contact_columns, sd_height):
         self.device = device
         self.facts = DEVICES[device]
         self.w, self.l, self.fingers, self.rows = w, l, fingers, rows
+        self.contact_columns, self.sd_height = contact_columns, sd_height
+        self.widened = sd_height > w + 1e-9
         self.model = PREFIX + device
         self.shapes = []
         self.cuts = []
@@ -233,8 +273,8 @@ class _Plan:
         self.diffs = []
 
         (self.x_source, self.x_gate, self.x_left, self.x_array, self.x_right,
-         self.x_body, self.x_drain, self.width) = columns(device, w, l, fingers)
-        self.pitch = row_pitch(device, w)
+         self.x_body, self.x_drain, self.width) = columns(device, w, l, fingers, contact_columns, self.widened)
+        self.pitch = row_pitch(device, w, sd_height)
         self.height = snap(rows * self.pitch + tap_height())
         self._draw()
 
@@ -243,8 +283,9 @@ class _Plan:
         self.shapes.append((layer, box))
         return box
 
-    def cut(self, layer, box, enclosure_x, enclosure_y):
-        size, space = (rule(name) for name in CUTS[layer])
+    def cut(self, layer, box, enclosure_x, enclosure_y, space=None):
+        size, least = (rule(name) for name in CUTS[layer])
+        space = least if space is None else space
         if not cut_count(box.width(), size, space, enclosure_x) or not cut_count(box.height(), size, space, enclosure_y):
             raise DrawError(f"no room for a {layer} cut in {box} of a {self.device} array")
         self.cuts.append((layer, box, size, space, enclosure_x, enclosure_y))
@@ -299,36 +340,47 @@ class _Plan:
 
     def _row(self, row):
         """One row over tap strip number row; returns its G strap."""
-        w, l, n = self.w, self.l, self.fingers
+        w, l, n, c, height = self.w, self.l, self.fingers, self.contact_columns, self.sd_height
         licon = rule("licon.1")
-        end, sd = end_space(), sd_space()
-        band = band_height(w)
-        bottom = self.taps[row].top + tap_gap(self.device, w)
+        contact = contact_width(c)
+        end, sd = end_space(c, self.widened), sd_space(c, self.widened)
+        band = band_height(height)
+        bottom = self.taps[row].top + tap_gap(self.device, w, height)
         top = bottom + w
+        widening = snap((height - w) / 2)
+        sd_bottom, sd_top = bottom - widening, top + widening
         band_bottom = bottom - (band - w) / 2
         band_top = band_bottom + band
         bus = (band - rule("m2.3ab")) / 2
-        gate_bottom = top + gate_gap(self.device, w)
+        gate_bottom = top + gate_gap(self.device, w, height)
         cut_bottom = gate_bottom + rule("licon.8a")
         cut_top = cut_bottom + licon
         gate_top = cut_top + rule("licon.8a")
         size = f"w={w:g} l={l:g}"
 
-        array = self.add("diff", self.x_array, bottom, self.x_array + diff_width(n, l), top)
+        array = self.add("diff", self.x_array, bottom, self.x_array + diff_width(n, l, c, self.widened), top)
         islands = [self.add("diff", x, bottom, x + dummy_width(l), top) for x in (self.x_left, self.x_right)]
-        self.diffs.append(_box(islands[0].left, bottom, islands[1].right, top))
+        self.diffs.append(_box(islands[0].left, sd_bottom, islands[1].right, sd_top))
+        gates = [array.left + end + k * (l + sd) for k in range(n)]
+
+        # Widened source and drain regions stop poly.4 short of the gates, so every gate keeps its drawn w.
+        if self.widened:
+            edges = [array.left] + [x - rule("poly.4") for x in gates]
+            edges += [x + l + rule("poly.4") for x in gates] + [array.right]
+            edges.sort()
+            for left, right in zip(edges[::2], edges[1::2]):
+                self.add("diff", left, sd_bottom, right, sd_top)
 
         # source and drain stripes: every licon and mcon that fits, li, and met1 over the band
-        gates = [array.left + end + k * (l + sd) for k in range(n)]
-        contacts = [array.left + rule("licon.5a")] + [x + l + rule("licon.11") for x in gates]
-        low, high = self._contact_span(bottom, top)
-        metal = stripe_metal(self.device, l)
+        contacts = [array.left + rule("licon.5a")] + [x + l + contact_gap(self.widened) for x in gates]
+        low, high = self._contact_span(sd_bottom, sd_top)
+        metal = stripe_metal(self.device, l, c, self.widened)
         stripes = {"S": [], "D": []}
         for k, x in enumerate(contacts):
-            self.cut("licon", _box(x, bottom, x + licon, top), 0, rule("licon.5c"))
-            self.add("li", x, low - rule("li.5"), x + licon, high + rule("li.5"))
-            self.cut("mcon", _box(x, low, x + licon, high), 0, 0)
-            middle = x + licon / 2
+            self.cut("licon", _box(x, sd_bottom, x + contact, sd_top), 0, rule("licon.5c"), contact_space())
+            self.add("li", x, low - rule("li.5"), x + contact, high + rule("li.5"))
+            self.cut("mcon", _box(x, low, x + contact, high), 0, 0)
+            middle = x + contact / 2
             stripe = self.add("met1", middle - metal / 2, band_bottom, middle + metal / 2, band_top)
             stripes["S" if k % 2 == 0 else "D"].append(stripe)
 
@@ -355,7 +407,7 @@ class _Plan:
         # dummies: gate, source and drain joined on li and taken down to the tap strip
         pads = []
         for island in islands:
-            x = island.left + end
+            x = island.left + end_space()
             self.add("poly", x, bottom - rule("poly.8"), x + l, gate_bottom)
             reach = max(0, (licon + 2 * rule("licon.8") - l) / 2)
             pad = self.add("poly", x - reach, gate_bottom, x + l + reach, gate_top)
@@ -380,18 +432,19 @@ class _Plan:
     @staticmethod
     def _contact_span(bottom, top):
         """y span of a licon column centred on diffusion from bottom to top."""
-        licon, space = rule("licon.1"), rule("licon.2")
+        licon, space = rule("licon.1"), contact_space()
         count = cut_count(top - bottom, licon, space, rule("licon.5c"))
         height = count * licon + (count - 1) * space
         low = snap((bottom + top - height) / 2)
         return low, snap(low + height)
 
 
-def place(drawing, device, w, l, fingers=1, rows=1, x=0, y=0):
+def place(drawing, device, w, l, fingers=1, rows=1, x=0, y=0, contact_columns=1, sd_height=None):
     """Draw an array into drawing with the lower-left of everything drawn at (x, y)."""
-    device, w, l, fingers, rows = check_size(device, w, l, fingers, rows)
+    device, w, l, fingers, rows, contact_columns, sd_height = check_size(
+        device, w, l, fingers, rows, contact_columns, sd_height)
     x, y = _length("x", x), _length("y", y)
-    plan = _Plan(device, w, l, fingers, rows)
+    plan = _Plan(device, w, l, fingers, rows, contact_columns, sd_height)
 
     grow = outer_grow(device)
     dx, dy = snap(x - plan.x_source), snap(y + grow)
@@ -410,24 +463,28 @@ def place(drawing, device, w, l, fingers=1, rows=1, x=0, y=0):
     for _, box in plan.shapes:
         bbox += moved(box)
     ports = {"D": moved(plan.spine_d), "G": moved(plan.spine_g), "S": moved(plan.spine_s), "B": moved(plan.spine_b)}
-    return Array(device, w, l, fingers, rows, bbox, moved(plan.well), ports, plan.real + plan.dummies)
+    return Array(device, w, l, fingers, rows, contact_columns, sd_height, bbox, moved(plan.well), ports,
+                 plan.real + plan.dummies)
 
 
-def draw(name, device, w, l, fingers=1, rows=1, kit="sky130A"):
+def draw(name, device, w, l, fingers=1, rows=1, contact_columns=1, sd_height=None, kit="sky130A"):
     """One array on its own, ports D G S B labelled on met1."""
     check_kit(kit)
     if not isinstance(name, str) or not name:
         raise DrawError(f"cell name {name!r} is not a name")
-    device, w, l, fingers, rows = check_size(device, w, l, fingers, rows)
+    device, w, l, fingers, rows, contact_columns, sd_height = check_size(
+        device, w, l, fingers, rows, contact_columns, sd_height)
 
     drawing = Drawing(name)
-    array = place(drawing, device, w, l, fingers=fingers, rows=rows)
+    array = place(drawing, device, w, l, fingers=fingers, rows=rows, contact_columns=contact_columns,
+                  sd_height=sd_height)
     for port in PORTS:
         center = array.ports[port].center()
         drawing.label("met1", port, center.x, center.y)
 
     lines = [
         f"* {name}: {device} finger array, {fingers} finger(s) in {rows} row(s) of w {w:g} um, l {l:g} um,",
+        f"* {contact_columns} licon column(s) on every source and drain of height {sd_height:g} um,",
         "* and one dummy at each end of every row with every terminal on B.",
         "* Generated by letra.cells.mos_array.",
         f".subckt {name} {' '.join(PORTS)}",
