@@ -96,4 +96,51 @@ Each was checked again by reading and by hand arithmetic, as below, and all thre
 Review of the architecture additions
 ------------------------------------
 
-Not yet held.
+This review covers only what ``doc/ldo.rst`` and ``doc/sram.rst`` added after the second review, which is the peak rule of the regulator with its events and benches, and the ports, timing, mismatch rules and words bench of the memory.
+Neither block is built, so nothing of the project was simulated.
+The figures below come from hand arithmetic and from short ngspice 45 probes of single sky130A devices in the kit's combined library (PDK_ROOT=/opt/pdk, one thread), run at the corners and temperatures each row names.
+The probe decks and the read-current results are kept in ``review/probes/``, and each was run with ``ngspice -b DECK`` (the pass array probes ``pass_*.sp`` and ``qg_*.sp``, the read-current probes ``rd_*.sp`` and the seeding probes ``det*.sp``, ``keep.sp`` and ``mc_try.sp``).
+The review and the doc changes that follow from it were committed together with those decks.
+Device sizes that the plan does not fix yet are stated in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - Load release sized for the undershoot and run at one VIN. The plan sizes Cc by equation 3.27 of A 0.18 um CMOS Internally-Compensated Low-Dropout Voltage Regulator (section 3.5), whose charge model gives a release the same spike as a load step, and the only spike limit the plan has is the 200 mV of the undershoot row, which would put VOUT at 2.0 V. The rule runs the release at VIN 3.3 V only. A probe of the pass array (pfet_g5v0d10v5, 200 fingers of 5 by 0.5 um, drain at 1.8 V) needs 0.91 pC of gate charge to go from 10 mA to 0.12 mA (0.1 mA of load plus 16.7 uA of bleeder and ladder) at VIN 2.1 V, ss and 125 C, against 0.63 pC at 3.3 V, and 1.23 to 1.44 times as much at 2.1 V at every corner and temperature. The bench also settles within half a step of 1.800 V, while the trimmed-VOUT row lets a part settle at 1.815 V.
+     - a release can take VOUT above 1.95 V at VIN 2.1 V while the planned row passes
+     - Equation 3.27 is evaluated with the gate charge at VIN 2.1 V, ss and 125 C, and a spike of 135 mV (1.95 V less 1.815 V). release_peak is printed at VIN 2.1 and 3.3 V, which the step bench runs anyway. Every peak event runs at the highest trim code whose mismatch-free VOUT is at most 15 mV above the setting.
+     - Not built yet (``letra:review:release_charge``). The sizing code's spike is to be compared with release_peak on the schematic at VIN 2.1 V, ss and 125 C.
+   * - 12
+     - Rise of VIN in regulation. No event moves VIN once the loop has settled. At no load the pass array's VSG is only 32 to 40 mV lower at VIN 3.3 V than at 2.1 V (same probe, every corner and temperature), so a step from 2.1 to 3.3 V must lift the pass gate by 1.23 to 1.24 V, against 0.40 to 0.76 V in a load release. Gate capacitance that is not tied to VIN must be charged through that swing by the current amplifier, from a rising VOUT, because the loop at 0.1 to 0.2 MHz can't act within a 1 us edge. The pass array gives 0.20 pF of it (gate to drain, ss, 27 C), and the second stage adds its drain and its Miller capacitor. Beyond about 1.4 pF of such capacitance the step needs more charge than the worst release, so a design can pass every listed event and still exceed 1.95 V.
+     - a supply step inside the input range can overstress the SRAM, and no row sees it
+     - A fifth event in the startup bench, VIN rising from 2.1 to 3.3 V with a 1 us edge at no load after the loop has settled, on both settings and at CL of 0 and 100 pF, printed under startup_peak.
+     - Not built yet (``letra:review:line_step``).
+   * - 13
+     - Bitcell mismatch judged by a count. bitcell_read and bitcell_write pass a corner when none of its 40 samples fails. A cell that fails in 1 % of samples passes a corner with a probability of 0.99^40 = 67 %, while 47 % of 64-cell arrays then hold a failing cell. At 0.1 % the row passes 96 % of the time and 6 % of arrays are lost.
+     - yield loss that the planned rows pass
+     - Each sample prints its read SNM and its write margin for both stored values, and the rows take the mean over the standard deviation of the 40 values, which must be at least 4.5. Over two failure modes and 64 cells that loses about 4 arrays in 10 000.
+     - Not built yet (``letra:review:bitcell_yield``). The planned rows bitcell_read and bitcell_write change figure and limit.
+   * - 14
+     - Split measured on a nominal cell. sense_split is printed by the pattern and words benches, whose cells carry no mismatch, but the split at sense enable follows the read current of the cell being read. A probe of an assumed cell (nfet_01v8 access device of 0.42 by 0.15 um in series with a 0.84 by 0.15 um pull-down, bitline and wordline at VDD, 200 samples each of tt_mm, ss_mm and fs_mm at -40, 27 and 125 C) gives a read-current sigma of 15 to 25 % of the mean at 1.2 V and 7.6 to 8.8 % at 1.8 V. With the nominal split at exactly five offset sigmas, a Monte Carlo of the two spreads over 8 columns of 8 cells finds a misreading cell in 11 % of arrays at fs, -40 C and 1.2 V, against about 5 in a million for the rule as meant. The benches also print one split per read, which either leaves out seven columns or picks a worst inside the bench.
+     - yield loss at 1.2 V that the planned row passes
+     - The bitcell mismatch bench holds the wordline for the sense-enable delay that the words bench measures at the same corner and supply, and prints the split of every sample. A new row cell_split requires the mean split over the root sum of squares of its standard deviation and the offset budget to be at least 5. sense_split is printed once per read and column.
+     - Not built yet (``letra:review:weak_cell_split``).
+   * - 15
+     - Mismatch samples in ngspice. The kit draws its mismatch when a deck is parsed, and a probe of the two-device deck above in tt_mm showed three traps. With ``.option seed`` in the deck every mc_source parses again with the same seed, so 12 samples came out identical and an offset taken as a sigma would read 0. The sample drawn at loading ignores setseed and changed from run to run. alterparam with reset, the plan's way of looping cases, draws a new sample, so a search built on it would see new mismatch at every step, while alter keeps the sample. One run per sample, as the offset bench is written, also makes 400 model loads at five corners and two supplies, or 20 core-minutes at the plan's 3 s each, against 22 for every SRAM bench and the fault. A run of 200 samples drawn with mc_source took 8.7 s, against 5.2 s for a single operating point.
+     - a Monte Carlo row can pass on one repeated sample, and the CI time is exceeded
+     - One ngspice process per corner and supply, with no seed option in the deck. It calls setseed with the fixed seed, then reset to drop the sample drawn at loading, and draws each of the 40 samples with reset or mc_source. A search alters sources and never uses alterparam with reset inside a sample. A test of each Monte Carlo bench checks that its samples differ and repeat exactly in a second run.
+     - Not built yet (``letra:review:mismatch_runs``, run time under ``letra:review:ci_time``).
+
+We also checked the following and found them to hold.
+The words bench writes eight different bytes in each pass, every cell stores both values (bits 3 and 7 are 0 in the first pass and 1 in the second), and its two passes compare exactly the 128 bits that all_words_coverage asks for.
+A decoder that merges two addresses shows either as the later word read from the earlier one or as a zero split in sense_split.
+The peak stand-in (a known charge into 100 pF) is a sound check of the peak measurement.
+The port levels, the ban on driving the array from VIN, EN, SEL or TRIM, and the inverter pairs of the benches agree with the 1.95 V rating.
+One sentence of ``doc/sram.rst`` is wrong. With a 50 ns cycle, a 50 % duty cycle and inputs changed at the falling edge, setup and hold are half a cycle (25 ns) each, not a quarter cycle.

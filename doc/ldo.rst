@@ -139,15 +139,21 @@ Once VOUT has overshot, only the bleeder and the ladder pull it down, and from 3
 
 The output feeds thin-oxide devices, so we hold the regulator to this rule:
 
-   VOUT must stay below 1.95 V during start-up and after a load release, at all corners and temperatures, with VIN at 3.3 V, on both settings and with CL of 0 and 100 pF.
+   VOUT must stay below 1.95 V during start-up, after a load release and after a rise of VIN, at all corners and temperatures, on both settings and with CL of 0 and 100 pF.
 
 The events are:
 
 * EN rising with a 10 ns edge while VIN is at 3.3 V, at no load.
 * VIN ramping from 0 to 3.3 V with EN tied to VIN, once in 1 us and once in 100 us, at no load.
   The slow ramp matters, because the regulator spends the first part of it in dropout with the amplifier saturated, and a soft start begun by EN has run out by the time it leaves dropout.
-* SEL falling from the 1.2 V to the 1.8 V setting at no load, which saturates the amplifier in the same way.
-* The load falling from 10 mA to 0.1 mA with a 1 us edge.
+* SEL falling from the 1.2 V to the 1.8 V setting at no load with VIN at 3.3 V, which saturates the amplifier in the same way.
+* The load falling from 10 mA to 0.1 mA with a 1 us edge, at VIN 2.1 V and 3.3 V.
+  At 2.1 V the pass gate needs 1.23 to 1.44 times the charge it needs at 3.3 V.
+* VIN rising from 2.1 V to 3.3 V with a 1 us edge at no load, once the loop has settled.
+  The pass gate has to follow by the whole step.
+
+Every event runs at the highest trim code whose mismatch-free VOUT is at most 15 mV above the setting, because the trimmed-VOUT row lets a part settle that high.
+For the same reason the sizing code evaluates equation 3.27 of the thesis with a spike of 135 mV, not the 200 mV of the undershoot row, and with the gate charge of a 10 to 0.1 mA release at VIN 2.1 V, ss and 125 C.
 
 Neither a soft start nor a clamp is chosen yet.
 One candidate is a third input device beside the reference side of the PMOS pair, whose gate follows a ramp started by EN, so the loop regulates to the lower of the ramp and VREF.
@@ -186,7 +192,8 @@ The rule above is not in the locked specification, so it goes into ``signoff/ldo
      - vout_error_mv
 
 The planned rows are ``startup_peak`` on ``startup.vout_peak_v`` and ``release_peak`` on ``step.release_peak_v``, both with a maximum of 1.95 V, at -40, 27 and 125 C and CL of 0 and 100 pF.
-Until the regulator exists, the rule is held on the pending list as ``letra:review:startup_overshoot``.
+The step bench prints ``release_peak_v`` at VIN 2.1 and 3.3 V.
+Until the regulator exists, the rule is held on the pending list as ``letra:review:startup_overshoot``, with ``letra:review:release_charge`` and ``letra:review:line_step`` for the release at low VIN and the rise of VIN.
 The peak is a plain maximum of VOUT over the transient.
 Its measurement is checked once on a stand-in, a known current pulse into 100 pF, whose peak is the charge over the capacitance.
 The startup bench is not in the plan's CI budget yet, and its time is to be measured on the schematic when it is written.

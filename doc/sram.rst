@@ -79,7 +79,7 @@ In a write cycle the rising edge ends the precharge, the write drivers pull one 
 Sense enable stays low, so Q0 to Q7 keep the last word read.
 
 The falling edge of CLK lowers the wordline and sense enable and starts the next precharge.
-The benches run a 50 ns cycle with a 50 % duty cycle and change every input at the falling edge, which leaves a quarter cycle of setup and hold.
+The benches run a 50 ns cycle with a 50 % duty cycle and change every input at the falling edge, which leaves half a cycle (25 ns) of setup and hold.
 The diagram shows a read of word 3 followed by a write of 0xA5 to word 5.
 Precharge, WL3, WL5 and SAE are internal signals.
 
@@ -109,8 +109,8 @@ The butterfly rows of the specification are nominal and stretch only.
 
 We therefore hold the memory to two rules, at 1.8 V and at 1.2 V:
 
-* The bitline split at sense enable is above five sigma of the sense-amplifier offset, at every corner and temperature.
-* Every bitcell reads without flipping and writes correctly in each of 40 fixed-seed mismatch samples at every corner.
+* The bitline split at sense enable is above five sigma of the sense-amplifier offset, at every corner and temperature, both for the nominal cell and for the spread of read current that mismatch gives the cells.
+* Over 40 fixed-seed mismatch samples at every corner, the read SNM and the write margin of the bitcell each have a mean at least 4.5 standard deviations above 0 mV.
 
 The offset sigma is a budget chosen when the sense amplifier is sized, and the same number appears once as the maximum of the offset row and, times five, as the minimum of the split row.
 
@@ -134,17 +134,21 @@ The rules above and a test of all eight words therefore go into ``signoff/sram.t
      - extracted sense amplifier, 40 fixed-seed samples at every corner, 1.8 and 1.2 V
      - at most the offset budget
    * - sense_split
-     - pattern.split_mv and words.split_mv, once per read
+     - pattern.split_mv and words.split_mv, once per read and column
      - every corner and temperature, 1.8 and 1.2 V
      - at least five times the offset budget
    * - bitcell_read
-     - mismatch.read_flips
+     - mismatch.read_snm_sigma, the mean read SNM of the 40 samples over its standard deviation
      - extracted bitcell with one column's bitline load, 40 fixed-seed samples at every corner, both stored values, 1.8 and 1.2 V
-     - 0
+     - at least 4.5
    * - bitcell_write
-     - mismatch.write_fails
+     - mismatch.write_margin_sigma, the same for the write margin of each stored value
      - as bitcell_read
-     - 0
+     - at least 4.5
+   * - cell_split
+     - mismatch.split_sigma, the mean bitline split of the 40 bitcell samples at the sense-enable delay of the words bench, over the root sum of squares of their standard deviation and the offset budget
+     - as bitcell_read
+     - at least 5
    * - all_words
      - words.errors
      - every corner and temperature, 1.8 and 1.2 V
@@ -158,8 +162,11 @@ The ``words`` bench runs two passes.
 The first writes word n with the byte 0x11 times n (0x00, 0x11, up to 0x77) and then reads all eight words back, and the second does the same with the complement of each byte.
 Every word holds different data, so a decoder that merges two addresses shows up as the later word read back from the earlier one, and every cell stores both values.
 
-The offset bench searches the input difference at which each latch flips, in one ngspice run per sample, so the sample's mismatch stays fixed during the search.
+The offset bench runs the 40 samples of one corner and supply in one ngspice process, with no seed option in the deck.
+It calls setseed with the fixed seed and then reset, which drops the sample drawn at loading, and draws every later sample with reset.
+Within a sample it searches the input difference at which the latch flips by altering the input sources with alter, because alterparam with reset would draw a new sample.
+The bitcell mismatch bench draws its samples the same way.
 Its hand check plants a known offset of each sign in series with one input of a mismatch-free copy and must read it back with the right sign and size.
 The plan's CI budget holds none of these runs yet, and their times are to be measured on the schematic when the benches are written.
 
-Until the memory exists, the mismatch rules are held on the pending list as ``letra:review:sram_mismatch``, and the ports, timing, decoder and the all-words test as ``letra:review:sram_ports``.
+Until the memory exists, the mismatch rules are held on the pending list as ``letra:review:sram_mismatch``, ``letra:review:bitcell_yield``, ``letra:review:weak_cell_split`` and ``letra:review:mismatch_runs``, and the ports, timing, decoder and the all-words test as ``letra:review:sram_ports``.
