@@ -20,7 +20,7 @@ POLARITY = {
 }
 VDS = 0.1
 FIGURE = "wiring_loss_pct"
-KEYS = {"name", "generator", "device", "w", "l", "fingers", "rows", "kit"}
+KEYS = {"name", "generator", "device", "w", "l", "fingers", "rows", "contact_columns", "sd_height", "kit"}
 SPICE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 

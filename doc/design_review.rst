@@ -100,7 +100,6 @@ This review covers only what ``doc/ldo.rst`` and ``doc/sram.rst`` added after th
 Neither block is built, so nothing of the project was simulated.
 The figures below come from hand arithmetic and from short ngspice 45 probes of single sky130A devices in the kit's combined library (PDK_ROOT=/opt/pdk, one thread), run at the corners and temperatures each row names.
 The probe decks and the read-current results are kept in ``review/probes/``, and each was run with ``ngspice -b DECK`` (the pass array probes ``pass_*.sp`` and ``qg_*.sp``, the read-current probes ``rd_*.sp`` and the seeding probes ``det*.sp``, ``keep.sp`` and ``mc_try.sp``).
-The review and the doc changes that follow from it were committed together with those decks.
 Device sizes that the plan does not fix yet are stated in the row.
 
 .. list-table::

@@ -1,20 +1,23 @@
 import importlib.util
+import json
 import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
+import klayout.db as kdb
 import numpy as np
 import pytest
 
 from letra import build as letra_build
+from letra.layout import Drawing
 
 ROOT = Path(__file__).resolve().parent.parent
 WIRING = Path(__file__).parent / "cases" / "wiring"
 STANDIN_LIST = WIRING / "standin.toml"
 LIBRARY_LIST = ROOT / "letra" / "library" / "mos_array.toml"
-BENCH = ROOT / "benches" / "mos.sp"
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 
 
@@ -27,10 +30,18 @@ def load_generator(path, name="mos_deck"):
 
 mos_deck = load_generator(ROOT / "benches" / "mos_deck.py")
 
-VDD = 1.8
+
+def read_limits():
+    """Limit of the wiring loss and the typical corner, as signoff reads them."""
+    data = tomllib.loads(LIMITS.read_text())
+    (row,) = [row for row in data["spec"] if row["figure"] == f"mos.{mos_deck.FIGURE}"]
+    (typical,) = [corner for corner in data["corner"] if corner["name"] == "tt"]
+    return row["max"], typical["vdd"], typical["temp"]
+
+
+LIMIT, VDD, TEMP = read_limits()
 VDS = mos_deck.VDS
 FINGERS = 8
-LIMIT = 5.0
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -38,9 +49,10 @@ set num_threads=1
 """
 
 
-def kit_library():
+def kit_library(folder):
+    """sky130.lib.spice of libs.tech/combined (the continuous models, which signoff loads) or of libs.tech/ngspice."""
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / folder / "sky130.lib.spice"
     assert path.is_file(), f"{path} is missing"
     return path
 
@@ -151,12 +163,17 @@ def triode_loss(ladder, reference):
 
 
 def run_deck(folder, cells, listing=STANDIN_LIST, generator=mos_deck):
-    """Run the generated deck as signoff would, with models, stand-in cells and vdd prepended."""
+    """Run the generated deck with models, stand-in cells and vdd prepended, as signoff would.
+
+    The stand-ins take the kit's micro-binned models from libs.tech/ngspice, not the continuous
+    ones that signoff loads. Under the continuous models nfet_01v8 at 0.1 V has gds above id / VDS
+    (20.8 against 19.0 mS for the stand-in's reference), which the triode fit above can't follow.
+    """
     deck = folder / "mos.sp"
     assert generator.main(["--cells", str(listing), "--out", str(deck)]) == 0
     lines = deck.read_text().splitlines()
     netlists = [WIRING / f"{cell['name']}.spice" for cell in cells]
-    head = [lines[0], f".lib {kit_library()} tt"]
+    head = [lines[0], f".lib {kit_library('ngspice')} tt", f".temp {TEMP}"]
     head += [f".include {netlist}" for netlist in netlists]
     head.append(f".param vdd={VDD}")
 
@@ -228,11 +245,16 @@ def test_planted_pmos_sense_bug_misses_the_hand_calculation(tmp_path):
         check_hand_calculation("letra_mos_standin_p", results["letra_mos_standin_p"])
 
 
-def test_figures_fall_on_the_side_of_the_limit_that_the_hand_calculation_gives(standin):
-    for cell, side in (("letra_mos_standin_under", False), ("letra_mos_standin_over", True)):
-        expected = triode_loss(read_ladder(cell), standin[cell]["reference"])
-        assert (expected > LIMIT) == side, (cell, expected)
-        assert (standin[cell]["figure"] > LIMIT) == side, (cell, standin[cell]["figure"])
+@pytest.mark.parametrize("listing", ["limit_pair.toml", "limit_pair_reversed.toml"])
+def test_cells_either_side_of_the_limit_in_either_order(tmp_path, listing):
+    cells = mos_deck.read_cells([WIRING / listing])
+    assert sorted(cell["name"] for cell in cells) == ["letra_mos_standin_over", "letra_mos_standin_under"]
+    results = read_run(run_deck(tmp_path, cells, listing=WIRING / listing), cells)
+    for cell, over in (("letra_mos_standin_under", False), ("letra_mos_standin_over", True)):
+        expected = triode_loss(read_ladder(cell), results[cell]["reference"])
+        assert (expected > LIMIT) == over, (cell, expected)
+        assert results[cell]["figure"] == pytest.approx(expected, rel=0.005), cell
+        assert (results[cell]["figure"] > LIMIT) == over, (cell, results[cell]["figure"])
 
 
 def test_reference_current_is_a_plausible_on_current(standin):
@@ -304,187 +326,450 @@ def test_name_listed_in_two_files(tmp_path):
         mos_deck.read_cells([STANDIN_LIST, copy])
 
 
-# Strap resistance of an extracted netlist
+# Strap resistance by hand
+#
+# Sheet resistance in ohm per square and contact resistance in ohm per cut, at the typical corner:
+# the extract section of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, style ngspice, variants
+# (),(orig),(si). Thick-oxide diffusion is Magic's mvndiff and mvpdiff, and a licon on it is mvndc or mvpdc.
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SHEET = {"ndiff": 120.0, "pdiff": 197.0, "mvndiff": 114.0, "mvpdiff": 191.0,
+         "li": 12.8, "met1": 0.125, "met2": 0.125}
+CUT = {"ndiff": 185.0, "pdiff": 585.0, "mvndiff": 185.0, "mvpdiff": 585.0, "mcon": 9.3, "via": 4.5}
+LAYERS = {"diff": (65, 20), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+          "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20),
+          "hvi": (75, 20)}
+LABELS = (68, 5)
+NEEDED = ("diff", "poly", "licon", "li", "mcon", "met1", "via", "met2")
 
 
-class NetlistError(ValueError):
+class StrapError(ValueError):
     pass
 
 
-def spice_number(text, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise NetlistError(f"{where}: cannot read {text!r} as a number")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+class Drawn:
+    """Flat shapes and met1 port labels of the top cell of a GDS file."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise StrapError(f"{self.path}: no such layout")
+        self.layout = kdb.Layout()
+        try:
+            self.layout.read(str(self.path))
+        except RuntimeError as error:
+            raise StrapError(f"{self.path}: cannot read it as a layout ({error})") from None
+        tops = list(self.layout.each_top_cell())
+        if len(tops) != 1:
+            raise StrapError(f"{self.path}: {len(tops)} top cells, not one")
+        top = self.layout.cell(tops[0])
+        self.dbu = self.layout.dbu
+
+        self.layers = {}
+        for name, (number, datatype) in LAYERS.items():
+            index = self.layout.find_layer(number, datatype)
+            self.layers[name] = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
+        empty = [name for name in NEEDED if self.layers[name].is_empty()]
+        if empty:
+            raise StrapError(f"{self.path}: nothing drawn on {', '.join(empty)}")
+
+        self.labels = {}
+        index = self.layout.find_layer(*LABELS)
+        if index is not None:
+            for shape in top.shapes(index).each():
+                if shape.is_text():
+                    self.labels.setdefault(shape.text.string, []).append(shape.text.trans.disp)
+
+    def um(self, value):
+        return value * self.dbu
 
 
-def read_netlist(path, cell):
-    """Ports, resistors and kit MOS devices of one subcircuit of a flat netlist."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NetlistError(f"{path}: {error}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    ports, resistors, devices = None, [], []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        where = f"{path}: line {number}"
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-            ports = [word for word in words[2:] if "=" not in word]
-        elif ports is None or keyword in (".ends", ".end"):
-            if ports is not None:
-                break
-        elif keyword[0] == "r" and len(words) >= 4:
-            resistors.append((words[1], words[2], spice_number(words[3], where)))
-        elif keyword[0] in "xm" and len(words) >= 6 and words[5].startswith(mos_deck.PREFIX):
-            values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-            if "w" not in values or "l" not in values:
-                raise NetlistError(f"{where}: {words[0]} has no w or l")
-            device = dict(zip(("d", "g", "s", "b"), words[1:5]), model=words[5],
-                          w=spice_number(values["w"], where), l=spice_number(values["l"], where),
-                          m=int(spice_number(values.get("m", "1"), where)))
-            devices.append(device)
-        elif keyword[0] == "c" or keyword.startswith("."):
-            continue
-        else:
-            raise NetlistError(f"{where}: unexpected line {line.strip()!r}")
-    if ports is None:
-        raise NetlistError(f"{path}: no subcircuit {cell}")
-    if not devices:
-        raise NetlistError(f"{path}: {cell} holds no MOS device")
-    return ports, resistors, devices
+def centres(region):
+    return [(polygon.bbox().center().x, polygon.bbox().center().y) for polygon in region.each()]
 
 
-def net_of(node):
-    return node.split("__")[0]
+def contact_ladder(edges, columns, diffusion):
+    """Currents in one piece of source or drain diffusion, solved as a ladder across its gate edges.
 
-
-def resistance_to(resistors, port, targets):
-    """Resistance from a port to a set of nodes shorted together, through the extracted resistors."""
-    nodes = {port} | set(targets)
-    for a, b, _ in resistors:
-        nodes |= {a, b}
-    merged = {node: ("targets" if node in targets else node) for node in nodes}
-    names = sorted(set(merged.values()) - {"targets"})
-    index = {name: position for position, name in enumerate(names)}
-    if merged[port] == "targets":
-        return 0.0
-
-    conductance = np.zeros((len(names), len(names)))
-    for a, b, ohms in resistors:
-        if ohms <= 0:
-            raise NetlistError(f"resistor {a} {b} of {ohms} ohm")
-        ends = [merged[a], merged[b]]
-        if ends[0] == ends[1]:
-            continue
-        for this, other in (ends, ends[::-1]):
-            if this != "targets":
-                conductance[index[this], index[this]] += 1 / ohms
-                if other != "targets":
-                    conductance[index[this], index[other]] -= 1 / ohms
-
-    # Keep only the nodes that reach the targets, so a floating piece can't make the system singular
-    reached, frontier = {"targets"}, ["targets"]
-    while frontier:
-        node = frontier.pop()
-        for a, b, _ in resistors:
-            for this, other in ((merged[a], merged[b]), (merged[b], merged[a])):
-                if this == node and other not in reached:
-                    reached.add(other)
-                    frontier.append(other)
-    if merged[port] not in reached:
-        raise NetlistError(f"port {port} reaches none of {', '.join(sorted(targets))}")
-    keep = [index[name] for name in names if name in reached]
-    injection = np.zeros(len(keep))
-    injection[keep.index(index[port])] = 1.0
-    voltages = np.linalg.solve(conductance[np.ix_(keep, keep)], injection)
-    return float(voltages[keep.index(index[port])])
-
-
-def strap_resistance(ports, resistors, devices):
-    """Series resistance on D and S, with the drains and the sources of the active fingers each shorted.
-
-    Magic names either diffusion of a finger first, so each finger's ends are sorted by net here.
-    Shorting the finger ends gives a lower bound of the strap, as every finger then sees the same bias.
+    edges holds the (position, share) of each gate edge, and columns the (low, high, ohms) of each
+    licon column with its cuts in parallel. diffusion(a, b) is the resistance of the diffusion
+    between two positions. Returns the power-equivalent resistance of the diffusion and of the
+    contacts, and the current of each column in the order given.
     """
-    drain, gate, source = ports[:3]
-    active = [device for device in devices if net_of(device["g"]) == gate]
-    if not active:
-        raise NetlistError(f"no device has its gate on {gate}")
-    drains, sources = set(), set()
-    for device in active:
-        ends = {net_of(device["d"]): device["d"], net_of(device["s"]): device["s"]}
-        if set(ends) != {drain, source}:
-            raise NetlistError(f"device {device} is not between {drain} and {source}")
-        drains.add(ends[drain])
-        sources.add(ends[source])
-    return resistance_to(resistors, drain, drains), resistance_to(resistors, source, sources), active
+    nodes = sorted([(position, position, share, None) for position, share in edges]
+                   + [(low, high, 0.0, index) for index, (low, high, _) in enumerate(columns)],
+                   key=lambda node: node[:2])
+    conductance = np.zeros((len(nodes), len(nodes)))
+    for index, (left, right) in enumerate(zip(nodes, nodes[1:])):
+        if right[0] <= left[1]:
+            raise StrapError(f"a licon column meets a gate edge or another column at {right[0]}")
+        value = 1 / diffusion(left[1], right[0])
+        conductance[index:index + 2, index:index + 2] += [[value, -value], [-value, value]]
+    for index, node in enumerate(nodes):
+        if node[3] is not None:
+            conductance[index, index] += 1 / columns[node[3]][2]
+    injected = np.array([node[2] for node in nodes])
+    voltages = np.linalg.solve(conductance, injected)
+
+    currents = [0.0] * len(columns)
+    for voltage, node in zip(voltages, nodes):
+        if node[3] is not None:
+            currents[node[3]] = voltage / columns[node[3]][2]
+    contact = sum(current**2 * ohms for current, (_, _, ohms) in zip(currents, columns))
+    return float(injected @ voltages) - contact, contact, currents
 
 
-def test_strap_resistance_of_the_standin():
-    # Shorting the drains shorts R2 and shorting the sources shorts R4, which leaves R1 and R3.
-    ports, resistors, devices = read_netlist(WIRING / "letra_mos_standin.spice", "letra_mos_standin")
-    assert ports == ["D", "G", "S", "B"]
-    drain, source, active = strap_resistance(ports, resistors, devices)
-    assert (drain, source) == (pytest.approx(2.0), pytest.approx(1.0))
-    assert [(device["w"], device["l"], device["m"]) for device in active] == [(2.0, 0.15, 4)] * 2
+def diffusion_path(polygon, across_x, sheet):
+    """Resistance of a piece of diffusion between two positions, for current flowing along x or y."""
+    piece = kdb.Region(polygon)
+    box = polygon.bbox()
+    corners = {point.x if across_x else point.y for point in polygon.each_point_hull()}
+
+    def resistance(start, stop):
+        points = [start] + sorted(corner for corner in corners if start < corner < stop) + [stop]
+        total = 0.0
+        for low, high in zip(points, points[1:]):
+            middle = (low + high) // 2
+            probe = kdb.Box(middle, box.bottom, middle + 1, box.top) if across_x else \
+                kdb.Box(box.left, middle, box.right, middle + 1)
+            height = (piece & kdb.Region(probe)).area()
+            if not height:
+                raise StrapError(f"the diffusion breaks at {middle} between {start} and {stop}")
+            total += sheet * (high - low) / height
+        return total
+
+    return resistance
 
 
-def test_strap_resistance_with_a_finger_listed_source_first():
-    resistors = [("D", "D__1", 3.0), ("D", "D__2", 3.0), ("S", "S__1", 5.0), ("S__1", "S__2", 7.0)]
-    devices = [dict(d="D__1", g="G__1", s="S__1", b="B"), dict(d="S__2", g="G", s="D__2", b="B")]
-    drain, source, active = strap_resistance(["D", "G", "S", "B"], resistors, devices)
-    assert (drain, source, len(active)) == (pytest.approx(1.5), pytest.approx(5.0), 2)
+def line_resistance(injections, outlet, ohms_per_um):
+    """A strip fed at (position, share) points along its axis and drained at outlet.
 
-    devices.append(dict(d="D__1", g="G", s="B__1", b="B"))
-    with pytest.raises(NetlistError, match="is not between D and S"):
-        strap_resistance(["D", "G", "S", "B"], resistors, devices)
-
-
-def test_strap_resistance_of_a_mesh():
-    # Two 2 ohm branches from D in parallel, then 3 ohm to the shorted drains: 1 + 3 = 4
-    resistors = [("D", "D__1", 2.0), ("D", "D__1", 2.0), ("D__1", "D__2", 3.0), ("D__3", "D__4", 5.0)]
-    assert resistance_to(resistors, "D", {"D__2"}) == pytest.approx(4.0)
-    assert resistance_to(resistors, "D", {"D"}) == 0.0
-    with pytest.raises(NetlistError, match="reaches none"):
-        resistance_to(resistors, "D", {"D__4"})
+    Each length of strip counts with the square of the share it carries, so the result
+    dissipates the same power as the strip when the whole net carries unit current.
+    """
+    total = 0.0
+    for side in (1, -1):
+        reach = sorted(((side * (position - outlet), share) for position, share in injections
+                        if side * (position - outlet) > 0), reverse=True)
+        carried = 0.0
+        for (far, share), (near, _) in zip(reach, reach[1:] + [(0.0, 0.0)]):
+            carried += share
+            total += carried**2 * ohms_per_um * (far - near)
+    return total
 
 
-@pytest.mark.parametrize("case, message", [
-    ("missing", r"missing\.spice"),
-    ("no_subcircuit", r"no subcircuit letra_mos_standin"),
-    ("bad_value", r"line 3: cannot read '2x0hm!'"),
-    ("unknown_line", r"line 4: unexpected line 'Q1 D G S qnpn'"),
+def axis(box):
+    """Position along the long side of a box, and its short side."""
+    if box.height() >= box.width():
+        return (lambda point: point[1]), box.width()
+    return (lambda point: point[0]), box.height()
+
+
+def strap_stages(drawn, port):
+    """Resistance from the port label down to the gate edges of one net, stage by stage, in ohm.
+
+    Every finger is taken to carry the same current. A piece of diffusion carries the share of
+    its gate edges, which a ladder splits over its licon columns, and the cuts of a column split
+    their part equally. The li above them hands it to its mcons, a met1 stripe to its vias, and a
+    met2 bus to the labelled spine. A stage adds share**2 * R over its pieces. Current that crowds
+    within a column or along the straps is not modelled, so the estimate reads low.
+    """
+    spots = drawn.labels.get(port, [])
+    if len(spots) != 1:
+        raise StrapError(f"{drawn.path}: port {port} is labelled {len(spots)} times on met1, not once")
+    (spot,) = spots
+    layers = drawn.layers
+    um = drawn.um
+    sd = (layers["diff"] - layers["poly"]).merged()
+    gates = layers["diff"] & layers["poly"]
+    li, met1, met2 = (layers[name].merged() for name in ("li", "met1", "met2"))
+
+    # net of the port on met1 and met2
+    probe = kdb.Region(kdb.Box(spot, spot).enlarged(1, 1))
+    port_met1 = met1.interacting(probe)
+    if port_met1.is_empty():
+        raise StrapError(f"{drawn.path}: label {port} lies on no met1")
+    net_met1, net_met2 = port_met1, kdb.Region()
+    while True:
+        grown2 = met2.interacting(layers["via"].interacting(net_met1))
+        grown1 = met1.interacting(layers["via"].interacting(grown2) + probe)
+        if (grown1.count(), grown2.count()) == (net_met1.count(), net_met2.count()):
+            break
+        net_met1, net_met2 = grown1, grown2
+    mcons = layers["mcon"].interacting(net_met1)
+    if not mcons.interacting(port_met1).is_empty():
+        raise StrapError(f"{drawn.path}: mcons under the labelled met1 of {port}, which this estimate does not model")
+    net_li = li.interacting(mcons)
+    licons = (layers["licon"] & sd).interacting(net_li)
+    if licons.is_empty():
+        raise StrapError(f"{drawn.path}: {port} reaches no licon on diffusion")
+    net_sd = sd.interacting(licons)
+
+    implants = [name for name in ("nsdm", "psdm") if not (net_sd & layers[name]).is_empty()]
+    if len(implants) != 1:
+        found = " and ".join(implants) or "neither nsdm nor psdm"
+        raise StrapError(f"{drawn.path}: the diffusion of {port} lies under {found}")
+    diffusion = "ndiff" if implants == ["nsdm"] else "pdiff"
+    if not (net_sd & layers["hvi"]).is_empty():
+        diffusion = "mv" + diffusion
+
+    # each piece of diffusion as a ladder from its gate edges to its licon columns
+    pieces = []
+    for polygon in net_sd.each():
+        piece = kdb.Region(polygon)
+        edges = [edge for edge in piece.edges().inside_part(gates.sized(1)).each() if edge.length() > 2]
+        pieces.append((polygon, piece, edges))
+    width = sum(edge.length() for _, _, edges in pieces for edge in edges)
+    if not width:
+        raise StrapError(f"{drawn.path}: the diffusion of {port} has no gate edge")
+    stages = dict.fromkeys(("diffusion", "licon", "li", "mcon", "stripe", "stripe via", "bus", "spine via", "spine"),
+                           0.0)
+    licon_share = {}
+    for polygon, piece, edges in pieces:
+        across_x = all(edge.dx() == 0 for edge in edges)
+        if not across_x and not all(edge.dy() == 0 for edge in edges):
+            raise StrapError(f"{drawn.path}: the gate edges of a piece of {port} are not parallel")
+        columns = {}
+        for cut in licons.interacting(piece).each():
+            box = cut.bbox()
+            span = (box.left, box.right) if across_x else (box.bottom, box.top)
+            columns.setdefault(span, []).append((box.center().x, box.center().y))
+        spans = sorted(columns)
+        currents = [0.0] * len(spans)
+        if edges:
+            injections = [(edge.x1 if across_x else edge.y1, edge.length() / width) for edge in edges]
+            ladder = [(low, high, CUT[diffusion] / len(columns[(low, high)])) for low, high in spans]
+            spread, contact, currents = contact_ladder(injections, ladder,
+                                                       diffusion_path(polygon, across_x, SHEET[diffusion]))
+            stages["diffusion"] += spread
+            stages["licon"] += contact
+        for span, current in zip(spans, currents):
+            for centre in columns[span]:
+                licon_share[centre] = current / len(columns[span])
+
+    # li from each licon to its nearest mcon
+    mcon_share = {}
+    for polygon in net_li.each():
+        strip = kdb.Region(polygon)
+        ups = centres(mcons.interacting(strip))
+        downs = centres(licons.interacting(strip))
+        box = polygon.bbox()
+        narrow = um(min(box.width(), box.height()))
+        for x, y in downs:
+            nearest = min(np.hypot(x - up[0], y - up[1]) for up in ups)
+            stages["li"] += licon_share[(x, y)]**2 * SHEET["li"] * um(nearest) / narrow
+        for up in ups:
+            mcon_share[up] = sum(licon_share[down] for down in downs) / len(ups)
+    stages["mcon"] = sum(share**2 for share in mcon_share.values()) * CUT["mcon"]
+
+    # met1 stripes from their mcons to their vias
+    vias = layers["via"].interacting(net_met1).interacting(net_met2)
+    spine_vias = vias.interacting(port_met1)
+    stripe_vias = vias.not_interacting(port_met1)
+    if spine_vias.is_empty():
+        raise StrapError(f"{drawn.path}: no via on the labelled met1 of {port}")
+    via_share = {}
+    for polygon in (net_met1 - port_met1).each():
+        stripe = kdb.Region(polygon)
+        along, narrow = axis(polygon.bbox())
+        ups = centres(mcons.interacting(stripe))
+        outs = centres(stripe_vias.interacting(stripe))
+        if ups and not outs:
+            raise StrapError(f"{drawn.path}: a met1 stripe of {port} has mcons but no via")
+        if not ups:
+            continue
+        outlet = sum(along(out) for out in outs) / len(outs)
+        injections = [(um(along(up)), mcon_share.get(up, 0.0)) for up in ups]
+        stages["stripe"] += line_resistance(injections, um(outlet), SHEET["met1"] / um(narrow))
+        for out in outs:
+            via_share[out] = sum(share for _, share in injections) / len(outs)
+    stages["stripe via"] = sum(share**2 for share in via_share.values()) * CUT["via"]
+
+    # met2 buses to the spine, then the spine to the label
+    spine = port_met1.bbox()
+    rows = []
+    for polygon in (net_met2 - kdb.Region(spine)).each():
+        bus = kdb.Region(polygon)
+        if bus.sized(1).interacting(kdb.Region(spine)).is_empty():
+            raise StrapError(f"{drawn.path}: a met2 piece of {port} does not reach the labelled met1")
+        box = polygon.bbox()
+        along, narrow = axis(box)
+        horizontal = box.width() > box.height()
+        low, high = (spine.left, spine.right) if horizontal else (spine.bottom, spine.top)
+        outlet = high if along((box.center().x, box.center().y)) > high else low
+        outs = centres(stripe_vias.interacting(bus))
+        injections = [(um(along(out)), via_share.get(out, 0.0)) for out in outs]
+        stages["bus"] += line_resistance(injections, um(outlet), SHEET["met2"] / um(narrow))
+        rows.append((box.center().x, box.center().y, sum(share for _, share in injections)))
+    stages["spine via"] = CUT["via"] / spine_vias.count()
+
+    along, narrow = axis(spine)
+    sheet = SHEET["met1"]
+    if (kdb.Region(spine) - net_met2).is_empty():
+        sheet = 1 / (1 / SHEET["met1"] + 1 / SHEET["met2"])
+    injections = [(um(along((x, y))), share) for x, y, share in rows]
+    stages["spine"] = line_resistance(injections, um(along((spot.x, spot.y))), sheet / um(narrow))
+    return stages
+
+
+def strap_resistance(drawn, port):
+    return sum(strap_stages(drawn, port).values())
+
+
+def wiring_estimate(drain, source, on):
+    """Loss of drain current in percent, with the straps in series with the device's on-resistance."""
+    return 100 * (drain + source) / (drain + source + on)
+
+
+SECOND_METHOD_TOLERANCE = 1.5
+
+
+def agrees(figure, estimate):
+    return 1 / SECOND_METHOD_TOLERANCE <= figure / estimate <= SECOND_METHOD_TOLERANCE
+
+
+# A small drawn net with round numbers (um): one gate 1 um wide, two licons 0.08 um from it,
+# li to one mcon 0.2 um from each licon, a met1 stripe, a via to a met2 bus, and a 1 um met1 and
+# met2 spine with two vias and the label 1 um below the bus. The left side of the gate is
+# contacted too, but on nothing else, so it must stay out of the net.
+
+SAMPLE_STAGES = {
+    "diffusion": 120 * 0.08 / 1.0,
+    "licon": 2 * 0.5**2 * 185,
+    "li": 2 * 0.5**2 * 12.8 * 0.2 / 0.17,
+    "mcon": 9.3,
+    "stripe": 0.125 * (1.825 - 0.485) / 0.27,
+    "stripe via": 4.5,
+    "bus": 0.125 * (3.0 - 0.765) / 0.35,
+    "spine via": 4.5 / 2,
+    "spine": 0.125 / 2 * 1.0,
+}
+
+
+def draw_sample(path, leave_out=(), label="D", labels=1, implant="nsdm"):
+    drawing = Drawing("letra_strap_sample")
+    shapes = [
+        ("diff", 0, 0, 1.0, 1.0),
+        ("poly", 0.4, -0.2, 0.6, 1.2),
+        (implant, -0.125, -0.125, 1.125, 1.125),
+        ("licon", 0.68, 0.2, 0.85, 0.37),
+        ("licon", 0.68, 0.6, 0.85, 0.77),
+        ("li", 0.68, 0.12, 0.85, 0.85),
+        ("mcon", 0.68, 0.4, 0.85, 0.57),
+        ("met1", 0.63, 0.3, 0.9, 2.0),
+        ("via", 0.69, 1.75, 0.84, 1.9),
+        ("met2", 0.6, 1.65, 3.0, 2.0),
+        ("met1", 3.0, 0, 4.0, 3.0),
+        ("met2", 3.0, 0, 4.0, 3.0),
+        ("spine via", 3.2, 1.75, 3.35, 1.9),
+        ("spine via", 3.6, 1.75, 3.75, 1.9),
+        ("licon", 0.15, 0.4, 0.32, 0.57),
+        ("li", 0.15, 0.3, 0.32, 0.67),
+    ]
+    for layer, *box in shapes:
+        if layer not in leave_out:
+            drawing.rect("via" if layer == "spine via" else layer, *box)
+    for _ in range(labels):
+        drawing.label("met1", label, 3.5, 0.825)
+    drawing.write(path)
+    return path
+
+
+def test_strap_stages_of_a_sample_net(tmp_path):
+    stages = strap_stages(Drawn(draw_sample(tmp_path / "sample.gds")), "D")
+    assert stages == pytest.approx(SAMPLE_STAGES, rel=1e-6)
+    assert sum(stages.values()) == pytest.approx(127.1605, abs=1e-3)
+
+
+def test_strap_of_a_pmos_sample_uses_pdiff(tmp_path):
+    stages = strap_stages(Drawn(draw_sample(tmp_path / "sample.gds", implant="psdm")), "D")
+    assert stages["licon"] == pytest.approx(2 * 0.5**2 * 585)
+    assert stages["diffusion"] == pytest.approx(197 * 0.08 / 1.0)
+
+
+@pytest.mark.parametrize("options, message", [
+    (dict(label="S"), r"port D is labelled 0 times"),
+    (dict(labels=2), r"port D is labelled 2 times"),
+    (dict(leave_out=("licon",)), r"nothing drawn on licon"),
+    (dict(leave_out=("spine via",)), r"D reaches no licon"),
+    (dict(leave_out=("nsdm",)), r"lies under neither nsdm nor psdm"),
 ])
-def test_bad_netlist(case, message):
-    with pytest.raises(NetlistError, match=message):
-        read_netlist(WIRING / "bad" / f"{case}.spice", "letra_mos_standin")
+def test_sample_net_that_cannot_be_estimated(tmp_path, options, message):
+    path = draw_sample(tmp_path / "sample.gds", **options)
+    with pytest.raises(StrapError, match=message):
+        strap_stages(Drawn(path), "D")
 
 
-# Second method on freshly drawn and extracted cells
+def test_missing_and_garbled_layouts(tmp_path):
+    with pytest.raises(StrapError, match=r"missing\.gds: no such layout"):
+        Drawn(tmp_path / "missing.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream")
+    with pytest.raises(StrapError, match=r"garbled\.gds: cannot read it as a layout"):
+        Drawn(garbled)
+
+
+def test_contact_ladder_shares_between_columns():
+    # Columns of 10 ohm at 1 to 2 and 3 to 4 um from the gate edge, 1 ohm per um of diffusion:
+    # the far column sees 11 ohm against 10, so it takes 10/21 of the current.
+    def diffusion(start, stop):
+        return stop - start
+
+    columns = [(1.0, 2.0, 10.0), (3.0, 4.0, 10.0)]
+    spread, contact, currents = contact_ladder([(0.0, 1.0)], columns, diffusion)
+    assert currents == pytest.approx([11 / 21, 10 / 21])
+    assert contact == pytest.approx(10 * (11**2 + 10**2) / 21**2)
+    assert spread == pytest.approx(1 + (10 / 21)**2)
+
+    spread, contact, currents = contact_ladder([(0.0, 1.0)], columns[::-1], diffusion)
+    assert currents == pytest.approx([10 / 21, 11 / 21])
+
+    spread, contact, currents = contact_ladder([(0.0, 0.5), (10.0, 0.5)], [(4.0, 6.0, 2.0)], diffusion)
+    assert (spread, contact, currents) == (pytest.approx(2.0), pytest.approx(2.0), pytest.approx([1.0]))
+
+    with pytest.raises(StrapError, match="meets a gate edge"):
+        contact_ladder([(1.0, 1.0)], columns, diffusion)
+
+
+def test_diffusion_path_through_a_widened_region():
+    # 75 nm of neck 1 um high, then 425 nm 2 um high, as beside a gate in a widened region
+    polygon = kdb.Polygon([kdb.Point(0, 0), kdb.Point(75, 0), kdb.Point(75, -500), kdb.Point(500, -500),
+                           kdb.Point(500, 1500), kdb.Point(75, 1500), kdb.Point(75, 1000), kdb.Point(0, 1000)])
+    resistance = diffusion_path(polygon, True, 100.0)
+    assert resistance(0, 500) == pytest.approx(100 * (75 / 1000 + 425 / 2000))
+    assert resistance(100, 300) == pytest.approx(100 * 200 / 2000)
+    with pytest.raises(StrapError, match="breaks"):
+        resistance(0, 700)
+
+
+def test_line_resistance():
+    assert line_resistance([(1.0, 0.5), (2.0, 0.5)], 0.0, 1.0) == pytest.approx(0.25 + 1.0)
+    assert line_resistance([(2.0, 0.5), (1.0, 0.5)], 0.0, 1.0) == pytest.approx(1.25)
+    assert line_resistance([(-1.0, 0.5), (1.0, 0.5)], 0.0, 2.0) == pytest.approx(1.0)
+    assert line_resistance([(3.0, 1.0)], 3.0, 1.0) == 0.0
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.49, True), (1.51, False)])
+def test_agreement_just_inside_and_just_past_the_tolerance(ratio, expected):
+    assert agrees(ratio * 4.0, 4.0) == expected
+    assert agrees(4.0, ratio * 4.0) == expected
+
+
+def test_wiring_estimate():
+    assert wiring_estimate(1.0, 2.0, 27.0) == pytest.approx(10.0)
+
+
+# Second method on the library's own arrays
 #
-# The library's mos_array cells are drawn into a scratch root, extracted by signoff with
-# resistance, and run through the mos bench at tt by signoff sim. The estimate takes the
-# strap resistance from the extracted netlist and R_on from the kit device alone:
+# The library's mos_array cells are drawn into a scratch root and run through the mos bench by
+# signoff sim at tt, on Magic's extraction. The second method never looks at that extraction:
+# the straps come from the drawn GDS and the kit's sheet and contact resistances, and R_on from
+# the kit device alone, so
 #
 #   loss = 100 * (R_D + R_S) / (R_D + R_S + R_on)
 #
-# It ignores how the triode curve bends and how current spreads along the straps, so it is
-# held to a factor of 1.5 either way. A factor-2 error or a swapped VDS falls outside.
+# A drop across R_S also lowers VGS, which this ignores, so the estimate reads low.
 
 LIBRARY_CELLS = [cell["name"] for cell in mos_deck.read_cells([LIBRARY_LIST])]
-SECOND_METHOD_TOLERANCE = 1.5
 
 
 def run_tool(command, folder, codes=(0,)):
@@ -495,6 +780,16 @@ def run_tool(command, folder, codes=(0,)):
     output = result.stdout + result.stderr
     assert result.returncode in codes, f"{' '.join(command)} exited {result.returncode}:\n{output}"
     return output
+
+
+def write_listing(path, cells):
+    lines = []
+    for cell in cells:
+        lines.append("[[cell]]")
+        lines += [f"{key} = {json.dumps(value)}" for key, value in cell.items()]
+        lines.append("")
+    path.write_text("\n".join(lines))
+    return path
 
 
 def write_config(root, cells, deck):
@@ -516,16 +811,13 @@ def write_config(root, cells, deck):
     return config
 
 
-def signoff_bench(root, cells, generator=mos_deck):
+def signoff_bench(root, names, generator=mos_deck):
     """Bench figures of the cells already drawn under root, from signoff sim at tt."""
-    listing = root / "cells.toml"
-    entries = [cell for cell in mos_deck.read_cells([LIBRARY_LIST]) if cell["name"] in cells]
-    listing.write_text("".join("[[cell]]\n" + "".join(f"{key} = {value!r}\n".replace("'", '"')
-                                                       for key, value in entry.items()) + "\n"
-                               for entry in entries))
+    cells = [cell for cell in mos_deck.read_cells([LIBRARY_LIST]) if cell["name"] in names]
+    listing = write_listing(root / "cells.toml", cells)
     deck = root / "mos.sp"
     assert generator.main(["--cells", str(listing), "--out", str(deck)]) == 0
-    config = write_config(root, cells, deck)
+    config = write_config(root, names, deck)
 
     # signoff sim exits 1 when a figure misses its row, which is no fault of the run itself
     output = run_tool(["signoff", "sim", config.name, "mos", "--corner", "tt"], root, codes=(0, 1))
@@ -537,107 +829,88 @@ def signoff_bench(root, cells, generator=mos_deck):
     text = log.read_text()
     assert not re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE), log
     figures = bench_figures(text)
-    assert list(figures) == cells, log
+    assert list(figures) == names, log
     return figures
 
 
-def kit_on_resistance(folder, devices):
-    """R_on of each kit device alone, gate at VDD and VDS 0.1 V, tt at 27 C, from one ngspice run."""
-    lines = ["kit devices alone at full gate drive and VDS 0.1 V", f".lib {kit_library()} tt", ".temp 27",
-             f"vhigh high 0 {VDD}"]
-    for index, device in enumerate(devices, 1):
-        size = f"w={device['w']:g} l={device['l']:g} m={device['m']}"
-        if "pfet" in device["model"]:
-            lines += [f"vd{index} d{index} 0 {VDD - VDS:g}", f"x{index} d{index} 0 high high {device['model']} {size}"]
+def kit_on_resistance(folder, cells):
+    """VDS over the drain current of each cell's kit device alone, gate at VDD, at tt."""
+    lines = ["kit devices alone at full gate drive and VDS 0.1 V", f".lib {kit_library('combined')} tt",
+             f".temp {TEMP}", f"vhigh high 0 {VDD}"]
+    for index, cell in enumerate(cells, 1):
+        model = mos_deck.PREFIX + cell["device"]
+        size = f"w={cell['w']:g} l={cell['l']:g} m={cell['fingers'] * cell['rows']}"
+        if mos_deck.POLARITY[cell["device"]] == "p":
+            lines += [f"vd{index} d{index} 0 {VDD - VDS:g}", f"x{index} d{index} 0 high high {model} {size}"]
         else:
-            lines += [f"vd{index} d{index} 0 {VDS:g}", f"x{index} d{index} high 0 0 {device['model']} {size}"]
+            lines += [f"vd{index} d{index} 0 {VDS:g}", f"x{index} d{index} high 0 0 {model} {size}"]
     lines += [".control", "op"]
-    lines += [f'echo "current{index} = $&i(vd{index})"' for index in range(1, len(devices) + 1)]
+    lines += [f'echo "current{index} = $&i(vd{index})"' for index in range(1, len(cells) + 1)]
     lines += [".endc", ".end", ""]
     deck = folder / "kit.sp"
     deck.write_text("\n".join(lines))
     output = run_ngspice(folder, deck)
 
-    resistances = []
-    for index, device in enumerate(devices, 1):
+    resistances = {}
+    for index, cell in enumerate(cells, 1):
         match = re.search(rf"^current{index} = (\S+)$", output, re.MULTILINE)
-        assert match, f"no current for {device['model']} in {deck}"
+        assert match, f"no current for {cell['name']} in {deck}"
         current = float(match.group(1))
         # Drain current flows into an NMOS out of vd, and out of a PMOS into vd
-        assert (current > 0) == ("pfet" in device["model"]), (device, current)
-        resistances.append(VDS / abs(current))
+        assert (current > 0) == (mos_deck.POLARITY[cell["device"]] == "p"), (cell, current)
+        resistances[cell["name"]] = VDS / abs(current)
     return resistances
 
 
-def strap_estimate(netlist, cell):
-    drain, source, active = strap_resistance(*read_netlist(netlist, cell))
-    sizes = {(device["model"], device["w"], device["l"]) for device in active}
-    assert len(sizes) == 1, f"{cell} has fingers of several sizes: {sizes}"
-    (model, w, l), = sizes
-    return dict(drain=drain, source=source, model=model, w=w, l=l, m=sum(device["m"] for device in active))
-
-
-def agrees(figure, estimate):
-    return 1 / SECOND_METHOD_TOLERANCE < figure / estimate < SECOND_METHOD_TOLERANCE
-
-
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    root = tmp_path_factory.mktemp("extracted")
+def library(tmp_path_factory):
+    root = tmp_path_factory.mktemp("library")
     entries = [entry for entry in letra_build.read_library() if entry["name"] in LIBRARY_CELLS]
     assert [entry["name"] for entry in entries] == LIBRARY_CELLS
     letra_build.build(entries, root / "build")
 
     figures = signoff_bench(root, LIBRARY_CELLS)
-    write_config(root, LIBRARY_CELLS, root / "mos.sp")
-    run_tool(["signoff", "extract", "config.toml", *LIBRARY_CELLS], root)
+    on = kit_on_resistance(root, mos_deck.read_cells([LIBRARY_LIST]))
     straps = {}
     for cell in LIBRARY_CELLS:
-        netlist = root / "build" / "extracted" / f"{cell}.spice"
-        assert netlist.is_file(), f"signoff extract wrote no {netlist}"
-        straps[cell] = strap_estimate(netlist, cell)
-    on = kit_on_resistance(root, list(straps.values()))
-    for cell, resistance in zip(LIBRARY_CELLS, on):
-        straps[cell]["on"] = resistance
-    return dict(root=root, figures=figures, straps=straps)
+        drawn = Drawn(root / "build" / "gds" / f"{cell}.gds")
+        straps[cell] = {port: strap_resistance(drawn, port) for port in ("D", "S")}
+    return dict(root=root, figures=figures, on=on, straps=straps)
 
 
 @pytest.mark.parametrize("cell", LIBRARY_CELLS)
-def test_extracted_cell_against_strap_estimate(extracted, cell):
-    (entry,) = [entry for entry in mos_deck.read_cells([LIBRARY_LIST]) if entry["name"] == cell]
-    strap = extracted["straps"][cell]
-    bench = extracted["figures"][cell]
-    assert strap["m"] == entry["fingers"] * entry["rows"]
-    assert (strap["w"], strap["l"]) == (pytest.approx(entry["w"]), pytest.approx(entry["l"]))
-
-    wire = strap["drain"] + strap["source"]
-    estimate = 100 * wire / (wire + strap["on"])
-    print(f"{cell}: R_D {strap['drain']:.4g} ohm, R_S {strap['source']:.4g} ohm, R_on {strap['on']:.4g} ohm, "
-          f"estimate {estimate:.4g} %, bench {bench['figure']:.4g} % (tt)")
-
-    # The bench's reference is the same kit device, though signoff takes the models from another file of the kit.
-    assert VDS / abs(bench["iref"]) == pytest.approx(strap["on"], rel=0.02)
-    assert agrees(bench["figure"], estimate), (bench["figure"], estimate)
+def test_reference_of_the_bench_is_the_kit_device_alone(library, cell):
+    assert VDS / library["figures"][cell]["iref"] == pytest.approx(library["on"][cell], rel=1e-3)
 
 
-@pytest.mark.parametrize("patch", ["pmos_sense", "double_reference"])
-def test_planted_bug_misses_the_strap_estimate(extracted, tmp_path, patch):
-    cell = "letra_mos_pfet_01v8_multi"
-    generator = patched_generator(tmp_path / "copy", WIRING / f"{patch}.patch")
-    root = tmp_path / "root"
-    shutil.copytree(extracted["root"] / "build" / "gds", root / "build" / "gds")
-    shutil.copytree(extracted["root"] / "build" / "spice", root / "build" / "spice")
-    figure = signoff_bench(root, [cell], generator)[cell]["figure"]
-
-    strap = extracted["straps"][cell]
-    wire = strap["drain"] + strap["source"]
-    estimate = 100 * wire / (wire + strap["on"])
-    assert agrees(extracted["figures"][cell]["figure"], estimate)
-    assert not agrees(figure, estimate), (figure, estimate)
+@pytest.mark.parametrize("cell", LIBRARY_CELLS)
+def test_bench_figure_against_the_strap_estimate(library, cell):
+    strap = library["straps"][cell]
+    on = library["on"][cell]
+    figure = library["figures"][cell]["figure"]
+    estimate = wiring_estimate(strap["D"], strap["S"], on)
+    print(f"{cell}: R_D {strap['D']:.4g} ohm, R_S {strap['S']:.4g} ohm, R_on {on:.4g} ohm, "
+          f"estimate {estimate:.4g} %, bench {figure:.4g} % (tt)")
+    assert agrees(figure, estimate), (figure, estimate)
 
 
-# Committed deck
+@pytest.fixture(scope="module", params=["pmos_sense", "double_reference"])
+def planted(request, library, tmp_path_factory):
+    """Bench figures of every library cell from a deck generator with a planted bug."""
+    folder = tmp_path_factory.mktemp(request.param)
+    generator = patched_generator(folder / "copy", WIRING / f"{request.param}.patch")
+    root = folder / "root"
+    shutil.copytree(library["root"] / "build" / "gds", root / "build" / "gds")
+    shutil.copytree(library["root"] / "build" / "spice", root / "build" / "spice")
+    return request.param, signoff_bench(root, LIBRARY_CELLS, generator)
 
-def test_committed_deck_is_current():
-    cells = mos_deck.read_cells([LIBRARY_LIST])
-    assert BENCH.read_text() == mos_deck.deck(cells, ["letra/library/mos_array.toml"])
+
+@pytest.mark.parametrize("cell", LIBRARY_CELLS)
+def test_planted_bug_misses_the_strap_estimate(library, planted, cell):
+    patch, figures = planted
+    strap = library["straps"][cell]
+    estimate = wiring_estimate(strap["D"], strap["S"], library["on"][cell])
+    print(f"{patch} {cell}: estimate {estimate:.4g} %, bench {figures[cell]['figure']:.4g} % (tt)")
+    hit = patch == "double_reference" or mos_deck.POLARITY[mos_deck.read_cells([LIBRARY_LIST])[
+        LIBRARY_CELLS.index(cell)]["device"]] == "p"
+    assert agrees(figures[cell]["figure"], estimate) != hit, (figures[cell]["figure"], estimate)

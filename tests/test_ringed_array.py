@@ -1,3 +1,5 @@
+import re
+
 import klayout.db as kdb
 import pytest
 
@@ -51,8 +53,8 @@ def margin(tap, thick):
     return clearance() + guard_ring.default_width() + outer
 
 
-def placed_alone(device, w, l, fingers, rows):
-    return mos_array.place(Drawing("reference"), device, w, l, fingers=fingers, rows=rows)
+def placed_alone(device, w, l, fingers, rows, **options):
+    return mos_array.place(Drawing("reference"), device, w, l, fingers=fingers, rows=rows, **options)
 
 
 class Nets:
@@ -199,6 +201,77 @@ def test_net_helper_sees_a_ring_left_unjoined():
     ring = nets.at("tap", corner.left * rules.DBU + 0.01, corner.bottom * rules.DBU + 0.01)
     center = placed.ports["B"].center()
     assert nets.at("met1", center.x, center.y) != ring
+
+
+# several contact columns and widened source and drain
+
+COLUMNED = [
+    ("pfet_g5v0d10v5", 2.0, 0.5, 4, 2, dict(contact_columns=3)),
+    ("nfet_01v8", 0.42, 0.15, 2, 2, dict(contact_columns=2, sd_height=1.02)),
+    ("pfet_01v8", 0.42, 0.15, 1, 1, dict(contact_columns=4, sd_height=1.74)),
+    ("nfet_05v0_nvt", 1.0, 0.9, 3, 1, dict(contact_columns=5)),
+]
+
+
+@pytest.mark.parametrize("device, w, l, fingers, rows, options", COLUMNED)
+def test_columns_reach_the_array_and_keep_ports_and_bridge(device, w, l, fingers, rows, options):
+    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows, **options)
+    drawing = built.drawing
+    reference = Drawing("reference")
+    placed = mos_array.place(reference, device, w, l, fingers=fingers, rows=rows, **options)
+    tap = "ntap" if device.startswith("pfet") else "ptap"
+    thick = device not in ("nfet_01v8", "pfet_01v8")
+    assert drawing.bbox() == placed.bbox.enlarged(margin(tap, thick), margin(tap, thick))
+
+    # the array inside the ring is the columned one, not the default
+    inner = region(placed.bbox)
+    for layer in ("licon", "diff"):
+        assert ((drawing.region(layer) & inner) ^ reference.region(layer)).is_empty(), layer
+    plain = mos_array.place(Drawing("plain"), device, w, l, fingers=fingers, rows=rows)
+    assert plain.bbox != placed.bbox
+
+    for port in built.ports:
+        spots = label_spots(drawing, port)
+        assert len(spots) == 1, port
+        assert not (drawing.region("met1") & kdb.Region(spots[0])).is_empty(), port
+
+    placed_ring = guard_ring.around(reference, placed, tap, thick=thick)
+    body = met1_net(drawing, placed.ports["B"])
+    for side in placed_ring.met1:
+        assert not (body & region(side)).is_empty()
+    for port in ("D", "G", "S"):
+        assert (met1_net(drawing, placed.ports[port]) & body).is_empty(), port
+
+    nets = Nets(drawing)
+    found = {}
+    for port in ringed_array.PORTS:
+        center = placed.ports[port].center()
+        found[port] = nets.at("met1", center.x, center.y)
+    corner = (drawing.region("tap") - inner).bbox()
+    assert found["B"] == nets.at("tap", corner.left * rules.DBU + 0.01, corner.bottom * rules.DBU + 0.01)
+    assert len(set(found.values())) == 4
+
+    bare = mos_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows, **options).spice
+    devices = [line for line in bare.splitlines() if line.startswith("X")]
+    assert [line for line in built.spice.splitlines() if line.startswith("X")] == devices
+    assert f"{options['contact_columns']} licon column(s)" in built.spice
+
+
+@pytest.mark.parametrize("keyword, value, message", [
+    ("contact_columns", 0, "contact_columns 0 is not a whole number"),
+    ("contact_columns", 2.0, "contact_columns 2.0 is not a whole number"),
+    ("contact_columns", "2", "contact_columns '2' is not a whole number"),
+    ("sd_height", 1.0 - GRID, "sd_height 0.995 um is under w 1.0 um"),
+    ("sd_height", 1.0 + GRID, "must exceed w 1.0 um by a multiple of 0.01 um"),
+    ("sd_height", "wide", "sd_height 'wide' is not a length"),
+])
+def test_garbled_columns_and_heights(keyword, value, message):
+    ringed_array.draw("letra_ringed_test", "nfet_01v8", 1.0, 0.15, fingers=2, contact_columns=2, sd_height=1.0)
+    ringed_array.draw("letra_ringed_test", "nfet_01v8", 1.0, 0.15, fingers=2, contact_columns=2, sd_height=1.01)
+    arguments = dict(device="nfet_01v8", w=1.0, l=0.15, fingers=2, contact_columns=2)
+    arguments[keyword] = value
+    with pytest.raises(DrawError, match=re.escape(message)):
+        ringed_array.draw("letra_ringed_test", **arguments)
 
 
 # joining B to the ring
@@ -352,4 +425,7 @@ def test_library_cell_builds():
     assert built.ports == ["D", "G", "S", "B"]
     assert all(label_spots(built.drawing, port) for port in built.ports)
     assert "sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5" in built.spice
+    twin = [entry for entry in build.read_library() if entry["name"] == "letra_mos_pfet_g5v0d10v5_multi"]
+    assert [entries[0]["contact_columns"]] == [entry["contact_columns"] for entry in twin]
+    assert f"{twin[0]['contact_columns']} licon column(s)" in built.spice
 
