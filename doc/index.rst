@@ -4,6 +4,7 @@ LETRA design notes
 .. toctree::
    :maxdepth: 1
 
+   primitives
    ldo
    sram
    design_review

@@ -1,0 +1,196 @@
+Primitive cells
+===============
+
+The primitives are drawn by our own generators in ``letra/cells/`` with klayout.db, and every build writes the GDS and the cell's SPICE schematic from the same sizes.
+The cells that are signed off are listed by name in ``letra/library/*.toml`` and in ``signoff/primitives.toml``.
+``make build`` writes them to ``build/gds/`` and ``build/spice/``, and ``signoff run signoff/primitives.toml`` takes every one through Magic DRC, LVS against its own schematic, extraction and the ``mos`` bench.
+
+MOS finger arrays
+-----------------
+
+``letra.cells.mos_array`` draws a finger array of one of five kit devices: nfet_01v8, pfet_01v8, nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_05v0_nvt.
+Fingers run vertically and share their source and drain regions, so a row of n fingers has n + 1 contacted regions, alternately S and D.
+Each row has a dummy finger at both ends on its own diffusion island, whose gate, source and drain are tied on li to the body tap strip below it.
+A tap strip runs under every row and over the last one, so each row sits between two strips of its body type.
+Thick-oxide devices get the hvi marker and the thick-oxide spacings, and nfet_05v0_nvt gets lvtn.
+
+The terminals come out on four vertical met1 spines, S on the left, then G, and B and D on the right.
+S and D also run on met2, and a met2 bus along the bottom of each row collects the S regions while one along the top collects the D regions.
+The gates of a row are joined by a poly bus above the row, contacted along its whole length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Connects
+   * - D
+     - met1 spine, right edge (also on met2)
+     - every drain region
+   * - G
+     - met1 spine, left of the array
+     - every gate bus
+   * - S
+     - met1 spine, left edge (also on met2)
+     - every source region
+   * - B
+     - met1 spine, right of the array
+     - every tap strip and every dummy
+
+The cell list keys are ``device``, ``w`` and ``l`` in um, ``fingers`` per row, ``rows``, ``contact_columns`` and ``sd_height``.
+``contact_columns`` sets how many licon columns each source and drain region holds, at the mcon pitch, so every licon has its own mcon.
+``sd_height`` widens the source and drain regions of a one-finger array above and below the gate, which keeps the drawn w at the gate and leaves room for more rows of cuts.
+The minimum w is 0.42 um (difftap.2) and the minimum l is 0.15 um for thin oxide (poly.1a) and 0.5 um for thick oxide (poly.1b).
+nfet_05v0_nvt is only drawn at the sizes that the kit models bin, starting at w 0.42 um and l 0.9 um.
+
+Contact resistance decides how an array is contacted.
+Magic's extraction charges 185 ohm for each licon on n diffusion and 585 ohm on p diffusion, which is as much as the channel of a minimum thin-oxide device at full gate drive.
+Extra columns cut this resistance, but beyond about five columns the diffusion and li between them take over.
+Long arrays therefore need a longer l as well, and the multi-finger cells below use the shortest l at which the wiring loss stays near 4 % at ff.
+
+Guard rings
+-----------
+
+``letra.cells.guard_ring`` draws a closed ptap or ntap ring, contacted all round on tap, li and met1, either around a given opening or around a cell.
+Its port B is labelled on met1 of the bottom side.
+An ntap ring carries its own nwell, and a thick ring the hvi marker and the thick-oxide spacings.
+
+``letra.cells.ringed_array`` places one MOS array inside the ring of its body type and joins B to the ring with a straight met1 bridge.
+LVS can't see this bridge, because Magic joins the ring and the array's taps through the well or the substrate anyway.
+``make check-layout`` therefore requires every tap inside a ring to be joined to it on li and metal.
+
+Signed-off cells
+----------------
+
+The figures below come from ``signoff run signoff/primitives.toml`` at commit ec60f6e, with the wiring loss of the ``mos`` bench at the three corners of the specification (tt at 27 C, ss at 125 C with high resistance and capacitance, ff at -40 C with low).
+The limit is 5 % at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - w / l (um)
+     - Fingers x rows
+     - Contact columns (S/D height, um)
+     - Wiring loss tt / ss / ff (%)
+     - Area (um2)
+   * - ``letra_mos_nfet_01v8_min``
+     - nfet_01v8
+     - 0.42 / 0.15
+     - 1 x 1
+     - 4 (1.74)
+     - 3.21 / 2.06 / 4.47
+     - 28.2
+   * - ``letra_mos_nfet_01v8_multi``
+     - nfet_01v8
+     - 2 / 1.3
+     - 4 x 2
+     - 5
+     - 2.82 / 1.87 / 4.02
+     - 147.0
+   * - ``letra_mos_pfet_01v8_min``
+     - pfet_01v8
+     - 0.42 / 0.15
+     - 1 x 1
+     - 2 (1.02)
+     - 3.27 / 2.80 / 3.81
+     - 19.2
+   * - ``letra_mos_pfet_01v8_multi``
+     - pfet_01v8
+     - 2 / 0.4
+     - 4 x 2
+     - 5
+     - 3.53 / 3.14 / 4.00
+     - 110.9
+   * - ``letra_mos_nfet_g5v0d10v5_min``
+     - nfet_g5v0d10v5
+     - 0.42 / 0.5
+     - 1 x 1
+     - 3
+     - 2.62 / 1.67 / 3.78
+     - 21.9
+   * - ``letra_mos_nfet_g5v0d10v5_multi``
+     - nfet_g5v0d10v5
+     - 2 / 0.55
+     - 4 x 2
+     - 4
+     - 2.95 / 2.08 / 4.00
+     - 108.6
+   * - ``letra_mos_pfet_g5v0d10v5_min``
+     - pfet_g5v0d10v5
+     - 0.42 / 0.5
+     - 1 x 1
+     - 2
+     - 2.11 / 1.55 / 2.88
+     - 22.0
+   * - ``letra_mos_pfet_g5v0d10v5_multi``
+     - pfet_g5v0d10v5
+     - 2 / 0.5
+     - 4 x 2
+     - 2
+     - 3.18 / 2.59 / 3.96
+     - 83.5
+   * - ``letra_mos_nfet_05v0_nvt_min``
+     - nfet_05v0_nvt
+     - 0.42 / 0.9
+     - 1 x 1
+     - 3
+     - 2.41 / 1.57 / 3.48
+     - 25.0
+   * - ``letra_mos_nfet_05v0_nvt_multi``
+     - nfet_05v0_nvt
+     - 1 / 0.9
+     - 4 x 2
+     - 5
+     - 2.85 / 1.93 / 3.97
+     - 98.7
+
+The guard rings and the ringed array in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Tap
+     - Opening (um)
+     - Area (um2)
+   * - ``letra_ring_ptap_small``
+     - ptap
+     - 2 x 2
+     - 9.4
+   * - ``letra_ring_ptap_large``
+     - ptap
+     - 20 x 12
+     - 275.4
+   * - ``letra_ring_ptap_thick``
+     - ptap, thick oxide
+     - 6 x 4
+     - 37.2
+   * - ``letra_ring_ntap_small``
+     - ntap
+     - 2 x 2
+     - 10.1
+   * - ``letra_ring_ntap_large``
+     - ntap
+     - 20 x 12
+     - 279.2
+   * - ``letra_ring_ntap_thick``
+     - ntap, thick oxide
+     - 6 x 4
+     - 41.0
+   * - ``letra_ringed_pfet_g5v0d10v5``
+     - ntap around pfet_g5v0d10v5, w 2 um, l 0.5 um, 4 x 2 fingers, 2 contact columns
+     - around the array
+     - 136.1
+
+In that run DRC passed on all 17 cells, and LVS and extraction on the 11 cells with devices.
+The six rings have no device, and signoff's LVS refuses a schematic without one, so they are on the pending list with ``make check-layout`` standing in.
+The two faults of ``signoff/primitives.toml`` (a gap in the ring and a missing B bridge) were caught by ``make check-layout``.
+
+Checks of our own
+-----------------
+
+``make check-layout`` runs ``letra.layout_check`` on every built GDS.
+It finds gates, taps and rings in the drawn layers and requires every gate to sit inside a closed tap ring (except in the bare arrays), the outermost gate at each end of every row to be a dummy tied to a tap of its body type, and every tap inside a ring to be joined to that ring.
+``make check-original`` runs ``letra.original``, which compares our cells with the kit's sky130_fd_pr and sky130_fd_sc_hd cells to show that none was copied, because signoff runs its own originality check only for cell libraries.
