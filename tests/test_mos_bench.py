@@ -905,12 +905,33 @@ def planted(request, library, tmp_path_factory):
     return request.param, signoff_bench(root, LIBRARY_CELLS, generator)
 
 
+# With its drain at {vds} a PMOS runs in saturation, where only R_S costs current, and on these cells
+# that figure still lies within 1.5 of the triode estimate. The reference check below catches it.
+STRAP_ESTIMATE_MISSES = {
+    ("pmos_sense", "letra_mos_pfet_01v8_min"): "saturated figure 2.10 % against an estimate of 3.13 % at c82331b",
+    ("pmos_sense", "letra_mos_pfet_01v8_multi"): "saturated figure 2.14 % against an estimate of 2.78 % at c82331b",
+    ("pmos_sense", "letra_mos_pfet_g5v0d10v5_min"): "saturated figure 1.43 % against an estimate of 1.82 % at c82331b",
+}
+
+
+def is_hit(patch, cell):
+    (entry,) = [entry for entry in mos_deck.read_cells([LIBRARY_LIST]) if entry["name"] == cell]
+    return patch == "double_reference" or mos_deck.POLARITY[entry["device"]] == "p"
+
+
 @pytest.mark.parametrize("cell", LIBRARY_CELLS)
-def test_planted_bug_misses_the_strap_estimate(library, planted, cell):
+def test_planted_bug_against_the_strap_estimate(request, library, planted, cell):
     patch, figures = planted
+    if (patch, cell) in STRAP_ESTIMATE_MISSES:
+        request.applymarker(pytest.mark.xfail(reason=STRAP_ESTIMATE_MISSES[patch, cell], strict=False))
     strap = library["straps"][cell]
     estimate = wiring_estimate(strap["D"], strap["S"], library["on"][cell])
     print(f"{patch} {cell}: estimate {estimate:.4g} %, bench {figures[cell]['figure']:.4g} % (tt)")
-    hit = patch == "double_reference" or mos_deck.POLARITY[mos_deck.read_cells([LIBRARY_LIST])[
-        LIBRARY_CELLS.index(cell)]["device"]] == "p"
-    assert agrees(figures[cell]["figure"], estimate) != hit, (figures[cell]["figure"], estimate)
+    assert agrees(figures[cell]["figure"], estimate) != is_hit(patch, cell), (figures[cell]["figure"], estimate)
+
+
+@pytest.mark.parametrize("cell", LIBRARY_CELLS)
+def test_planted_bug_moves_the_reference_off_the_kit_device(library, planted, cell):
+    patch, figures = planted
+    on = VDS / figures[cell]["iref"]
+    assert (on != pytest.approx(library["on"][cell], rel=1e-3)) == is_hit(patch, cell), (on, library["on"][cell])
