@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the mos bench deck (benches/mos.sp) from the cell list of the MOS finger arrays."""
+"""Write the mos bench deck (benches/mos.sp) from the cell lists of the MOS finger arrays, bare and in their rings."""
 
 import argparse
 import os
@@ -20,6 +20,7 @@ POLARITY = {
 }
 VDS = 0.1
 FIGURE = "wiring_loss_pct"
+GENERATORS = ("mos_array", "ringed_array")
 KEYS = {"name", "generator", "device", "w", "l", "fingers", "rows", "contact_columns", "sd_height", "kit"}
 SPICE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -59,8 +60,8 @@ def check_cell(entry, path):
     unknown = sorted(set(entry) - KEYS)
     if unknown:
         raise DeckError(f"{path}: {name} has unknown keys {', '.join(unknown)}")
-    if entry.get("generator", "mos_array") != "mos_array":
-        raise DeckError(f"{path}: {name} is drawn by {entry['generator']!r}, not by mos_array")
+    if entry.get("generator", "mos_array") not in GENERATORS:
+        raise DeckError(f"{path}: {name} is drawn by {entry['generator']!r}, not by {' or '.join(GENERATORS)}")
 
     device = entry.get("device")
     if not isinstance(device, str):
@@ -154,7 +155,7 @@ def write(path, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", nargs="+", default=["letra/library/mos_array.toml"],
+    parser.add_argument("--cells", nargs="+", default=["letra/library/mos_array.toml", "letra/library/ringed_array.toml"],
                         help="cell lists, relative to the project's root")
     parser.add_argument("--out", default="benches/mos.sp")
     args = parser.parse_args(argv)
