@@ -62,7 +62,7 @@ LVS can't see this bridge, because Magic joins the ring and the array's taps thr
 Signed-off cells
 ----------------
 
-The figures below come from ``signoff run signoff/primitives.toml`` at commit ec60f6e, with the wiring loss of the ``mos`` bench at the three corners of the specification (tt at 27 C, ss at 125 C with high resistance and capacitance, ff at -40 C with low).
+The figures below come from ``signoff run signoff/primitives.toml`` at commit 459dfbd, with the wiring loss of the ``mos`` bench at the three corners of the specification (tt at 27 C, ss at 125 C with high resistance and capacitance, ff at -40 C with low).
 The limit is 5 % at every corner.
 
 .. list-table::
@@ -183,6 +183,8 @@ The guard rings and the ringed array in the same run:
      - ntap around pfet_g5v0d10v5, w 2 um, l 0.5 um, 4 x 2 fingers, 2 contact columns
      - around the array
      - 136.1
+
+The ``mos`` bench measures the ringed array as well, and its wiring loss of 3.18, 2.59 and 3.96 % at tt, ss and ff equals that of its bare twin, because the ring adds nothing to the source and drain path.
 
 In that run DRC passed on all 17 cells, and LVS and extraction on the 11 cells with devices.
 The six rings have no device, and signoff's LVS refuses a schematic without one, so they are on the pending list with ``make check-layout`` standing in.
