@@ -98,7 +98,7 @@ Review of the architecture additions
 
 This review covers only what ``doc/ldo.rst`` and ``doc/sram.rst`` added after the second review, which is the peak rule of the regulator with its events and benches, and the ports, timing, mismatch rules and words bench of the memory.
 Neither block is built, so nothing of the project was simulated.
-The figures below come from hand arithmetic and from short ngspice 45 probes of single sky130A devices in the kit's combined library (PDK_ROOT=/opt/pdk, one thread), run at the corners and temperatures each row names.
+The figures below come from hand arithmetic and from short ngspice 45 probes of single sky130A devices in the kit's combined library (under $PDK_ROOT, one thread), run at the corners and temperatures each row names.
 The probe decks and the read-current results are kept in ``review/probes/``, and each was run with ``ngspice -b DECK`` (the pass array probes ``pass_*.sp`` and ``qg_*.sp``, the read-current probes ``rd_*.sp`` and the seeding probes ``det*.sp``, ``keep.sp`` and ``mc_try.sp``).
 Device sizes that the plan does not fix yet are stated in the row.
 

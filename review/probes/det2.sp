@@ -1,5 +1,5 @@
 mismatch reproducibility probe
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .option seed=7
 vbl bl 0 1.2
 vwl wl 0 1.2

@@ -1,5 +1,5 @@
 mismatch persistence probe: alter and reset within one sample
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .param vb=1.2
 vbl bl 0 {vb}
 vwl wl 0 1.2

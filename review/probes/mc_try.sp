@@ -1,5 +1,5 @@
 read current probe: access and pull-down nfet_01v8 in series, mismatch samples
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .param vdd=1.8
 vbl bl 0 {vdd}
 vwl wl 0 {vdd}

@@ -1,5 +1,5 @@
 read current probe without mismatch
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice sf
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice sf
 vbl bl 0 1.8
 vwl wl 0 1.8
 xpg bl wl q 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

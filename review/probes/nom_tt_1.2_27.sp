@@ -1,5 +1,5 @@
 read current probe without mismatch
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 vbl bl 0 1.2
 vwl wl 0 1.2
 xpg bl wl q 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -1,5 +1,5 @@
 pass array probe: pfet_g5v0d10v5 5 um x 0.5 um, 200 fingers, VSD fixed at VIN - 1.8 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vin=2.1
 vs s 0 {vin}
 vd d 0 1.8

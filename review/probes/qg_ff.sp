@@ -1,5 +1,5 @@
 pass array gate charge probe: pfet_g5v0d10v5 5 um x 0.5 um, 200 fingers, drain at 1.8 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .param vin=2.1 vlo=0.5 vhi=1.3
 vs s 0 {vin}
 vd d 0 1.8

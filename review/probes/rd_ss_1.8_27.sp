@@ -1,5 +1,5 @@
 read current probe: access and pull-down nfet_01v8 in series, 200 mismatch samples
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss_mm
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss_mm
 vbl bl 0 1.8
 vwl wl 0 1.8
 xpg bl wl q 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
