@@ -18,7 +18,7 @@ The pass array of letra_ldo works in this region at dropout.
 Deck
 ----
 
-``benches/mos.sp`` is generated from the cell list ``letra/library/mos_array.toml`` and committed.
+``benches/mos.sp`` is generated from the cell lists ``letra/library/mos_array.toml`` and ``letra/library/ringed_array.toml`` and committed, so the array in its ring is measured as well.
 Its first line is the title, and its second says that it is generated and by what.
 signoff supplies the models, the corner, ``{vdd}`` and the extracted netlist of every cell, so the deck holds neither models nor subcircuits.
 
@@ -59,13 +59,13 @@ A cell wired with D and S swapped, or with the wrong port order, then gives a fi
 Regenerating the deck
 ---------------------
 
-Run this from the project root after any change to ``letra/library/mos_array.toml``::
+Run this from the project root after any change to either cell list::
 
    .venv/bin/python benches/mos_deck.py
 
 ``--cells`` takes other cell lists and ``--out`` another deck, both relative to the project root.
 The generator accepts the five devices of mos_array (nfet_01v8, pfet_01v8, nfet_g5v0d10v5, pfet_g5v0d10v5, nfet_05v0_nvt), with or without the ``sky130_fd_pr__`` prefix.
-A cell list that is missing, empty or not valid TOML, a cell without a usable name, an unknown key or device, a cell of another generator, a w or l that is not positive, fingers or rows under 1 and a name listed twice each stop the generator with an error naming the file and the cell.
+A cell list that is missing, empty or not valid TOML, a cell without a usable name, an unknown key or device, a cell of a generator other than mos_array and ringed_array, a w or l that is not positive, fingers or rows under 1 and a name listed twice each stop the generator with an error naming the file and the cell.
 The old deck is then left as it was.
 ``make build`` writes the same deck to ``build/benches/mos.sp``, and signoff's rebuilt check fails when the committed one differs.
 
