@@ -1,6 +1,7 @@
 """Drawing helpers shared by the cell generators."""
 
 import math
+from pathlib import Path
 
 import klayout.db as kdb
 
@@ -10,6 +11,25 @@ from letra.rules import rule, snap
 
 class DrawError(ValueError):
     pass
+
+
+def read_gds(path, error=ValueError):
+    """Read a GDS that must exist and hold at least one cell, raising error with the path otherwise."""
+    path = Path(path)
+    if not path.exists():
+        raise error(f"{path}: no such file")
+    if not path.is_file():
+        raise error(f"{path}: not a file")
+    if path.stat().st_size == 0:
+        raise error(f"{path}: file is empty")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as failure:
+        raise error(f"{path}: can't be read as a layout ({str(failure).strip()})") from None
+    if layout.cells() == 0:
+        raise error(f"{path}: holds no cell")
+    return layout
 
 
 class Drawing:

@@ -2,11 +2,11 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as kdb
 
 from letra import rules
+from letra.layout import read_gds
 
 USAGE = """\
 Every MOS gate (poly over diff) must sit inside a closed tap ring, and the ring
@@ -50,22 +50,7 @@ class LayoutError(ValueError):
 
 
 def read_layout(path):
-    path = Path(path)
-    if not path.exists():
-        raise LayoutError(f"{path}: no such file")
-    if not path.is_file():
-        raise LayoutError(f"{path}: not a file")
-    if path.stat().st_size == 0:
-        raise LayoutError(f"{path}: file is empty")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"{path}: can't be read as a layout ({str(error).strip()})") from None
-    tops = list(layout.each_top_cell())
-    if not tops:
-        raise LayoutError(f"{path}: holds no cell")
-    return layout
+    return read_gds(path, LayoutError)
 
 
 def layer_region(layout, cell, name):

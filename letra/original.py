@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from letra import rules
+from letra.layout import read_gds
 
 USAGE = """\
 Every cell of each GDS given is compared with every cell of the kit's
@@ -39,21 +40,7 @@ class OriginalError(ValueError):
 
 
 def read_layout(path):
-    path = Path(path)
-    if not path.exists():
-        raise OriginalError(f"{path}: no such file")
-    if not path.is_file():
-        raise OriginalError(f"{path}: not a file")
-    if path.stat().st_size == 0:
-        raise OriginalError(f"{path}: file is empty")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise OriginalError(f"{path}: can't be read as a layout ({str(error).strip()})") from None
-    if layout.cells() == 0:
-        raise OriginalError(f"{path}: holds no cell")
-    return layout
+    return read_gds(path, OriginalError)
 
 
 def cell_layers(layout, cell):
