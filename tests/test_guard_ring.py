@@ -6,6 +6,8 @@ from letra.cells import guard_ring
 from letra.layout import Drawing, DrawError
 from letra.rules import GRID, rule
 
+import geometry
+
 UM = 1000
 
 
@@ -14,17 +16,8 @@ def dbox(x1, y1, x2, y2):
 
 
 def loop_around(drawing, layer, box):
-    """None when the layer is one polygon with one hole that holds the box, else what is wrong."""
-    merged = drawing.region(layer).merged()
-    if merged.count() != 1:
-        return f"{layer} is {merged.count()} polygons"
-    polygon = next(iter(merged.each()))
-    if polygon.holes() != 1:
-        return f"{layer} has {polygon.holes()} holes"
-    hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
-    if not (kdb.Region(box) - hole).is_empty():
-        return f"{layer} hole does not hold the box"
-    return None
+    problem = geometry.loop_around(drawing.region(layer), kdb.Region(box))
+    return None if problem is None else f"{layer}: {problem}"
 
 
 def port_on_met1(drawing, name):

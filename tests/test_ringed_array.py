@@ -8,23 +8,15 @@ from letra.cells import guard_ring, mos_array, ringed_array
 from letra.layout import Drawing, DrawError
 from letra.rules import GRID, rule
 
+import geometry
+
 
 def region(box):
     return kdb.Region(box.to_itype(rules.DBU))
 
 
-def loop_around(shapes, box):
-    """None when the shapes are one polygon with one hole that holds the box, else what is wrong."""
-    merged = shapes.merged()
-    if merged.count() != 1:
-        return f"{merged.count()} polygons"
-    polygon = next(iter(merged.each()))
-    if polygon.holes() != 1:
-        return f"{polygon.holes()} holes"
-    hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
-    if not (region(box) - hole).is_empty():
-        return "the hole does not hold the box"
-    return None
+def loop_around(layer_shapes, box):
+    return geometry.loop_around(layer_shapes, region(box))
 
 
 def label_spots(drawing, name):
