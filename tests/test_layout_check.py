@@ -112,13 +112,14 @@ def test_ring_cell_passes(tmp_path, tap):
     assert problems(built.drawing, tmp_path) == []
 
 
-def test_ring_cell_with_a_gap_in_tap_only_fails(tmp_path):
-    drawing = Drawing("gap_tap")
-    placed = guard_ring.ring(drawing, "ptap", 0, 0, 3, 2, clearance=0)
-    cut(drawing, "tap", right_side_gap(placed))
+@pytest.mark.parametrize("tap, layer", [("ptap", "tap"), ("ntap", "met1"), ("ptap", "li")])
+def test_ring_cell_with_a_gap_in_one_layer_fails(tmp_path, tap, layer):
+    drawing = Drawing(f"gap_{layer}")
+    placed = guard_ring.ring(drawing, tap, 0, 0, 3, 2, clearance=0)
+    cut(drawing, layer, right_side_gap(placed))
     found = problems(drawing, tmp_path)
-    assert len(found) == 1 and "open tap ring" in found[0]
-    assert found[0].startswith(str(tmp_path / "gap_tap.gds"))
+    assert len(found) == 1 and f"open {layer} ring" in found[0]
+    assert found[0].startswith(str(tmp_path / f"gap_{layer}.gds"))
 
 
 @pytest.mark.parametrize("layer, expected", [("tap", "open tap ring"), ("li", "open li ring"), ("met1", "open met1 ring")])
@@ -141,21 +142,6 @@ def test_ring_cell_of_abutting_pieces_passes(tmp_path):
         for piece in (upper, lower):
             drawing.top.shapes(drawing.layer_index(layer)).insert(piece)
     assert problems(drawing, tmp_path) == []
-
-
-def test_ring_cell_with_a_gap_in_met1_only_fails(tmp_path):
-    drawing = Drawing("gap_met1")
-    placed = guard_ring.ring(drawing, "ntap", 0, 0, 3, 2, clearance=0)
-    cut(drawing, "met1", right_side_gap(placed))
-    found = problems(drawing, tmp_path)
-    assert len(found) == 1 and "open met1 ring" in found[0]
-
-
-def test_ring_cell_with_a_gap_in_li_only_fails(tmp_path):
-    drawing = Drawing("gap_li")
-    placed = guard_ring.ring(drawing, "ptap", 0, 0, 3, 2, clearance=0)
-    cut(drawing, "li", right_side_gap(placed))
-    assert "open li ring" in joined(problems(drawing, tmp_path))
 
 
 def test_ring_cell_without_licon_fails(tmp_path):
