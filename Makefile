@@ -4,46 +4,65 @@ PYTHON_EXE ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
+BUILT := build/.built
+SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py pyproject.toml
 
-.PHONY: all venv build benches check-layout check-original signoff test clean
+.PHONY: all venv build benches check-layout check-original signoff test clean FORCE
 
 all: signoff
 
+# The venv is made in place, because its scripts hold its own path, and removed
+# again if any step fails, so a later run never takes a broken one as made.
 $(VENV)/.done: pyproject.toml
-	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(PY) -c "import klayout.db" || { echo "error: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE" >&2; exit 1; }
-	$(PY) -m pip install -q -e ".[test]"
-	touch $@
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "error: $(PYTHON_EXE) cannot import klayout.db; set PYTHON_EXE to a Python that has the klayout module" >&2; exit 1; }
+	rm -rf $(VENV)
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV) && \
+	$(PY) -c "import klayout.db" && \
+	$(PY) -m pip install -q -e ".[test]" && \
+	touch $@ || { rm -rf $(VENV); echo "error: could not set up $(VENV) from $(PYTHON_EXE)" >&2; exit 1; }
 
 venv: $(VENV)/.done
 
-build: venv
+# layouts, netlists and the bench deck
+# `make build` always rebuilds, because the fault runs patch a generator and then
+# call it. Every other target rebuilds only when a source is newer than the stamp.
+ifneq ($(filter build,$(MAKECMDGOALS)),)
+$(BUILT): FORCE
+endif
+
+$(BUILT): $(VENV)/.done $(SOURCES)
+	@rm -f $@
 	$(PY) -m letra.build
 	$(PY) benches/mos_deck.py --out build/benches/mos.sp
+	@touch $@
+
+build: $(BUILT)
 
 # the committed deck is regenerated here and compared with the build by signoff's rebuilt check
 benches: venv
 	$(PY) benches/mos_deck.py
 
-check-layout: build
+check-layout: $(BUILT)
 	$(PY) -m letra.layout_check build/gds/letra_ring_*.gds build/gds/letra_ringed_*.gds
 	$(PY) -m letra.layout_check --no-ring build/gds/letra_mos_*.gds
 
-check-original: build
+check-original: $(BUILT)
 	$(PY) -m letra.original build/gds/*.gds
 
-signoff: build
+signoff: $(BUILT)
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-# pytest exits 5 when it collects nothing, which is reported but not counted as a failure
-test: build
-	$(PY) -m pytest -q tests; rc=$$?; \
-	if [ $$rc -eq 5 ]; then echo "pytest collected no tests"; elif [ $$rc -ne 0 ]; then exit $$rc; fi
+# pytest exits 5 when it collects nothing, and that fails the run like any other error
+test: $(BUILT)
+	$(PY) -m pytest -q tests || { status=$$?; \
+		[ $$status -ne 5 ] || echo "error: pytest collected no tests" >&2; exit $$status; }
 	$(MAKE) --no-print-directory check-layout check-original
 	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build
+
+FORCE:

@@ -51,6 +51,7 @@ def _replace(path, write):
     os.close(handle)
     try:
         write(temporary)
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     finally:
         if os.path.exists(temporary):
@@ -69,10 +70,11 @@ def build(entries, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="*", help="only these cells")
+    parser.add_argument("--library", default=str(LIBRARY), help="folder of cell lists")
     parser.add_argument("--out", default=str(ROOT / "build"))
     args = parser.parse_args(argv)
     try:
-        entries = read_library()
+        entries = read_library(args.library)
         if args.cells:
             unknown = sorted(set(args.cells) - {e["name"] for e in entries})
             if unknown:

@@ -75,6 +75,23 @@ class Drawing:
         self.layout.write(str(path))
 
 
+def grid_down(value):
+    return snap(math.floor(value / rules.GRID + 1e-6) * rules.GRID)
+
+
+def grid_up(value):
+    return snap(math.ceil(value / rules.GRID - 1e-6) * rules.GRID)
+
+
+def half_down(length):
+    """Half a length, rounded down onto the grid.
+
+    Centring takes the lower half, so that a shape and its cuts land on the same grid point
+    wherever the cell is later moved; rounding half-way values to even did not.
+    """
+    return grid_down(length / 2)
+
+
 def cut_count(span, size, space, enclosure):
     """Number of cuts of one size that fit along a span with the given enclosure at both ends."""
     room = span - 2 * enclosure
@@ -93,8 +110,8 @@ def cut_row(drawing, layer, x1, x2, y1, y2, size, space, enclosure_x, enclosure_
         raise DrawError(f"no room for a {layer} cut in ({x1}, {y1}) to ({x2}, {y2}) of {drawing.name}")
     width = nx * size + (nx - 1) * space
     height = ny * size + (ny - 1) * space
-    x0 = snap((x1 + x2 - width) / 2)
-    y0 = snap((y1 + y2 - height) / 2)
+    x0 = snap(x1 + half_down(x2 - x1 - width))
+    y0 = snap(y1 + half_down(y2 - y1 - height))
     for i in range(nx):
         for j in range(ny):
             x = x0 + i * (size + space)

@@ -113,6 +113,8 @@ RULES = {
     "hvi.2a": 0.7,            # hvi spacing
     "hvi.enclosure": 0.18,    # hvi enclosure of diffusion (hvi.4)
     "hvi.5": 0.7,             # hvi to thin-oxide nwell spacing
+    "hvntm.1": 0.7,           # hvntm width
+    "hvntm.3": 0.185,         # hvntm enclosure of thick-oxide n diffusion, as Magic generates it
 }
 
 

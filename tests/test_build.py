@@ -42,3 +42,17 @@ def test_unknown_cell_on_command_line(capsys, tmp_path):
     assert build.main(["letra_no_such_cell", "--out", str(tmp_path)]) == 1
     assert "letra_no_such_cell" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("library", ["garbled", "nowhere", "empty"])
+def test_bad_size_list_builds_nothing_and_keeps_what_was_built(capsys, tmp_path, library):
+    assert build.main(["letra_mos_nfet_01v8_min", "--out", str(tmp_path)]) == 0
+    gds = tmp_path / "gds" / "letra_mos_nfet_01v8_min.gds"
+    before = gds.read_bytes()
+    capsys.readouterr()
+
+    assert build.main(["--library", str(CASES / library), "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("error: ") and library in error
+    assert gds.read_bytes() == before
+    assert sorted(path.name for path in (tmp_path / "gds").iterdir()) == ["letra_mos_nfet_01v8_min.gds"]

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from letra.layout import Built, Drawing, DrawError, cut_count, cut_row
+from letra.layout import Built, Drawing, DrawError, cut_count, cut_row, grid_up, half_down
 from letra.rules import GRID, check_kit, rule, snap
 
 PREFIX = "sky130_fd_pr__"
@@ -42,6 +42,22 @@ NVT_SIZES = {
 
 # S and D spine width, set by the wiring loss of the mos bench
 SPINE = 1.0
+
+# Stripes stop at this width, because wider met1 would take m1.3ab to the G strap and the taps.
+WIDE_METAL = 3.0
+
+# Accepted range beyond the kit's minima. The upper limits are ours: they bound the size of
+# one cell (the regulator's pass array is the largest user) and the extraction time, and every
+# size inside them is drawn clean.
+RANGE = {
+    "w": 10.0,
+    "l": 8.0,
+    "fingers": 32,
+    "rows": 8,
+    "contact_columns": 8,
+    "widening": 2.0,
+}
+RANGE_NAME = "the accepted range of mos_array"
 
 
 @dataclass
@@ -103,6 +119,10 @@ def check_size(device, w, l, fingers=1, rows=1, contact_columns=1, sd_height=Non
         raise DrawError(f"w {w} um of {device} is under {facts.min_w} um ({facts.w_rule})")
     if l < facts.min_l - 1e-9:
         raise DrawError(f"l {l} um of {device} is under {facts.min_l} um ({facts.l_rule})")
+    if w > RANGE["w"] + 1e-9:
+        raise DrawError(f"w {w} um of {device} is over {RANGE['w']:g} um ({RANGE_NAME})")
+    if l > RANGE["l"] + 1e-9 and not facts.native:
+        raise DrawError(f"l {l} um of {device} is over {RANGE['l']:g} um ({RANGE_NAME})")
     if facts.native and (w, l) not in NVT_SIZES:
         sizes = ", ".join(f"{a:g}/{b:g}" for a, b in sorted(NVT_SIZES))
         raise DrawError(f"{device} has no kit model at w {w} um, l {l} um; the modelled w/l are {sizes}")
@@ -113,8 +133,14 @@ def check_size(device, w, l, fingers=1, rows=1, contact_columns=1, sd_height=Non
         raise DrawError(f"sd_height {sd_height} um is under w {w} um")
     if abs((sd_height - w) / (2 * GRID) - round((sd_height - w) / (2 * GRID))) > 1e-6:
         raise DrawError(f"sd_height {sd_height} um must exceed w {w} um by a multiple of {2 * GRID:g} um")
+    if sd_height > w + RANGE["widening"] + 1e-9:
+        raise DrawError(f"sd_height {sd_height} um exceeds w {w} um by more than {RANGE['widening']:g} um "
+                        f"({RANGE_NAME})")
 
     counts = (_count("fingers", fingers), _count("rows", rows), _count("contact_columns", contact_columns))
+    for name, value in zip(("fingers", "rows", "contact_columns"), counts):
+        if value > RANGE[name]:
+            raise DrawError(f"{name} {value} is over {RANGE[name]} ({RANGE_NAME})")
     return (device, w, l, *counts, sd_height)
 
 
@@ -133,19 +159,37 @@ def contact_width(contact_columns=1):
     return snap(contact_columns * rule("licon.1") + (contact_columns - 1) * contact_space())
 
 
-def contact_gap(widened=False):
+def least_piece(device=None):
+    """Narrowest diffusion that a widened source or drain may stand out as.
+
+    Magic grows its hvntm implant 0.185 um around thick-oxide n diffusion and checks it against
+    hvntm.1, so the pieces of a thick NMOS must be wider than diff/tap.14 alone asks.
+    """
+    if device is None or not DEVICES[device].thick:
+        return rule("difftap.1")
+    if DEVICES[device].polarity == "n":
+        return max(rule("difftap.14"), rule("hvntm.1") - 2 * rule("hvntm.3"))
+    return rule("difftap.14")
+
+
+def contact_gap(widened=False, contact_columns=1, device=None):
     """Gate to its nearest licon column: licon.11, or poly.4 to a widened region and licon.5a inside it."""
-    return snap(rule("poly.4") + rule("licon.5a")) if widened else rule("licon.11")
+    if not widened:
+        return rule("licon.11")
+    inside = max(rule("licon.5a"), grid_up((least_piece(device) - contact_width(contact_columns)) / 2))
+    return snap(rule("poly.4") + inside)
 
 
-def sd_space(contact_columns=1, widened=False):
+def sd_space(contact_columns=1, widened=False, device=None):
     """Contacted source or drain between two gates."""
-    return snap(contact_width(contact_columns) + 2 * contact_gap(widened))
+    return snap(contact_width(contact_columns) + 2 * contact_gap(widened, contact_columns, device))
 
 
-def end_space(contact_columns=1, widened=False):
+def end_space(contact_columns=1, widened=False, device=None):
     """Diffusion beyond an outer gate, with its contact columns."""
-    return snap(max(rule("poly.7"), contact_gap(widened) + contact_width(contact_columns) + rule("licon.5a")))
+    contacted = contact_gap(widened, contact_columns, device) + contact_width(contact_columns) + rule("licon.5a")
+    piece = rule("poly.4") + least_piece(device) if widened else 0
+    return snap(max(rule("poly.7"), contacted, piece))
 
 
 def tap_height():
@@ -179,12 +223,23 @@ def band_height(sd_height):
     return snap(max(sd_height, 2 * bus_height() + rule("m2.3ab")))
 
 
+def band_reach(w, sd_height):
+    """How far the stripe band reaches below and above the gate diffusion, on the grid."""
+    below = snap((sd_height - w) / 2 + half_down(band_height(sd_height) - sd_height))
+    return below, snap(band_height(sd_height) - w - below)
+
+
+def bus_width(sd_height):
+    """Height of the S and D buses on met2, which keep m2.3ab between them however wide they grow."""
+    return half_down(band_height(sd_height) - rule("m2.3ab"))
+
+
 def gate_gap(device, w, sd_height=None):
     """Gate diffusion to the gate bus: poly end cap, poly licon to diffusion, and the G strap clear of the stripes."""
     sd_height = w if sd_height is None else sd_height
-    widening = (sd_height - w) / 2
+    widening = snap((sd_height - w) / 2)
     gap = max(rule("poly.8"), widening + rule("licon.14") - rule("licon.8a"),
-              (band_height(sd_height) - w) / 2 + rule("m1.2") + rule("m1.4") - rule("licon.8a"))
+              band_reach(w, sd_height)[1] + rule("m1.2") + rule("m1.4") - rule("licon.8a"))
     if DEVICES[device].polarity == "p":
         gap = max(gap, widening + rule("licon.9") + rule("nsdm.enclosure") - rule("licon.8a"))
     return snap(gap)
@@ -193,7 +248,8 @@ def gate_gap(device, w, sd_height=None):
 def tap_gap(device, w, sd_height=None):
     """Tap strip to the gate diffusion above it, keeping the met1 stripes clear of the tap's met1."""
     sd_height = w if sd_height is None else sd_height
-    return snap(max((sd_height - w) / 2 + tap_space(device), rule("m1.2") + (band_height(sd_height) - w) / 2))
+    widening = snap((sd_height - w) / 2)
+    return snap(max(widening + tap_space(device), rule("m1.2") + band_reach(w, sd_height)[0]))
 
 
 def row_pitch(device, w, sd_height=None):
@@ -209,12 +265,12 @@ def row_pitch(device, w, sd_height=None):
 def stripe_metal(device, l, contact_columns=1, widened=False):
     """met1 on a source or drain stripe: as wide as the stripe pitch allows, short of the dummy."""
     widest = contact_width(contact_columns) + 2 * dummy_space(device)
-    pitch = l + sd_space(contact_columns, widened)
-    return snap(max(rule("via.1a") + 2 * rule("via.4a"), min(widest, pitch - rule("m1.2"))))
+    pitch = l + sd_space(contact_columns, widened, device)
+    return snap(max(rule("via.1a") + 2 * rule("via.4a"), min(widest, pitch - rule("m1.2"), WIDE_METAL)))
 
 
-def diff_width(fingers, l, contact_columns=1, widened=False):
-    end, sd = end_space(contact_columns, widened), sd_space(contact_columns, widened)
+def diff_width(fingers, l, contact_columns=1, widened=False, device=None):
+    end, sd = end_space(contact_columns, widened, device), sd_space(contact_columns, widened, device)
     return snap(2 * end + fingers * l + (fingers - 1) * sd)
 
 
@@ -228,7 +284,7 @@ def columns(device, w, l, fingers, contact_columns=1, widened=False):
     x_gate = SPINE + spine_space
     x_left = x_gate + rail_width() + rule("m1.2")
     x_array = x_left + dummy_width(l) + dummy_space(device)
-    x_right = x_array + diff_width(fingers, l, contact_columns, widened) + dummy_space(device)
+    x_right = x_array + diff_width(fingers, l, contact_columns, widened, device) + dummy_space(device)
     x_body = x_right + dummy_width(l) + rule("m1.2")
     x_drain = x_body + rail_width() + spine_space
     return [snap(x) for x in (0, x_gate, x_left, x_array, x_right, x_body, x_drain, x_drain + SPINE)]
@@ -343,22 +399,23 @@ class _Plan:
         w, l, n, c, height = self.w, self.l, self.fingers, self.contact_columns, self.sd_height
         licon = rule("licon.1")
         contact = contact_width(c)
-        end, sd = end_space(c, self.widened), sd_space(c, self.widened)
-        band = band_height(height)
+        end, sd = end_space(c, self.widened, self.device), sd_space(c, self.widened, self.device)
+        gap = contact_gap(self.widened, c, self.device)
         bottom = self.taps[row].top + tap_gap(self.device, w, height)
         top = bottom + w
         widening = snap((height - w) / 2)
         sd_bottom, sd_top = bottom - widening, top + widening
-        band_bottom = bottom - (band - w) / 2
-        band_top = band_bottom + band
-        bus = (band - rule("m2.3ab")) / 2
+        reach_below, reach_above = band_reach(w, height)
+        band_bottom, band_top = bottom - reach_below, top + reach_above
+        bus = bus_width(height)
         gate_bottom = top + gate_gap(self.device, w, height)
         cut_bottom = gate_bottom + rule("licon.8a")
         cut_top = cut_bottom + licon
         gate_top = cut_top + rule("licon.8a")
         size = f"w={w:g} l={l:g}"
 
-        array = self.add("diff", self.x_array, bottom, self.x_array + diff_width(n, l, c, self.widened), top)
+        array = self.add("diff", self.x_array, bottom,
+                         self.x_array + diff_width(n, l, c, self.widened, self.device), top)
         islands = [self.add("diff", x, bottom, x + dummy_width(l), top) for x in (self.x_left, self.x_right)]
         self.diffs.append(_box(islands[0].left, sd_bottom, islands[1].right, sd_top))
         gates = [array.left + end + k * (l + sd) for k in range(n)]
@@ -372,7 +429,7 @@ class _Plan:
                 self.add("diff", left, sd_bottom, right, sd_top)
 
         # source and drain stripes: every licon and mcon that fits, li, and met1 over the band
-        contacts = [array.left + rule("licon.5a")] + [x + l + contact_gap(self.widened) for x in gates]
+        contacts = [gates[0] - gap - contact] + [x + l + gap for x in gates]
         low, high = self._contact_span(sd_bottom, sd_top)
         metal = stripe_metal(self.device, l, c, self.widened)
         stripes = {"S": [], "D": []}
@@ -380,8 +437,8 @@ class _Plan:
             self.cut("licon", _box(x, sd_bottom, x + contact, sd_top), 0, rule("licon.5c"), contact_space())
             self.add("li", x, low - rule("li.5"), x + contact, high + rule("li.5"))
             self.cut("mcon", _box(x, low, x + contact, high), 0, 0)
-            middle = x + contact / 2
-            stripe = self.add("met1", middle - metal / 2, band_bottom, middle + metal / 2, band_top)
+            left = x + half_down(contact - metal)
+            stripe = self.add("met1", left, band_bottom, left + metal, band_top)
             stripes["S" if k % 2 == 0 else "D"].append(stripe)
 
         # S bus along the bottom of the band out to the S spine, D bus along the top out to the D spine
@@ -395,8 +452,8 @@ class _Plan:
         # gates joined by a poly bus above the row, contacted along its length to the G strap
         for x in gates:
             self.add("poly", x, bottom - rule("poly.8"), x + l, gate_bottom)
-        reach = max(0, (licon + 2 * rule("licon.8") - (gates[-1] + l - gates[0])) / 2)
-        poly_bus = self.add("poly", gates[0] - reach, gate_bottom, gates[-1] + l + reach, gate_top)
+        left, right = _pad(gates[0], gates[-1] + l)
+        poly_bus = self.add("poly", left, gate_bottom, right, gate_top)
         self.cut("licon", poly_bus, rule("licon.8"), rule("licon.8a"))
         li_bus = self.add("li", poly_bus.left + rule("licon.8") - rule("li.5"), cut_bottom,
                           poly_bus.right - rule("licon.8") + rule("li.5"), cut_top)
@@ -409,8 +466,8 @@ class _Plan:
         for island in islands:
             x = island.left + end_space()
             self.add("poly", x, bottom - rule("poly.8"), x + l, gate_bottom)
-            reach = max(0, (licon + 2 * rule("licon.8") - l) / 2)
-            pad = self.add("poly", x - reach, gate_bottom, x + l + reach, gate_top)
+            left, right = _pad(x, x + l)
+            pad = self.add("poly", left, gate_bottom, right, gate_top)
             self.cut("licon", pad, rule("licon.8"), rule("licon.8a"))
             pads.append(pad)
             outer = island.left + rule("licon.5a")
@@ -435,8 +492,15 @@ class _Plan:
         licon, space = rule("licon.1"), contact_space()
         count = cut_count(top - bottom, licon, space, rule("licon.5c"))
         height = count * licon + (count - 1) * space
-        low = snap((bottom + top - height) / 2)
+        low = snap(bottom + half_down(top - bottom - height))
         return low, snap(low + height)
+
+
+def _pad(left, right):
+    """Poly under a gate contact: the gates' span, widened to hold one licon with licon.8."""
+    need = max(0, snap(rule("licon.1") + 2 * rule("licon.8") - (right - left)))
+    below = half_down(need)
+    return snap(left - below), snap(right + need - below)
 
 
 def place(drawing, device, w, l, fingers=1, rows=1, x=0, y=0, contact_columns=1, sd_height=None):

@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from letra.cells import guard_ring, mos_array
-from letra.layout import Built, Drawing, DrawError
+from letra.layout import Built, Drawing, DrawError, half_down
 from letra.rules import DBU, check_kit, rule
 
 PORTS = mos_array.PORTS
@@ -39,7 +39,7 @@ def _wide(metal):
 
 def _bridges(port, inner, ring_width):
     """Straight met1 strips from the B landing into each side of the ring, nearest side first."""
-    reach = ring_width / 2
+    reach = half_down(ring_width)
     candidates = [
         (port.left - inner.left, kdb.DBox(inner.left - reach, port.bottom, port.right, port.top)),
         (inner.right - port.right, kdb.DBox(port.left, port.bottom, inner.right + reach, port.top)),
