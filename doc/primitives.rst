@@ -40,8 +40,52 @@ The gates of a row are joined by a poly bus above the row, contacted along its w
 The cell list keys are ``device``, ``w`` and ``l`` in um, ``fingers`` per row, ``rows``, ``contact_columns`` and ``sd_height``.
 ``contact_columns`` sets how many licon columns each source and drain region holds, at the mcon pitch, so every licon has its own mcon.
 ``sd_height`` widens the source and drain regions of a one-finger array above and below the gate, which keeps the drawn w at the gate and leaves room for more rows of cuts.
-The minimum w is 0.42 um (difftap.2) and the minimum l is 0.15 um for thin oxide (poly.1a) and 0.5 um for thick oxide (poly.1b).
-nfet_05v0_nvt is only drawn at the sizes that the kit models bin, starting at w 0.42 um and l 0.9 um.
+The generator accepts the sizes in the table below, and it draws every one of them clean in the kit's KLayout deck and in Magic's full rules.
+Lengths are on the 5 nm grid, and ``sd_height`` must exceed ``w`` by a whole number of 10 nm steps, because the widening is split evenly above and below the gate.
+A size outside the range is refused before anything is drawn, with an error that names the kit rule (for example difftap.2) or the accepted range of mos_array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - w (um)
+     - l (um)
+     - Fingers per row
+     - Rows
+     - Contact columns
+     - sd_height (um)
+   * - nfet_01v8, pfet_01v8
+     - 0.42 (difftap.2) to 10
+     - 0.15 (poly.1a) to 8
+     - 1 to 32
+     - 1 to 8
+     - 1 to 8
+     - w to w + 2
+   * - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 0.42 (difftap.2) to 10
+     - 0.5 (poly.1b) to 8
+     - 1 to 32
+     - 1 to 8
+     - 1 to 8
+     - w to w + 2
+   * - nfet_05v0_nvt
+     - 0.42, 0.7, 1 or 10
+     - the kit's bins at that w, 0.9 to 25
+     - 1 to 32
+     - 1 to 8
+     - 1 to 8
+     - w to w + 2
+
+The kit models nfet_05v0_nvt only at the w/l pairs 0.42/0.9, 0.42/1, 0.7/0.9, 1/0.9, 1/2, 1/4, 1/8, 1/25, 10/0.9, 10/2 and 10/4, so no other pair is drawn.
+The upper limits are our own choice.
+They cover the regulator's pass array (about 200 fingers of 5 um) with room to spare and keep one cell's extraction short.
+
+Positions are worked out from the lower-left edge, and wherever a length has to be halved (to centre cuts in a region, a stripe on its contacts or a poly pad on its gates) the lower half is taken on the grid.
+An earlier version rounded such half-grid values to the nearest even grid point after the cell was moved, so a licon column could land 5 nm off its li when w or sd_height was an odd multiple of 5 nm (li.5).
+Three more rules bound the drawing at the large end of the range.
+The met2 buses of one row are each rounded down, so that 0.28 um (m2.3ab) stays between them when they are wider than 3 um.
+The met1 stripes stop at 3 um wide, because a wider stripe would need m1.3ab to the G strap and the tap strips.
+And the diffusion that a widened source or drain leaves standing between the gates is at least 0.29 um wide on thick oxide (diff/tap.14), and 0.33 um on thick NMOS, because Magic grows its hvntm implant 0.185 um around it and checks the result against hvntm.1 (0.7 um).
 
 Contact resistance decides how an array is contacted.
 Magic's extraction charges 185 ohm for each licon on n diffusion and 585 ohm on p diffusion, which is as much as the channel of a minimum thin-oxide device at full gate drive.

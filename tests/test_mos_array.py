@@ -1,3 +1,5 @@
+import re
+
 import klayout.db as kdb
 import pytest
 
@@ -245,7 +247,10 @@ def test_widened_source_and_drain_keep_the_gate_width(tmp_path):
 
 def test_library_cells_draw():
     cells = [cell for cell in build.read_library() if cell["generator"] == "mos_array"]
-    assert len(cells) == 10
+    names = {cell["name"] for cell in cells}
+    for device in DEVICES:
+        for corner in ("least", "largest", "odd", "most"):
+            assert f"letra_mos_{device}_{corner}" in names
     for cell in cells:
         assert build.draw(cell).ports == ["D", "G", "S", "B"]
 
@@ -361,3 +366,65 @@ def test_bad_entry_leaves_what_was_built(tmp_path):
         build.build([changed, bad], tmp_path)
     assert gds.read_bytes() == before
     assert not (tmp_path / "gds" / "letra_test_bad.gds").exists()
+
+
+# accepted range of each device type
+
+LEAST = {
+    "nfet_01v8": (0.42, 0.15),
+    "pfet_01v8": (0.42, 0.15),
+    "nfet_g5v0d10v5": (0.42, 0.5),
+    "pfet_g5v0d10v5": (0.42, 0.5),
+    "nfet_05v0_nvt": (0.42, 0.9),
+}
+
+
+def past_limits(device):
+    """One size just past each limit of the device's range, with the rule its error must name."""
+    w, l = LEAST[device]
+    step = rules.GRID
+    top = mos_array.RANGE
+    name = re.escape(mos_array.RANGE_NAME)
+    cases = [
+        (dict(w=10, l=l, fingers=top["fingers"] + 1), name),
+        (dict(w=w, l=l, rows=top["rows"] + 1), name),
+        (dict(w=w, l=l, contact_columns=top["contact_columns"] + 1), name),
+        (dict(w=w, l=l, sd_height=round(w + top["widening"] + 2 * step, 3)), name),
+        (dict(w=w, l=l, sd_height=round(w - step, 3)), "under w"),
+    ]
+    if device == "nfet_05v0_nvt":
+        cases += [
+            (dict(w=w, l=round(l - step, 3)), re.escape(mos_array.NVT_RULE)),
+            (dict(w=round(w - step, 3), l=l), "difftap[.]2"),
+            (dict(w=round(top["w"] + step, 3), l=4), name),
+            (dict(w=1, l=round(25 + step, 3)), "no kit model"),
+        ]
+    else:
+        cases += [
+            (dict(w=w, l=round(l - step, 3)), "poly[.]1a" if l < 0.5 else "poly[.]1b"),
+            (dict(w=round(w - step, 3), l=l), "difftap[.]2"),
+            (dict(w=round(top["w"] + step, 3), l=l), name),
+            (dict(w=w, l=round(top["l"] + step, 3)), name),
+        ]
+    return cases
+
+
+PAST = [(device, sizes, rule) for device in LEAST for sizes, rule in past_limits(device)]
+
+
+@pytest.mark.parametrize("device, sizes, rule", PAST,
+                         ids=[f"{device}-{'-'.join(f'{k}{v}' for k, v in sizes.items())}" for device, sizes, _ in PAST])
+def test_size_just_past_a_limit_of_the_range_is_refused_naming_the_rule(device, sizes, rule):
+    with pytest.raises(DrawError, match=rule):
+        mos_array.draw("letra_test", device, **sizes)
+
+
+@pytest.mark.parametrize("device", LEAST)
+def test_least_size_builds_and_the_range_ends_are_accepted(device, tmp_path):
+    w, l = LEAST[device]
+    layout, cell, spice = built(tmp_path, "letra_test_least", device=device, w=w, l=l)
+    assert f"w={w:g} l={l:g}" in spice
+    top = mos_array.RANGE
+    mos_array.check_size(device, w, l, top["fingers"], top["rows"], top["contact_columns"], w + top["widening"])
+    if device != "nfet_05v0_nvt":
+        mos_array.check_size(device, top["w"], top["l"])

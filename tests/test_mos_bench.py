@@ -769,7 +769,10 @@ def test_wiring_estimate():
 #
 # A drop across R_S also lowers VGS, which this ignores, so the estimate reads low.
 
-LIBRARY_CELLS = [cell["name"] for cell in mos_deck.read_cells([LIBRARY_LIST])]
+# The second method runs on the least and the multi-finger array of each device type; the range
+# corners and the sizes of the random draw are left to the bench alone.
+LIBRARY_CELLS = [cell["name"] for cell in mos_deck.read_cells([LIBRARY_LIST])
+                 if cell["name"].endswith(("_min", "_multi"))]
 
 
 def run_tool(command, folder, codes=(0,)):
@@ -870,7 +873,7 @@ def library(tmp_path_factory):
     letra_build.build(entries, root / "build")
 
     figures = signoff_bench(root, LIBRARY_CELLS)
-    on = kit_on_resistance(root, mos_deck.read_cells([LIBRARY_LIST]))
+    on = kit_on_resistance(root, [cell for cell in mos_deck.read_cells([LIBRARY_LIST]) if cell["name"] in LIBRARY_CELLS])
     straps = {}
     for cell in LIBRARY_CELLS:
         drawn = Drawn(root / "build" / "gds" / f"{cell}.gds")

@@ -411,8 +411,7 @@ def test_garbled_sizes(keyword, value):
 
 
 def test_library_cell_builds():
-    entries = [entry for entry in build.read_library() if entry["generator"] == "ringed_array"]
-    assert [entry["name"] for entry in entries] == ["letra_ringed_pfet_g5v0d10v5"]
+    entries = [entry for entry in build.read_library() if entry["name"] == "letra_ringed_pfet_g5v0d10v5"]
     built = build.draw(entries[0])
     assert built.ports == ["D", "G", "S", "B"]
     assert all(label_spots(built.drawing, port) for port in built.ports)
@@ -421,3 +420,16 @@ def test_library_cell_builds():
     assert [entries[0]["contact_columns"]] == [entry["contact_columns"] for entry in twin]
     assert f"{twin[0]['contact_columns']} licon column(s)" in built.spice
 
+
+
+def test_every_ring_variant_is_listed_around_an_array():
+    """ptap and ntap, thin and thick oxide, small and large opening, each with devices inside for LVS."""
+    entries = [entry for entry in build.read_library() if entry["generator"] == "ringed_array"]
+    variants = set()
+    for entry in entries:
+        facts = ringed_array.device_facts(entry["device"])
+        size = "small" if entry["name"].endswith("_small") else "large" if entry["name"].endswith("_large") else None
+        if size:
+            variants.add((ringed_array.body_tap(facts), facts.thick, size))
+    assert variants == {(tap, thick, size) for tap in ("ptap", "ntap") for thick in (False, True)
+                        for size in ("small", "large")}
