@@ -7,7 +7,7 @@ CONFIGS := signoff/primitives.toml
 BUILT := build/.built
 SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py pyproject.toml
 
-.PHONY: all venv build benches check-layout check-original signoff test clean FORCE
+.PHONY: all venv build benches check-layout check-original signoff wiring-loss test clean FORCE
 
 all: signoff
 
@@ -54,6 +54,10 @@ signoff: $(BUILT)
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# doc/wiring_loss.rst from the logs of the last full primitives sign-off
+wiring-loss: venv
+	$(PY) doc/wiring_loss.py
 
 # pytest exits 5 when it collects nothing, and that fails the run like any other error
 test: $(BUILT)

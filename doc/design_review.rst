@@ -143,3 +143,44 @@ A decoder that merges two addresses shows either as the later word read from the
 The peak stand-in (a known charge into 100 pF) is a sound check of the peak measurement.
 The port levels, the ban on driving the array from VIN, EN, SEL or TRIM, and the inverter pairs of the benches agree with the 1.95 V rating.
 One sentence of ``doc/sram.rst`` is wrong. With a 50 ns cycle, a 50 % duty cycle and inputs changed at the falling edge, setup and hold are half a cycle (25 ns) each, not a quarter cycle.
+
+Primitive arrays at random sizes
+--------------------------------
+
+A draw of 61 random sizes of mos_array, guard_ring and ringed_array, signed off with ``signoff run`` outside CI, found sizes that the generator accepted and the kit's decks refused, and arrays above the wiring-loss limit.
+Those sizes, and the corners of the range that the generator now states, are listed in ``signoff/primitives.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - li.5 in KLayout and Magic on 15 of 45 arrays. With w or sd_height an odd multiple of 5 nm, the centre of a licon column fell half-way between grid points, and the cuts and their li were rounded to different points once the array was moved into its cell.
+     - blocks DRC of accepted sizes
+     - Every halving takes the lower half on the grid, so a shape and its cuts stay on the same point under any move.
+     - The 13 listed arrays and 3 ringed arrays of the draw, and the ``_odd`` corner of every device type, in ``signoff/primitives.toml``. Three further draws of 60 sizes each (``review/draw_sizes.py`` with seeds 1, 2 and 3) passed DRC and LVS.
+   * - 17
+     - m2.3ab on 2 arrays. With a source and drain height above about 6.3 um the two met2 buses of a row grew wider than 3 um and were placed 0.275 um apart.
+     - blocks DRC of accepted sizes
+     - Each bus is rounded down, so 0.28 um stays between them.
+     - ``letra_mos_nfet_01v8_w8745_l3735_9x3`` and ``letra_mos_pfet_01v8_w8565_l1545_4x2``.
+   * - 18
+     - diff/tap.14 and hvntm.1 in Magic on 3 thick-oxide arrays with widened source and drain and one contact column. The diffusion left standing between the gates was 0.25 um wide, and Magic's hvntm grown around it was 0.62 um.
+     - blocks DRC of accepted sizes
+     - The gap from the gate to the contact grows until the standing diffusion is 0.29 um (diff/tap.14), or 0.33 um on thick NMOS, whose hvntm then reaches 0.7 um.
+     - ``letra_mos_nfet_g5v0d10v5_w8475_l1555_8x3``, ``letra_mos_pfet_g5v0d10v5_w1245_l3915_12x3`` and ``letra_ringed_pfet_g5v0d10v5_w8890_l2710_9x2``.
+   * - 19
+     - m1.3ab and met1.3b on the ``_largest`` corner of every device type. Eight contact columns at l 8 um gave met1 stripes 3.29 um wide, which then needed 0.28 um to the G strap and the tap strips.
+     - blocks DRC of accepted sizes
+     - Stripes stop at 3 um wide.
+     - The ``_largest`` corners in ``signoff/primitives.toml``.
+   * - 20
+     - mos_wiring_loss above 5 % on arrays with short l on long rows or with few contact columns, and on many range corners, because the contacts are the same whatever the size.
+     - fails the mos_wiring_loss row for those sizes
+     - None yet. Contacts and straps chosen from the size are the next repair.
+     - ``primitives:spec:mos_wiring_loss`` and the ``letra:wiring_loss:`` rows on ``signoff/pending``, with each array's worst figure.

@@ -106,133 +106,28 @@ LVS can't see this bridge, because Magic joins the ring and the array's taps thr
 Signed-off cells
 ----------------
 
-The figures below come from ``signoff run signoff/primitives.toml`` at commit 459dfbd, with the wiring loss of the ``mos`` bench at the three corners of the specification (tt at 27 C, ss at 125 C with high resistance and capacitance, ff at -40 C with low).
-The limit is 5 % at every corner.
+``signoff/primitives.toml`` lists 56 cells, all extracted with resistance and capacitance.
 
-.. list-table::
-   :header-rows: 1
+- ``_min`` and ``_multi`` arrays of each device type, with contacts chosen by hand for the wiring loss.
+- The 13 arrays and 3 ringed arrays of a draw of random sizes that the generator once drew with rule errors (rows 16 to 18 of ``doc/design_review.rst``). Their names give w and l in nm and the fingers and rows, as in ``letra_mos_nfet_01v8_w6245_l1205_12x2``.
+- The corners of each device type's range with default contacts: ``_least`` (least w and l), ``_largest`` (w 10 um, l 8 um or the longest bin at w 10 um, eight contact columns and sd_height w + 2 um, two fingers in two rows), ``_odd`` (w, l and sd_height odd multiples of 5 nm, except nfet_05v0_nvt, which the kit models at no such w) and ``_most`` (32 fingers in 8 rows of w 1 um at least l). nfet_05v0_nvt also has ``_longest`` (1/25).
+- One ringed array for each guard-ring variant: ptap around nfet_01v8 and nfet_g5v0d10v5, ntap around pfet_01v8 and pfet_g5v0d10v5, each around the least array (``_small``) and around two rows of six 4 um fingers (``_large``). The rings are signed off this way because LVS needs a device inside, and ``letra_ringed_pfet_g5v0d10v5`` keeps the contacts of the pass-array device.
 
-   * - Cell
-     - Device
-     - w / l (um)
-     - Fingers x rows
-     - Contact columns (S/D height, um)
-     - Wiring loss tt / ss / ff (%)
-     - Area (um2)
-   * - ``letra_mos_nfet_01v8_min``
-     - nfet_01v8
-     - 0.42 / 0.15
-     - 1 x 1
-     - 4 (1.74)
-     - 3.21 / 2.06 / 4.47
-     - 28.2
-   * - ``letra_mos_nfet_01v8_multi``
-     - nfet_01v8
-     - 2 / 1.3
-     - 4 x 2
-     - 5
-     - 2.82 / 1.87 / 4.02
-     - 147.0
-   * - ``letra_mos_pfet_01v8_min``
-     - pfet_01v8
-     - 0.42 / 0.15
-     - 1 x 1
-     - 2 (1.02)
-     - 3.27 / 2.80 / 3.81
-     - 19.2
-   * - ``letra_mos_pfet_01v8_multi``
-     - pfet_01v8
-     - 2 / 0.4
-     - 4 x 2
-     - 5
-     - 3.53 / 3.14 / 4.00
-     - 110.9
-   * - ``letra_mos_nfet_g5v0d10v5_min``
-     - nfet_g5v0d10v5
-     - 0.42 / 0.5
-     - 1 x 1
-     - 3
-     - 2.62 / 1.67 / 3.78
-     - 21.9
-   * - ``letra_mos_nfet_g5v0d10v5_multi``
-     - nfet_g5v0d10v5
-     - 2 / 0.55
-     - 4 x 2
-     - 4
-     - 2.95 / 2.08 / 4.00
-     - 108.6
-   * - ``letra_mos_pfet_g5v0d10v5_min``
-     - pfet_g5v0d10v5
-     - 0.42 / 0.5
-     - 1 x 1
-     - 2
-     - 2.11 / 1.55 / 2.88
-     - 22.0
-   * - ``letra_mos_pfet_g5v0d10v5_multi``
-     - pfet_g5v0d10v5
-     - 2 / 0.5
-     - 4 x 2
-     - 2
-     - 3.18 / 2.59 / 3.96
-     - 83.5
-   * - ``letra_mos_nfet_05v0_nvt_min``
-     - nfet_05v0_nvt
-     - 0.42 / 0.9
-     - 1 x 1
-     - 3
-     - 2.41 / 1.57 / 3.48
-     - 25.0
-   * - ``letra_mos_nfet_05v0_nvt_multi``
-     - nfet_05v0_nvt
-     - 1 / 0.9
-     - 4 x 2
-     - 5
-     - 2.85 / 1.93 / 3.97
-     - 98.7
+The six rings on their own (``letra_ring_*`` in ``letra/library/guard_ring.toml``) are still built, and ``make check-layout`` checks them, but they are not in the sign-off.
 
-The guard rings and the ringed array in the same run:
+In ``make signoff`` at commit 90d9c0a (after ``make build``), DRC, LVS and extraction passed on all 56 cells and both faults were caught by ``make check-layout``.
+The wiring loss of every cell follows.
+22 cells are above the limit, all at ff, and each is on ``signoff/pending`` with its worst figure until contacts and straps are chosen from the size.
 
-.. list-table::
-   :header-rows: 1
+.. include:: wiring_loss.rst
 
-   * - Cell
-     - Tap
-     - Opening (um)
-     - Area (um2)
-   * - ``letra_ring_ptap_small``
-     - ptap
-     - 2 x 2
-     - 9.4
-   * - ``letra_ring_ptap_large``
-     - ptap
-     - 20 x 12
-     - 275.4
-   * - ``letra_ring_ptap_thick``
-     - ptap, thick oxide
-     - 6 x 4
-     - 37.2
-   * - ``letra_ring_ntap_small``
-     - ntap
-     - 2 x 2
-     - 10.1
-   * - ``letra_ring_ntap_large``
-     - ntap
-     - 20 x 12
-     - 279.2
-   * - ``letra_ring_ntap_thick``
-     - ntap, thick oxide
-     - 6 x 4
-     - 41.0
-   * - ``letra_ringed_pfet_g5v0d10v5``
-     - ntap around pfet_g5v0d10v5, w 2 um, l 0.5 um, 4 x 2 fingers, 2 contact columns
-     - around the array
-     - 136.1
+Random sizes
+------------
 
-The ``mos`` bench measures the ringed array as well, and its wiring loss of 3.18, 2.59 and 3.96 % at tt, ss and ff equals that of its bare twin, because the ring adds nothing to the source and drain path.
-
-In that run DRC passed on all 17 cells, and LVS and extraction on the 11 cells with devices.
-The six rings have no device, and signoff's LVS refuses a schematic without one, so they are on the pending list with ``make check-layout`` standing in.
-The two faults of ``signoff/primitives.toml`` (a gap in the ring and a missing B bridge) were caught by ``make check-layout``.
+``review/draw_sizes.py SEED`` draws 60 sizes over the accepted range (half of them in their rings), with each end of every parameter taken exactly about one time in seven, and writes a cell list and a sign-off configuration under ``build/draw/SEED/``.
+They are built with ``python -m letra.build --library build/draw/SEED/library --out build/draw/SEED`` and checked with ``signoff run build/draw/SEED/draw.toml --only drc,lvs``.
+Seeds 1, 2 and 3 were run on the generators of commit c33cce4, and all 180 cells passed DRC and LVS.
+This is not part of CI.
 
 Checks of our own
 -----------------
