@@ -55,9 +55,11 @@ signoff: $(BUILT)
 		signoff run $$config || exit 1; \
 	done
 
-# doc/wiring_loss.rst from the logs of the last full primitives sign-off
+# doc/wiring_loss.rst and doc/wiring_loss.png from the logs of the last full primitives sign-off
 wiring-loss: venv
+	$(PY) -m pip install -q -e ".[plot]"
 	$(PY) doc/wiring_loss.py
+	$(PY) doc/wiring_plot.py
 
 # pytest exits 5 when it collects nothing, and that fails the run like any other error
 test: $(BUILT)

@@ -10,6 +10,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 CORNERS = ("tt", "ss", "ff")
 LIMIT = 5.0
 LISTS = ("letra/library/mos_array.toml", "letra/library/ringed_array.toml")
@@ -69,6 +70,25 @@ def commit(root):
         raise TableError(f"git describe failed in {root}: {error}") from None
 
 
+def drawn(cell):
+    """Contacts and straps as the generator draws them, and whether they were chosen from the size."""
+    from letra.cells import mos_array
+
+    chosen, note = mos_array.straps(cell["device"], cell["w"], cell["l"], cell.get("fingers", 1), cell.get("rows", 1),
+                                    cell.get("contact_columns"), cell.get("sd_height"))
+    text = f"{chosen.contact_columns} ({chosen.sd_height:g})"
+    extras = []
+    if chosen.bus is not None:
+        extras.append(f"bus {chosen.bus:g}")
+    if chosen.spine != mos_array.SPINE:
+        extras.append(f"spine {chosen.spine:g}")
+    if chosen.met3:
+        extras.append("met3")
+    if extras:
+        text += ", " + ", ".join(extras)
+    return text + ("" if "by hand" in note else ", chosen")
+
+
 def rows(cells, losses, areas):
     missing = [cell["name"] for cell in cells if set(losses.get(cell["name"], {})) != set(CORNERS)]
     if missing:
@@ -79,9 +99,7 @@ def rows(cells, losses, areas):
     table = []
     for cell in cells:
         loss = losses[cell["name"]]
-        contacts = str(cell.get("contact_columns", 1))
-        if "sd_height" in cell:
-            contacts += f" ({cell['sd_height']:g})"
+        contacts = drawn(cell)
         table.append(dict(
             name=cell["name"],
             device=cell["device"] + (" in its ring" if cell["generator"] == "ringed_array" else ""),
@@ -101,6 +119,8 @@ def rst(table, made_by):
         "",
         f"The figures come from {made_by}, at tt (27 C), ss (125 C, high resistance and capacitance) and ff",
         "(-40 C, low resistance and capacitance). Rows marked over exceed the limit of 5 % at some corner.",
+        "Straps beyond the least (a wider met2 bus, wider spines, met3 over both) are named, and chosen",
+        "marks contacts and straps that the generator chose from the size.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -109,7 +129,7 @@ def rst(table, made_by):
         "     - Device",
         "     - w / l (um)",
         "     - Fingers x rows",
-        "     - Contact columns (S/D height, um)",
+        "     - Contact columns (S/D height), straps (um)",
         "     - Wiring loss tt / ss / ff (%)",
         "     - Area (um2)",
     ]

@@ -64,7 +64,7 @@ def build(entries, out):
         name = entry["name"]
         _replace(out / "gds" / f"{name}.gds", cell.drawing.write)
         _replace(out / "spice" / f"{name}.spice", lambda p, text=cell.spice: Path(p).write_text(text))
-        print(f"built {name}")
+        print(f"built {name}" + "".join(f"; {note}" for note in cell.notes))
 
 
 def main(argv=None):

@@ -123,7 +123,8 @@ def cut_row(drawing, layer, x1, x2, y1, y2, size, space, enclosure_x, enclosure_
 class Built:
     """What a generator returns: the drawing, the cell's SPICE schematic and its ports in order."""
 
-    def __init__(self, drawing, spice, ports):
+    def __init__(self, drawing, spice, ports, notes=()):
         self.drawing = drawing
         self.spice = spice
         self.ports = list(ports)
+        self.notes = list(notes)

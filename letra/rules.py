@@ -101,6 +101,15 @@ RULES = {
     "m2.5": 0.085,            # met2 enclosure of via on one pair of sides
     "m2.6": 0.0676,           # met2 area
     "m2.3ab": 0.28,           # met2 spacing to met2 wider than 3 um
+    "via2.1a": 0.2,           # via2 size
+    "via2.2": 0.2,            # via2 spacing
+    "via2.4": 0.04,           # met2 enclosure of via2
+    "via2.5": 0.085,          # met2 enclosure of via2 on two adjacent sides
+    "m3.1": 0.3,              # met3 width
+    "m3.2": 0.3,              # met3 spacing
+    "m3.3cd": 0.4,            # met3 spacing to met3 wider than 3 um
+    "m3.4": 0.065,            # met3 enclosure of via2
+    "m3.6": 0.24,             # met3 area
     # implants and markers
     "nsdm.2": 0.38,           # nsdm width
     "psdm.2": 0.38,           # psdm width

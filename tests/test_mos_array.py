@@ -69,7 +69,7 @@ HAND = [
     ),
     # pfet_01v8 w 1 l 0.15, two fingers, one row, one column
     dict(
-        params=dict(device="pfet_01v8", w=1.0, l=0.15, fingers=2, rows=1),
+        params=dict(device="pfet_01v8", w=1.0, l=0.15, fingers=2, rows=1, contact_columns=1),
         contact=R["licon.1"],
         width=lambda contact: widths(
             dummy=2 * (R["licon.11"] + R["licon.1"] + R["licon.5a"]) + 0.15,
@@ -124,7 +124,7 @@ HAND = [
     ),
     # nfet_05v0_nvt w 1 l 0.9, two fingers, two rows, one column
     dict(
-        params=dict(device="nfet_05v0_nvt", w=1.0, l=0.9, fingers=2, rows=2),
+        params=dict(device="nfet_05v0_nvt", w=1.0, l=0.9, fingers=2, rows=2, contact_columns=1),
         contact=R["licon.1"],
         width=lambda contact: widths(
             dummy=2 * (R["licon.11"] + R["licon.1"] + R["licon.5a"]) + 0.9,
@@ -308,8 +308,10 @@ def test_kit_prefix_is_accepted():
     assert "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in built_cell.spice
 
 
-@pytest.mark.parametrize("key", ["fingers", "rows", "contact_columns"])
-@pytest.mark.parametrize("value", [0, -1, 1.5, 2.0, "2", True, None])
+# contact_columns None asks the chooser, so only fingers and rows refuse it
+@pytest.mark.parametrize("key, value", [(key, value) for key in ("fingers", "rows", "contact_columns")
+                                        for value in (0, -1, 1.5, 2.0, "2", True, None)
+                                        if (key, value) != ("contact_columns", None)])
 def test_count_that_is_not_a_whole_number_of_at_least_one_fails(key, value):
     with pytest.raises(DrawError, match=rf"{key} .* is not a whole number of at least 1"):
         mos_array.draw("letra_test", "nfet_01v8", 0.42, 0.15, **{key: value})
@@ -342,7 +344,7 @@ def test_sd_height_one_even_step_over_w_passes():
 
 
 def test_sd_height_equal_to_w_is_the_plain_array():
-    plain = mos_array.draw("letra_test", "nfet_01v8", 0.42, 0.15)
+    plain = mos_array.draw("letra_test", "nfet_01v8", 0.42, 0.15, contact_columns=1)
     same = mos_array.draw("letra_test", "nfet_01v8", 0.42, 0.15, sd_height=0.42)
     assert plain.drawing.bbox() == same.drawing.bbox()
     assert (plain.drawing.region("diff") ^ same.drawing.region("diff")).is_empty()

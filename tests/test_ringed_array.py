@@ -106,7 +106,7 @@ SIZES = [
 
 @pytest.mark.parametrize("device, w, l, fingers, rows", SIZES)
 def test_ringed_array(device, w, l, fingers, rows):
-    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows)
+    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows, contact_columns=1)
     drawing = built.drawing
     tap = "ntap" if device.startswith("pfet") else "ptap"
     thick = device not in ("nfet_01v8", "pfet_01v8")
@@ -148,7 +148,7 @@ def test_ringed_array(device, w, l, fingers, rows):
 
 @pytest.mark.parametrize("device, w, l, fingers, rows", SIZES)
 def test_body_is_one_net_with_the_ring(device, w, l, fingers, rows):
-    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows)
+    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows, contact_columns=1)
     drawing = built.drawing
     placed = placed_alone(device, w, l, fingers, rows)
     nets = Nets(drawing)
@@ -171,7 +171,7 @@ def test_body_is_one_net_with_the_ring(device, w, l, fingers, rows):
 
 @pytest.mark.parametrize("device, w, l, fingers, rows", SIZES[:2] + SIZES[5:6])
 def test_body_reaches_every_side_on_met1(device, w, l, fingers, rows):
-    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows)
+    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows, contact_columns=1)
     reference = Drawing("reference")
     placed = mos_array.place(reference, device, w, l, fingers=fingers, rows=rows)
     tap = "ntap" if device.startswith("pfet") else "ptap"
@@ -207,7 +207,8 @@ COLUMNED = [
 
 @pytest.mark.parametrize("device, w, l, fingers, rows, options", COLUMNED)
 def test_columns_reach_the_array_and_keep_ports_and_bridge(device, w, l, fingers, rows, options):
-    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows, **options)
+    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows,
+                              **{"contact_columns": 1, **options})
     drawing = built.drawing
     reference = Drawing("reference")
     placed = mos_array.place(reference, device, w, l, fingers=fingers, rows=rows, **options)

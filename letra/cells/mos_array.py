@@ -59,6 +59,14 @@ RANGE = {
 }
 RANGE_NAME = "the accepted range of mos_array"
 
+# Straps beyond the least, which the chooser of letra.wiring sets: a met2 bus up to this wide
+# (None is the least that the band holds), S and D spines from SPINE up to this wide, and met3
+# over the buses and spines.
+STRAP_RANGE = {"bus": 4.0, "spine": 4.0}
+
+# via2 sits 0.085 um inside both met2 and met3 on every side, which meets via2.4, via2.5 and m3.4.
+VIA2_ENCLOSURE = 0.085
+
 
 @dataclass
 class Array:
@@ -144,6 +152,20 @@ def check_size(device, w, l, fingers=1, rows=1, contact_columns=1, sd_height=Non
     return (device, w, l, *counts, sd_height)
 
 
+def check_straps(bus=None, spine=SPINE, met3=False):
+    """The bus width, spine width and met3 choice, checked against STRAP_RANGE."""
+    if not isinstance(met3, bool):
+        raise DrawError(f"met3 {met3!r} is not true or false")
+    if bus is not None:
+        bus = _length("bus", bus)
+        if bus > STRAP_RANGE["bus"] + 1e-9:
+            raise DrawError(f"bus {bus} um is over {STRAP_RANGE['bus']:g} um ({RANGE_NAME})")
+    spine = _length("spine", spine)
+    if not SPINE - 1e-9 <= spine <= STRAP_RANGE["spine"] + 1e-9:
+        raise DrawError(f"spine {spine} um is outside {SPINE:g} to {STRAP_RANGE['spine']:g} um ({RANGE_NAME})")
+    return bus, spine, met3
+
+
 # dimensions
 
 def contact_space():
@@ -218,48 +240,62 @@ def well_enclosure(device):
     return rule("difftap.17") if DEVICES[device].thick else rule("difftap.8")
 
 
-def band_height(sd_height):
+def bus_space(met3=False):
+    """Space between the S and D buses of a row: m2.3ab, or m3.3cd where met3 runs over them."""
+    return rule("m3.3cd") if met3 else rule("m2.3ab")
+
+
+def least_bus(met3=False):
+    """Least bus: a via row with via.5a and m2.5, and with met3 over it a via2 row in 0.085 um of both metals."""
+    if met3:
+        return snap(max(bus_height(), rule("via2.1a") + 2 * VIA2_ENCLOSURE, rule("m3.1")))
+    return bus_height()
+
+
+def band_height(sd_height, bus=None, met3=False):
     """Height of the met1 stripes of a row, which carry the S bus below and the D bus above."""
-    return snap(max(sd_height, 2 * bus_height() + rule("m2.3ab")))
+    bus = least_bus(met3) if bus is None else max(bus, least_bus(met3))
+    return snap(max(sd_height, 2 * bus + bus_space(met3)))
 
 
-def band_reach(w, sd_height):
+def band_reach(w, sd_height, bus=None, met3=False):
     """How far the stripe band reaches below and above the gate diffusion, on the grid."""
-    below = snap((sd_height - w) / 2 + half_down(band_height(sd_height) - sd_height))
-    return below, snap(band_height(sd_height) - w - below)
+    band = band_height(sd_height, bus, met3)
+    below = snap((sd_height - w) / 2 + half_down(band - sd_height))
+    return below, snap(band - w - below)
 
 
-def bus_width(sd_height):
-    """Height of the S and D buses on met2, which keep m2.3ab between them however wide they grow."""
-    return half_down(band_height(sd_height) - rule("m2.3ab"))
+def bus_width(sd_height, bus=None, met3=False):
+    """Height of the S and D buses, which keep bus_space between them however wide they grow."""
+    return half_down(band_height(sd_height, bus, met3) - bus_space(met3))
 
 
-def gate_gap(device, w, sd_height=None):
+def gate_gap(device, w, sd_height=None, bus=None, met3=False):
     """Gate diffusion to the gate bus: poly end cap, poly licon to diffusion, and the G strap clear of the stripes."""
     sd_height = w if sd_height is None else sd_height
     widening = snap((sd_height - w) / 2)
     gap = max(rule("poly.8"), widening + rule("licon.14") - rule("licon.8a"),
-              band_reach(w, sd_height)[1] + rule("m1.2") + rule("m1.4") - rule("licon.8a"))
+              band_reach(w, sd_height, bus, met3)[1] + rule("m1.2") + rule("m1.4") - rule("licon.8a"))
     if DEVICES[device].polarity == "p":
         gap = max(gap, widening + rule("licon.9") + rule("nsdm.enclosure") - rule("licon.8a"))
     return snap(gap)
 
 
-def tap_gap(device, w, sd_height=None):
+def tap_gap(device, w, sd_height=None, bus=None, met3=False):
     """Tap strip to the gate diffusion above it, keeping the met1 stripes clear of the tap's met1."""
     sd_height = w if sd_height is None else sd_height
     widening = snap((sd_height - w) / 2)
-    return snap(max(widening + tap_space(device), rule("m1.2") + band_reach(w, sd_height)[0]))
+    return snap(max(widening + tap_space(device), rule("m1.2") + band_reach(w, sd_height, bus, met3)[0]))
 
 
-def row_pitch(device, w, sd_height=None):
+def row_pitch(device, w, sd_height=None, bus=None, met3=False):
     """Bottom of one tap strip to the bottom of the next."""
     clearance = rule("licon.14")
     if DEVICES[device].polarity == "n":
         # The tap strip above an n row is P+, so its psdm (not the tap itself) sets the gap to the poly licons.
         clearance = max(clearance, rule("licon.9") + rule("nsdm.enclosure"))
-    above = gate_gap(device, w, sd_height) + rule("licon.8a") + rule("licon.1") + clearance
-    return snap(tap_height() + tap_gap(device, w, sd_height) + w + above)
+    above = gate_gap(device, w, sd_height, bus, met3) + rule("licon.8a") + rule("licon.1") + clearance
+    return snap(tap_height() + tap_gap(device, w, sd_height, bus, met3) + w + above)
 
 
 def stripe_metal(device, l, contact_columns=1, widened=False):
@@ -278,16 +314,16 @@ def dummy_width(l):
     return snap(2 * end_space() + l)
 
 
-def columns(device, w, l, fingers, contact_columns=1, widened=False):
+def columns(device, w, l, fingers, contact_columns=1, widened=False, spine=SPINE):
     """x of the S spine, G spine, left dummy, array, right dummy, B spine and D spine, and the total width."""
     spine_space = rule("m1.3ab")
-    x_gate = SPINE + spine_space
+    x_gate = spine + spine_space
     x_left = x_gate + rail_width() + rule("m1.2")
     x_array = x_left + dummy_width(l) + dummy_space(device)
     x_right = x_array + diff_width(fingers, l, contact_columns, widened, device) + dummy_space(device)
     x_body = x_right + dummy_width(l) + rule("m1.2")
     x_drain = x_body + rail_width() + spine_space
-    return [snap(x) for x in (0, x_gate, x_left, x_array, x_right, x_body, x_drain, x_drain + SPINE)]
+    return [snap(x) for x in (0, x_gate, x_left, x_array, x_right, x_body, x_drain, x_drain + spine)]
 
 
 def outer_grow(device):
@@ -309,28 +345,34 @@ CUTS = {
     "licon": ("licon.1", "licon.2"),
     "mcon": ("ct.1", "ct.2"),
     "via": ("via.1a", "via.2"),
+    "via2": ("via2.1a", "via2.2"),
 }
 
 
 class _Plan:
     """Every shape of one array with the bottom tap strip at y 0 and the S spine at x 0."""
 
-    def __init__(self, device, w, l, fingers, rows, contact_columns, sd_height):
+    def __init__(self, device, w, l, fingers, rows, contact_columns, sd_height, bus=None, spine=SPINE, met3=False):
         self.device = device
+        self.bus, self.spine, self.met3 = bus, spine, met3
         self.facts = DEVICES[device]
         self.w, self.l, self.fingers, self.rows = w, l, fingers, rows
         self.contact_columns, self.sd_height = contact_columns, sd_height
         self.widened = sd_height > w + 1e-9
+        self.gap = contact_gap(self.widened, contact_columns, device)
+        self.contact = contact_width(contact_columns)
         self.model = PREFIX + device
         self.shapes = []
         self.cuts = []
         self.real = []
         self.dummies = []
         self.diffs = []
+        self.stripes = []
+        self.buses = []
 
         (self.x_source, self.x_gate, self.x_left, self.x_array, self.x_right,
-         self.x_body, self.x_drain, self.width) = columns(device, w, l, fingers, contact_columns, self.widened)
-        self.pitch = row_pitch(device, w, sd_height)
+         self.x_body, self.x_drain, self.width) = columns(device, w, l, fingers, contact_columns, self.widened, spine)
+        self.pitch = row_pitch(device, w, sd_height, bus, met3)
         self.height = snap(rows * self.pitch + tap_height())
         self._draw()
 
@@ -362,11 +404,13 @@ class _Plan:
             self.taps.append(strip)
 
         # S and D spines on met1 and met2, B spine on met1
-        self.spine_s = self.add("met1", self.x_source, 0, self.x_source + SPINE, self.height)
-        self.spine_d = self.add("met1", self.x_drain, 0, self.x_drain + SPINE, self.height)
+        self.spine_s = self.add("met1", self.x_source, 0, self.x_source + self.spine, self.height)
+        self.spine_d = self.add("met1", self.x_drain, 0, self.x_drain + self.spine, self.height)
         for spine in (self.spine_s, self.spine_d):
             self.add("met2", spine.left, spine.bottom, spine.right, spine.top)
             self.cut("via", spine, rule("via.5a"), rule("via.5a"))
+            if self.met3:
+                self._over(spine)
         self.spine_b = self.add("met1", self.x_body, 0, self.x_body + rail, self.height)
 
         straps = [self._row(row) for row in range(self.rows)]
@@ -394,6 +438,13 @@ class _Plan:
         if self.facts.thick:
             self.add("hvi", marker.left, marker.bottom, marker.right, marker.top)
 
+    def _over(self, box, left=None, right=None):
+        """met3 over a met2 bus or spine, joined to it by via2 from left to right (all along if not given)."""
+        self.add("met3", box.left, box.bottom, box.right, box.top)
+        left = box.left if left is None else left
+        right = box.right if right is None else right
+        self.cut("via2", _box(left, box.bottom, right, box.top), VIA2_ENCLOSURE, VIA2_ENCLOSURE)
+
     def _row(self, row):
         """One row over tap strip number row; returns its G strap."""
         w, l, n, c, height = self.w, self.l, self.fingers, self.contact_columns, self.sd_height
@@ -401,14 +452,14 @@ class _Plan:
         contact = contact_width(c)
         end, sd = end_space(c, self.widened, self.device), sd_space(c, self.widened, self.device)
         gap = contact_gap(self.widened, c, self.device)
-        bottom = self.taps[row].top + tap_gap(self.device, w, height)
+        bottom = self.taps[row].top + tap_gap(self.device, w, height, self.bus, self.met3)
         top = bottom + w
         widening = snap((height - w) / 2)
         sd_bottom, sd_top = bottom - widening, top + widening
-        reach_below, reach_above = band_reach(w, height)
+        reach_below, reach_above = band_reach(w, height, self.bus, self.met3)
         band_bottom, band_top = bottom - reach_below, top + reach_above
-        bus = bus_width(height)
-        gate_bottom = top + gate_gap(self.device, w, height)
+        bus = bus_width(height, self.bus, self.met3)
+        gate_bottom = top + gate_gap(self.device, w, height, self.bus, self.met3)
         cut_bottom = gate_bottom + rule("licon.8a")
         cut_top = cut_bottom + licon
         gate_top = cut_top + rule("licon.8a")
@@ -440,14 +491,21 @@ class _Plan:
             left = x + half_down(contact - metal)
             stripe = self.add("met1", left, band_bottom, left + metal, band_top)
             stripes["S" if k % 2 == 0 else "D"].append(stripe)
+            self.stripes.append((row, "S" if k % 2 == 0 else "D", stripe, low, high))
 
         # S bus along the bottom of the band out to the S spine, D bus along the top out to the D spine
         s_bus = self.add("met2", self.x_source, band_bottom, stripes["S"][-1].right, band_bottom + bus)
         d_bus = self.add("met2", stripes["D"][0].left, band_top - bus, self.width, band_top)
+        self.buses += [(row, "S", s_bus), (row, "D", d_bus)]
         for net, bus_box in (("S", s_bus), ("D", d_bus)):
             for stripe in stripes[net]:
                 self.cut("via", _box(stripe.left, bus_box.bottom, stripe.right, bus_box.top),
                          rule("via.4a"), rule("via.5a"))
+        if self.met3:
+            # The spines carry their own via2, so the buses' rows of via2 stop via2.2 clear of them.
+            margin = snap(rule("via2.2") - 2 * VIA2_ENCLOSURE)
+            self._over(s_bus, left=self.spine_s.right + margin)
+            self._over(d_bus, right=self.spine_d.left - margin)
 
         # gates joined by a poly bus above the row, contacted along its length to the G strap
         for x in gates:
@@ -496,6 +554,15 @@ class _Plan:
         return low, snap(low + height)
 
 
+def plan(device, w, l, fingers=1, rows=1, straps=None):
+    """Every shape of an array with the given straps, without drawing it."""
+    contact_columns, sd_height = (1, None) if straps is None else (straps.contact_columns, straps.sd_height)
+    device, w, l, fingers, rows, contact_columns, sd_height = check_size(
+        device, w, l, fingers, rows, contact_columns, sd_height)
+    bus, spine, met3 = (None, SPINE, False) if straps is None else (straps.bus, straps.spine, straps.met3)
+    return _Plan(device, w, l, fingers, rows, contact_columns, sd_height, *check_straps(bus, spine, met3))
+
+
 def _pad(left, right):
     """Poly under a gate contact: the gates' span, widened to hold one licon with licon.8."""
     need = max(0, snap(rule("licon.1") + 2 * rule("licon.8") - (right - left)))
@@ -503,12 +570,49 @@ def _pad(left, right):
     return snap(left - below), snap(right + need - below)
 
 
-def place(drawing, device, w, l, fingers=1, rows=1, x=0, y=0, contact_columns=1, sd_height=None):
+def straps(device, w, l, fingers=1, rows=1, contact_columns=None, sd_height=None, given=None):
+    """Contacts and straps of an array, and a line on its predicted wiring loss.
+
+    With neither contact_columns nor sd_height nor given straps, all are chosen from the size.
+    given, a letra.wiring.Straps, sets contacts and straps by hand and excludes the other two.
+    """
+    from letra import wiring
+
+    if given is not None:
+        if contact_columns is not None or sd_height is not None:
+            raise DrawError("straps are given whole, so contact_columns and sd_height must not be given beside them")
+        if not isinstance(given, wiring.Straps):
+            raise DrawError(f"straps {given!r} are not a letra.wiring.Straps")
+        contact_columns, sd_height = given.contact_columns, given.sd_height
+        check_straps(given.bus, given.spine, given.met3)
+    columns = 1 if contact_columns is None else contact_columns
+    device, w, l, fingers, rows, _, _ = check_size(device, w, l, fingers, rows, columns, sd_height)
+    if contact_columns is None and sd_height is None:
+        choice, met = wiring.choose(device, w, l, fingers, rows)
+        loss, corner = wiring.worst(choice.losses)
+        chosen = choice.straps
+        bus = "least" if chosen.bus is None else f"{chosen.bus:g} um"
+        what = (f"{chosen.contact_columns} column(s), sd_height {chosen.sd_height:g} um, "
+                f"bus {bus}, spine {chosen.spine:g} um" + (", met3 over buses and spines" if chosen.met3 else ""))
+        if met:
+            return chosen, f"chosen {what}: predicted wiring loss {loss:.2f} % at {corner}"
+        return chosen, (f"unreachable: no choice meets {wiring.LIMIT:g} %, best {what} with a predicted "
+                        f"wiring loss of {loss:.2f} % at {corner}")
+    given = given or wiring.Straps(columns, w if sd_height is None else sd_height)
+    loss, corner = wiring.worst(wiring.predict(device, w, l, fingers, rows, given))
+    if loss > wiring.LIMIT:
+        return given, (f"warning: contacts given by hand, predicted wiring loss {loss:.2f} % at {corner} "
+                       f"is over {wiring.LIMIT:g} %")
+    return given, f"contacts given by hand: predicted wiring loss {loss:.2f} % at {corner}"
+
+
+def place(drawing, device, w, l, fingers=1, rows=1, x=0, y=0, contact_columns=1, sd_height=None, bus=None,
+          spine=SPINE, met3=False):
     """Draw an array into drawing with the lower-left of everything drawn at (x, y)."""
     device, w, l, fingers, rows, contact_columns, sd_height = check_size(
         device, w, l, fingers, rows, contact_columns, sd_height)
     x, y = _length("x", x), _length("y", y)
-    plan = _Plan(device, w, l, fingers, rows, contact_columns, sd_height)
+    plan = _Plan(device, w, l, fingers, rows, contact_columns, sd_height, *check_straps(bus, spine, met3))
 
     grow = outer_grow(device)
     dx, dy = snap(x - plan.x_source), snap(y + grow)
@@ -531,17 +635,22 @@ def place(drawing, device, w, l, fingers=1, rows=1, x=0, y=0, contact_columns=1,
                  plan.real + plan.dummies)
 
 
-def draw(name, device, w, l, fingers=1, rows=1, contact_columns=1, sd_height=None, kit="sky130A"):
-    """One array on its own, ports D G S B labelled on met1."""
+def draw(name, device, w, l, fingers=1, rows=1, contact_columns=None, sd_height=None, kit="sky130A", straps_given=None):
+    """One array on its own, ports D G S B labelled on met1.
+
+    Contacts and straps are chosen from the size unless contact_columns or sd_height, or the whole
+    straps_given (a letra.wiring.Straps, for studies), are given by hand.
+    """
     check_kit(kit)
     if not isinstance(name, str) or not name:
         raise DrawError(f"cell name {name!r} is not a name")
+    chosen, note = straps(device, w, l, fingers, rows, contact_columns, sd_height, straps_given)
     device, w, l, fingers, rows, contact_columns, sd_height = check_size(
-        device, w, l, fingers, rows, contact_columns, sd_height)
+        device, w, l, fingers, rows, chosen.contact_columns, chosen.sd_height)
 
     drawing = Drawing(name)
     array = place(drawing, device, w, l, fingers=fingers, rows=rows, contact_columns=contact_columns,
-                  sd_height=sd_height)
+                  sd_height=sd_height, bus=chosen.bus, spine=chosen.spine, met3=chosen.met3)
     for port in PORTS:
         center = array.ports[port].center()
         drawing.label("met1", port, center.x, center.y)
@@ -550,10 +659,11 @@ def draw(name, device, w, l, fingers=1, rows=1, contact_columns=1, sd_height=Non
         f"* {name}: {device} finger array, {fingers} finger(s) in {rows} row(s) of w {w:g} um, l {l:g} um,",
         f"* {contact_columns} licon column(s) on every source and drain of height {sd_height:g} um,",
         "* and one dummy at each end of every row with every terminal on B.",
+        f"* Contacts: {note}.",
         "* Generated by letra.cells.mos_array.",
         f".subckt {name} {' '.join(PORTS)}",
         *array.devices,
         ".ends",
         "",
     ]
-    return Built(drawing, "\n".join(lines), PORTS)
+    return Built(drawing, "\n".join(lines), PORTS, notes=[note])

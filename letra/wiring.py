@@ -1,0 +1,316 @@
+"""Wiring loss of a MOS finger array, predicted from the kit's sheet and contact resistances."""
+
+import bisect
+import math
+import tomllib
+from dataclasses import dataclass
+from functools import cache
+from pathlib import Path
+
+from letra.layout import cut_count
+from letra.rules import rule
+
+CHANNEL = Path(__file__).resolve().parent / "data" / "channel.toml"
+CORNERS = ("tt", "ss", "ff")
+LIMIT = 5.0
+
+# Magic's extraction values for sky130A (ohm per square, ohm per cut)
+SHEET = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "ndiff": 120.0, "pdiff": 197.0, "mvndiff": 114.0,
+         "mvpdiff": 191.0}
+CUT = {"ndiff": 185.0, "pdiff": 585.0, "mcon": 9.3, "via": 4.5, "via2": 3.41}
+
+VDS = 0.1
+# Source resistance also lowers the gate drive; at full drive in the linear region each volt on
+# the source costs about 1 / (VGS - VT) of the current on top of its share of VDS.
+DRIVE = 1.8 - 0.5
+
+# Magic's resistance extraction joins each device to its source and drain at one point of the
+# terminal edge, so the current spreads from that point into the diffusion. The squares of that
+# spread, per terminal, were fitted on the _largest arrays of the primitives sign-off, where the
+# other parts are small (doc/primitives.rst, wiring-loss model).
+TERMINAL = 0.045
+
+
+class WiringError(ValueError):
+    pass
+
+
+@cache
+def channel_table(path=CHANNEL):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise WiringError(f"{path}: {error}") from None
+    table = {}
+    for corner in CORNERS:
+        if corner not in data or "points" not in data[corner]:
+            raise WiringError(f"{path}: no points for corner {corner}")
+        for point in data[corner]["points"]:
+            try:
+                device, w, l, resistance = point
+                resistance = float(resistance)
+            except (TypeError, ValueError):
+                raise WiringError(f"{path}: point {point!r} of corner {corner} is not [device, w, l, ohm]") from None
+            if not resistance > 0:
+                raise WiringError(f"{path}: point {point!r} of corner {corner} has no positive resistance")
+            table.setdefault((corner, device), {})[(float(w), float(l))] = resistance
+    return table
+
+
+def _bracket(values, x):
+    """Neighbours of x in a sorted list, clamped to its ends."""
+    index = bisect.bisect_left(values, x)
+    if index <= 0:
+        return values[0], values[min(1, len(values) - 1)]
+    if index >= len(values):
+        return values[max(0, len(values) - 2)], values[-1]
+    return values[index - 1], values[index]
+
+
+def _log_interpolate(x, x0, x1, y0, y1):
+    if x0 == x1:
+        return y0
+    t = (math.log(x) - math.log(x0)) / (math.log(x1) - math.log(x0))
+    return math.exp(math.log(y0) + t * (math.log(y1) - math.log(y0)))
+
+
+def channel_resistance(device, w, l, corner, table=None):
+    """On-resistance of one finger in ohm, from the probe table, log-interpolated in w and l.
+
+    Outside the probed lengths it scales with l, which holds for long channels.
+    """
+    points = (table or channel_table()).get((corner, device))
+    if not points:
+        raise WiringError(f"no channel resistance of {device} at {corner}")
+    widths = sorted({key[0] for key in points})
+    pieces = []
+    for width in _bracket(widths, w):
+        lengths = sorted(key[1] for key in points if key[0] == width)
+        if l > lengths[-1]:
+            value = points[(width, lengths[-1])] * l / lengths[-1]
+        else:
+            low, high = _bracket(lengths, l)
+            value = _log_interpolate(l, low, high, points[(width, low)], points[(width, high)])
+        pieces.append((width, value * width))
+    (w0, r0), (w1, r1) = pieces
+    return _log_interpolate(w, w0, w1, r0, r1) / w
+
+
+@dataclass(frozen=True)
+class Straps:
+    """What the chooser sets beyond the size: contacts, met2 bus width, spine width and met3 over both."""
+
+    contact_columns: int
+    sd_height: float
+    bus: float | None = None
+    spine: float = 1.0
+    met3: bool = False
+
+
+def _line(sheet, width, length):
+    return sheet * length / width
+
+
+def _parallel(*sheets):
+    return 1 / sum(1 / sheet for sheet in sheets)
+
+
+def _collect(positions, currents, sink, sheet, width):
+    """Effective resistance of a strap that collects currents at positions and delivers them at sink.
+
+    It is the resistance that dissipates the same power with the whole current, so that it adds
+    to the other series parts of the net. Currents on either side of the sink share no segment.
+    """
+    total = sum(currents)
+    if total <= 0:
+        return 0.0
+    power = 0.0
+    for side in (lambda position: position < sink, lambda position: position >= sink):
+        order = sorted(((position, current) for position, current in zip(positions, currents) if side(position)),
+                       key=lambda item: abs(item[0] - sink), reverse=True)
+        carried = 0.0
+        for (position, current), following in zip(order, order[1:] + [(sink, 0.0)]):
+            carried += current
+            power += _line(sheet, width, abs(position - following[0])) * carried ** 2
+    return power / total ** 2
+
+
+def region_resistance(plan, diffusion, contact_cut, end):
+    """One contacted source or drain region, whose columns lie further from the gate one by one.
+
+    A column j steps from the nearest one through diffusion as wide as the region, so far columns
+    carry less. An inner region is fed from both its gates, an end region from one.
+    """
+    licon_rows = cut_count(plan.sd_height, rule("licon.1"), max(rule("licon.2"), rule("ct.2")), rule("licon.5c"))
+    column = (contact_cut + CUT["mcon"]) / licon_rows
+    step = SHEET[diffusion] * (rule("licon.1") + max(rule("licon.2"), rule("ct.2"))) / plan.sd_height
+    count = plan.contact_columns
+    distances = [j if end else min(j, count - 1 - j) for j in range(count)]
+    return 1 / sum(1 / (column + distance * step) for distance in distances)
+
+
+def net_parts(plan):
+    """Series resistance of the S and D nets of a placed plan by part, in ohm, per unit of array current.
+
+    The parts are contacts, spread (diffusion from the gate edge to the contacts), stripes, vias,
+    buses and trunk (the spine), each already divided among the fingers and rows that share it.
+    """
+    device = plan.facts
+    diffusion = ("mv" if device.thick else "") + ("ndiff" if device.polarity == "n" else "pdiff")
+    contact_cut = CUT["ndiff" if device.polarity == "n" else "pdiff"]
+    fingers, rows = plan.fingers, plan.rows
+    result = {}
+    spine = {"S": plan.spine_s, "D": plan.spine_d}
+    for net in ("S", "D"):
+        # contacts: region k carries one finger's current at an end of the row and two inside it
+        regions = [k for k in range(fingers + 1) if (k % 2 == 0) == (net == "S")]
+        shares = [1 if k in (0, fingers) else 2 for k in regions]
+        contacts = sum(region_resistance(plan, diffusion, contact_cut, k in (0, fingers)) * share ** 2
+                       for k, share in zip(regions, shares)) / fingers ** 2
+
+        # diffusion from the gate edge to the middle of the nearest contact column, which past
+        # poly.4 is as tall as the widened region
+        beyond = plan.gap - rule("poly.4") + rule("licon.1") / 2
+        if plan.widened:
+            spread = SHEET[diffusion] * (rule("poly.4") / plan.w + beyond / plan.sd_height) / fingers
+        else:
+            spread = SHEET[diffusion] * (plan.gap + rule("licon.1") / 2) / plan.w / fingers
+        spread += SHEET[diffusion] * TERMINAL / fingers
+
+        # stripes down to the bus, vias into it, and the bus out to the spine
+        stripe_part = via_part = bus_part = 0.0
+        for row in range(rows):
+            stripes = [(box, low, high) for index, name, box, low, high in plan.stripes if index == row and name == net]
+            bus = next(box for index, name, box in plan.buses if index == row and name == net)
+            vias = (cut_count(stripes[0][0].width(), rule("via.1a"), rule("via.2"), rule("via.4a"))
+                    * cut_count(bus.height(), rule("via.1a"), rule("via.2"), rule("via.5a")))
+            currents = [share / fingers for share in shares]
+            stripe_part += sum(_line(SHEET["met1"], box.width(), abs(bus.center().y - (low + high) / 2)) * current ** 2
+                               for (box, low, high), current in zip(stripes, currents))
+            via_part += sum(CUT["via"] / vias * current ** 2 for current in currents)
+            sink = spine[net].center().x
+            bus_sheet = _parallel(SHEET["met2"], SHEET["met3"]) if plan.met3 else SHEET["met2"]
+            bus_part += _collect([box.center().x for box, _, _ in stripes], currents, sink, bus_sheet, bus.height())
+
+        # rows join on the spine (met1, met2 and any met3 together) and leave at its middle
+        heights = [next(box for index, name, box in plan.buses if index == row and name == net).center().y
+                   for row in range(rows)]
+        spine_sheet = _parallel(SHEET["met1"], SHEET["met2"], *([SHEET["met3"]] if plan.met3 else []))
+        trunk = _collect(heights, [1.0] * rows, spine[net].center().y, spine_sheet, spine[net].width())
+
+        result[net] = {"contacts": contacts / rows, "spread": spread / rows, "stripes": stripe_part / rows ** 2,
+                       "vias": via_part / rows ** 2, "buses": bus_part / rows ** 2, "trunk": trunk}
+    return result
+
+
+def net_resistances(plan):
+    """Series resistance of the S and D nets of a placed plan, in ohm, per unit of array current."""
+    return {net: sum(parts.values()) for net, parts in net_parts(plan).items()}
+
+
+def predict(device, w, l, fingers=1, rows=1, straps=None, table=None):
+    """Predicted wiring loss in % at each corner."""
+    from letra.cells import mos_array
+
+    straps = straps or Straps(1, w)
+    plan = mos_array.plan(device, w, l, fingers, rows, straps)
+    nets = net_resistances(plan)
+    losses = {}
+    for corner in CORNERS:
+        channel = channel_resistance(plan.device, w, l, corner, table) / (fingers * rows)
+        degenerate = nets["S"] * (1 + VDS / DRIVE)
+        wiring = degenerate + nets["D"]
+        losses[corner] = 100 * wiring / (wiring + channel)
+    return losses
+
+
+def worst(losses):
+    """Greatest loss and its corner."""
+    if not losses:
+        raise WiringError("no loss to compare")
+    corner = max(losses, key=lambda name: losses[name])
+    return losses[corner], corner
+
+
+# Over the arrays of the primitives sign-off the model read from 0.65 to 1.34 of the extracted
+# figure (doc/primitives.rst, wiring-loss model), so the chooser aims at TARGET, LIMIT times that
+# lowest ratio, and calls a size unreachable only when its best prediction is over LIMIT itself.
+TARGET = 3.25
+COLUMNS = range(1, 9)
+# widening of the source and drain regions, in steps up to the most that the range accepts
+WIDENINGS = (0.0, 0.36, 0.72, 1.08, 1.44, 1.8, 2.0)
+BUSES = (None, 0.5, 1.0, 1.5, 2.0, 3.0, 4.0)
+SPINES = (1.0, 2.0, 3.0, 4.0)
+# A step, or met3, is taken only for at least this much less loss, in percentage points, so
+# that no area or metal is spent on a gain that the model cannot tell.
+GAIN = 0.02
+# met3 closes the cell to the user's met3 routing, so it is taken only for this much less loss.
+METAL_GAIN = 0.25
+
+
+@dataclass
+class Choice:
+    straps: Straps
+    losses: dict
+    area: float
+
+    @property
+    def loss(self):
+        return worst(self.losses)[0]
+
+
+def _evaluate(device, w, l, fingers, rows, state, met3, table):
+    from letra.cells import mos_array
+
+    columns, steps, bus, spine = state
+    sd_height = round(w + WIDENINGS[steps], 3)
+    straps = Straps(COLUMNS[columns], sd_height, BUSES[bus], SPINES[spine], met3)
+    plan = mos_array.plan(device, w, l, fingers, rows, straps)
+    return Choice(straps, predict(device, w, l, fingers, rows, straps, table), plan.width * plan.height)
+
+
+def _climb(device, w, l, fingers, rows, met3, table, target):
+    """Greedy steps from one column and the least straps to the least area under TARGET, or the best."""
+    from letra.cells import mos_array
+
+    if max(WIDENINGS) > mos_array.RANGE["widening"] + 1e-9:
+        raise WiringError(f"widening {max(WIDENINGS)} um is over the accepted range of mos_array")
+    limits = (len(COLUMNS) - 1, len(WIDENINGS) - 1, len(BUSES) - 1, len(SPINES) - 1)
+    state = (0, 0, 0, 0)
+    current = _evaluate(device, w, l, fingers, rows, state, met3, table)
+    best = current
+    while current.loss > target:
+        steps = []
+        for knob in range(4):
+            # a wider bus changes nothing until it is wider than the stripes already make it
+            trial = state
+            while trial[knob] < limits[knob]:
+                trial = tuple(value + (index == knob) for index, value in enumerate(trial))
+                choice = _evaluate(device, w, l, fingers, rows, trial, met3, table)
+                gain = current.loss - choice.loss
+                if abs(gain) > 1e-6:
+                    break
+            if trial != state and gain >= GAIN:
+                steps.append((gain / max(choice.area - current.area, 1e-3), trial, choice))
+        if not steps:
+            break
+        _, state, current = max(steps, key=lambda step: step[0])
+        if current.loss < best.loss:
+            best = current
+    return best
+
+
+def choose(device, w, l, fingers=1, rows=1, table=None, target=TARGET):
+    """Contacts and straps for a size, the least area that the model puts under target.
+
+    It starts from one column and the least straps and takes, step by step, the change that buys
+    the most loss for its area. met3 over the buses and spines is taken only where met1 and met2
+    alone stay over target, since it closes met3 over the cell to the user's routing. It returns
+    the choice and whether it meets LIMIT.
+    """
+    best = _climb(device, w, l, fingers, rows, False, table, target)
+    if best.loss > target:
+        over = _climb(device, w, l, fingers, rows, True, table, target)
+        if over.loss <= best.loss - METAL_GAIN:
+            best = over
+    return best, best.loss <= LIMIT
