@@ -36,7 +36,7 @@ def length(rng, low, high):
     return snap(count(rng, steps(low), steps(high)) * GRID)
 
 
-def size(rng):
+def size(rng, chooser=False):
     device = rng.choice(sorted(mos_array.DEVICES))
     facts = mos_array.DEVICES[device]
     if facts.native:
@@ -48,12 +48,12 @@ def size(rng):
     rows = count(rng, 1, mos_array.RANGE["rows"])
 
     contact_columns = None
-    if rng.random() < 0.7:
+    if rng.random() < 0.7 and not chooser:
         contact_columns = count(rng, 1, mos_array.RANGE["contact_columns"])
 
     # sd_height goes up from w in 0.01 um steps
     sd_height = None
-    if rng.random() < 0.7:
+    if rng.random() < 0.7 and not chooser:
         most = round(mos_array.RANGE["widening"] / (2 * GRID))
         pick = rng.random()
         widening = 0 if pick < END else most if pick < 2 * END else rng.randint(0, most)
@@ -73,21 +73,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("seed", nargs="?", type=int, default=1)
     parser.add_argument("--count", type=int, default=60)
+    parser.add_argument("--chooser", action="store_true", help="leave every contact choice to the generator")
     args = parser.parse_args(argv)
 
     rng = random.Random(args.seed)
-    base = Path("build") / "draw" / str(args.seed)
+    base = Path("build") / "draw" / (f"{args.seed}c" if args.chooser else str(args.seed))
     cells = []
     for index in range(args.count):
         generator = "mos_array" if index % 2 == 0 else "ringed_array"
-        cell = size(rng)
+        cell = size(rng, args.chooser)
         kind = "mos" if generator == "mos_array" else "ringed"
         name = (f"draw_{kind}_{index:02d}_{cell['device']}_w{steps(cell['w']) * 5}"
                 f"_l{steps(cell['l']) * 5}_{cell['fingers']}x{cell['rows']}")
         cells.append(dict(name=name, generator=generator, **cell))
 
     # cell list
-    lines = [f"# {args.count} random sizes of seed {args.seed}, written by review/draw_sizes.py", ""]
+    lines = [f"# {args.count} random sizes of seed {args.seed}{', contacts chosen' if args.chooser else ''}, "
+             "written by review/draw_sizes.py", ""]
     for cell in cells:
         lines.append("[[cell]]")
         lines += [f"{key} = {value(item)}" for key, item in cell.items() if item is not None]
