@@ -21,7 +21,7 @@ POLARITY = {
 VDS = 0.1
 FIGURE = "wiring_loss_pct"
 GENERATORS = ("mos_array", "ringed_array")
-KEYS = {"name", "generator", "device", "w", "l", "fingers", "rows", "contact_columns", "sd_height", "kit"}
+KEYS = {"name", "generator", "device", "w", "l", "fingers", "rows", "contact_columns", "sd_height", "met3", "kit"}
 SPICE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 

@@ -27,8 +27,9 @@ DRIVE = 1.8 - 0.5
 # Magic's resistance extraction joins each device to its source and drain at one point of the
 # terminal edge, so the current spreads from that point into the diffusion. The squares of that
 # spread, per terminal, were fitted on the _largest arrays of the primitives sign-off, where the
-# other parts are small (doc/primitives.rst, wiring-loss model).
+# other parts are small.
 TERMINAL = 0.045
+CARRY = True
 
 
 class WiringError(ValueError):
@@ -135,15 +136,32 @@ def _collect(positions, currents, sink, sheet, width):
     return power / total ** 2
 
 
+def carrying_height(plan, diffusion, contact_cut):
+    """Height of a widened region that carries the current, in um.
+
+    The part above and below the gate is reached through diffusion along the licon column, which
+    acts as a line with the diffusion in series and the licons as shunts, so only about a decay
+    length of it is of use.
+    """
+    if not plan.widened or not CARRY:
+        return plan.sd_height
+    pitch = rule("licon.1") + max(rule("licon.2"), rule("ct.2"))
+    decay = math.sqrt((contact_cut + CUT["mcon"]) * pitch * pitch / SHEET[diffusion])
+    tail = (plan.sd_height - plan.w) / 2
+    return min(plan.sd_height, plan.w + 2 * decay * math.tanh(tail / decay))
+
+
 def region_resistance(plan, diffusion, contact_cut, end):
     """One contacted source or drain region, whose columns lie further from the gate one by one.
 
     A column j steps from the nearest one through diffusion as wide as the region, so far columns
     carry less. An inner region is fed from both its gates, an end region from one.
     """
+    height = carrying_height(plan, diffusion, contact_cut)
     licon_rows = cut_count(plan.sd_height, rule("licon.1"), max(rule("licon.2"), rule("ct.2")), rule("licon.5c"))
+    licon_rows *= height / plan.sd_height
     column = (contact_cut + CUT["mcon"]) / licon_rows
-    step = SHEET[diffusion] * (rule("licon.1") + max(rule("licon.2"), rule("ct.2"))) / plan.sd_height
+    step = SHEET[diffusion] * (rule("licon.1") + max(rule("licon.2"), rule("ct.2"))) / height
     count = plan.contact_columns
     distances = [j if end else min(j, count - 1 - j) for j in range(count)]
     return 1 / sum(1 / (column + distance * step) for distance in distances)
@@ -172,7 +190,8 @@ def net_parts(plan):
         # poly.4 is as tall as the widened region
         beyond = plan.gap - rule("poly.4") + rule("licon.1") / 2
         if plan.widened:
-            spread = SHEET[diffusion] * (rule("poly.4") / plan.w + beyond / plan.sd_height) / fingers
+            height = carrying_height(plan, diffusion, contact_cut)
+            spread = SHEET[diffusion] * (rule("poly.4") / plan.w + beyond / height) / fingers
         else:
             spread = SHEET[diffusion] * (plan.gap + rule("licon.1") / 2) / plan.w / fingers
         spread += SHEET[diffusion] * TERMINAL / fingers
@@ -232,18 +251,18 @@ def worst(losses):
     return losses[corner], corner
 
 
-# Over the arrays of the primitives sign-off the model read from 0.65 to 1.34 of the extracted
-# figure (doc/primitives.rst, wiring-loss model), so the chooser aims at TARGET, LIMIT times that
-# lowest ratio, and calls a size unreachable only when its best prediction is over LIMIT itself.
+# The model read as low as 0.65 of the extracted figure on the listed arrays while the chooser was
+# set up, so the chooser aims at TARGET, LIMIT times that ratio, and calls a size unreachable only
+# when its best prediction is over LIMIT itself.
 TARGET = 3.25
 COLUMNS = range(1, 9)
 # widening of the source and drain regions, in steps up to the most that the range accepts
 WIDENINGS = (0.0, 0.36, 0.72, 1.08, 1.44, 1.8, 2.0)
 BUSES = (None, 0.5, 1.0, 1.5, 2.0, 3.0, 4.0)
 SPINES = (1.0, 2.0, 3.0, 4.0)
-# A step, or met3, is taken only for at least this much less loss, in percentage points, so
-# that no area or metal is spent on a gain that the model cannot tell.
-GAIN = 0.02
+# A step is taken only for at least this much less loss, in percentage points, so that no area
+# or metal is spent on a gain that the model cannot tell.
+GAIN = 0.1
 # met3 closes the cell to the user's met3 routing, so it is taken only for this much less loss.
 METAL_GAIN = 0.25
 
@@ -259,39 +278,55 @@ class Choice:
         return worst(self.losses)[0]
 
 
-def _evaluate(device, w, l, fingers, rows, state, met3, table):
-    from letra.cells import mos_array
-
-    columns, steps, bus, spine = state
-    sd_height = round(w + WIDENINGS[steps], 3)
-    straps = Straps(COLUMNS[columns], sd_height, BUSES[bus], SPINES[spine], met3)
-    plan = mos_array.plan(device, w, l, fingers, rows, straps)
-    return Choice(straps, predict(device, w, l, fingers, rows, straps, table), plan.width * plan.height)
-
-
-def _climb(device, w, l, fingers, rows, met3, table, target):
-    """Greedy steps from one column and the least straps to the least area under TARGET, or the best."""
+def _options(w, contact_columns=None, sd_height=None):
+    """Values that each knob may take: columns, source and drain height, bus and spine."""
     from letra.cells import mos_array
 
     if max(WIDENINGS) > mos_array.RANGE["widening"] + 1e-9:
         raise WiringError(f"widening {max(WIDENINGS)} um is over the accepted range of mos_array")
-    limits = (len(COLUMNS) - 1, len(WIDENINGS) - 1, len(BUSES) - 1, len(SPINES) - 1)
+    columns = list(COLUMNS) if contact_columns is None else [contact_columns]
+    heights = [round(w + widening, 3) for widening in WIDENINGS] if sd_height is None else [sd_height]
+    return columns, heights, list(BUSES), list(SPINES)
+
+
+@cache
+def _figures(size, straps):
+    from letra.cells import mos_array
+
+    plan = mos_array.plan(*size, straps)
+    return predict(*size, straps), plan.width * plan.height
+
+
+def _evaluate(size, options, state, met3, table):
+    from letra.cells import mos_array
+
+    straps = Straps(*(values[index] for values, index in zip(options, state)), met3)
+    if table is None:
+        losses, area = _figures(size, straps)
+        return Choice(straps, dict(losses), area)
+    plan = mos_array.plan(*size, straps)
+    return Choice(straps, predict(*size, straps, table), plan.width * plan.height)
+
+
+def _climb(size, options, met3, table, target):
+    """Greedy steps from the least straps to the least area under target, or to the best it finds.
+
+    Every later value of each knob is tried, because a first step can cost loss where a second
+    one gains (a slightly wider region moves its columns away from the gate before it holds
+    another row of cuts).
+    """
     state = (0, 0, 0, 0)
-    current = _evaluate(device, w, l, fingers, rows, state, met3, table)
+    current = _evaluate(size, options, state, met3, table)
     best = current
     while current.loss > target:
         steps = []
-        for knob in range(4):
-            # a wider bus changes nothing until it is wider than the stripes already make it
-            trial = state
-            while trial[knob] < limits[knob]:
-                trial = tuple(value + (index == knob) for index, value in enumerate(trial))
-                choice = _evaluate(device, w, l, fingers, rows, trial, met3, table)
+        for knob, values in enumerate(options):
+            for index in range(state[knob] + 1, len(values)):
+                trial = tuple(index if position == knob else value for position, value in enumerate(state))
+                choice = _evaluate(size, options, trial, met3, table)
                 gain = current.loss - choice.loss
-                if abs(gain) > 1e-6:
-                    break
-            if trial != state and gain >= GAIN:
-                steps.append((gain / max(choice.area - current.area, 1e-3), trial, choice))
+                if gain >= GAIN:
+                    steps.append((gain / max(choice.area - current.area, 1e-3), trial, choice))
         if not steps:
             break
         _, state, current = max(steps, key=lambda step: step[0])
@@ -300,17 +335,21 @@ def _climb(device, w, l, fingers, rows, met3, table, target):
     return best
 
 
-def choose(device, w, l, fingers=1, rows=1, table=None, target=TARGET):
+def choose(device, w, l, fingers=1, rows=1, table=None, target=TARGET, contact_columns=None, sd_height=None,
+           met3=True):
     """Contacts and straps for a size, the least area that the model puts under target.
 
     It starts from one column and the least straps and takes, step by step, the change that buys
-    the most loss for its area. met3 over the buses and spines is taken only where met1 and met2
-    alone stay over target, since it closes met3 over the cell to the user's routing. It returns
-    the choice and whether it meets LIMIT.
+    the most loss for its area. Contacts given by hand stay as given, and only the straps are
+    chosen around them. met3 over the buses and spines is taken only where met1 and met2 alone
+    stay over target and met3 is allowed, since it closes met3 over the cell to the user's
+    routing. It returns the choice and whether it meets LIMIT.
     """
-    best = _climb(device, w, l, fingers, rows, False, table, target)
-    if best.loss > target:
-        over = _climb(device, w, l, fingers, rows, True, table, target)
+    size = (device, w, l, fingers, rows)
+    options = _options(w, contact_columns, sd_height)
+    best = _climb(size, options, False, table, target)
+    if met3 and best.loss > target:
+        over = _climb(size, options, True, table, target)
         if over.loss <= best.loss - METAL_GAIN:
             best = over
     return best, best.loss <= LIMIT

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from letra import layout_check
+from letra import layout_check, wiring
 from letra.cells import guard_ring, mos_array, ringed_array
 from letra.layout import Drawing
 
@@ -633,7 +633,8 @@ BRIDGED = [("nfet_01v8", 0.42, 0.15, 2, 1, "ptap"), ("pfet_01v8", 1.0, 0.15, 3, 
 
 @pytest.mark.parametrize("device, w, l, fingers, rows, tap", BRIDGED)
 def test_generated_ringed_array_joins_its_body_taps(tmp_path, device, w, l, fingers, rows, tap):
-    drawing = ringed_array.draw(f"bridged_{device}", device, w, l, fingers=fingers, rows=rows, contact_columns=1).drawing
+    drawing = ringed_array.draw(f"bridged_{device}", device, w, l, fingers=fingers, rows=rows,
+                                straps_given=wiring.Straps(1, w)).drawing
     found, notes = checked(drawing, tmp_path)
     assert found == []
     assert len(notes) == 1 and notes[0].endswith(f"joins {rows + 1} of {rows + 1} inner {tap}(s): pass")
@@ -713,7 +714,8 @@ def test_command_exits_zero_only_when_every_file_passes(tmp_path, capsys):
 
 
 def test_command_prints_a_line_for_every_ring(tmp_path, capsys):
-    good = write(ringed_array.draw("bridged", "nfet_01v8", 0.42, 0.15, fingers=2, contact_columns=1).drawing, tmp_path)
+    good = write(ringed_array.draw("bridged", "nfet_01v8", 0.42, 0.15, fingers=2,
+                             straps_given=wiring.Straps(1, 0.42)).drawing, tmp_path)
     drawing = Drawing("unbridged")
     placed = mos_array.place(drawing, "nfet_01v8", 0.42, 0.15, fingers=2)
     placed_ring = guard_ring.around(drawing, placed, "ptap")

@@ -3,7 +3,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from letra import build, rules
+from letra import build, rules, wiring
 from letra.cells import mos_array, ringed_array
 from letra.layout import DrawError
 
@@ -168,7 +168,10 @@ def test_bounding_box_matches_the_hand_calculation(tmp_path, case):
     height = case["rows"] * case["pitch"] + R["licon.1"] + 2 * R["licon.5c"] + 2 * case["grow"]
     assert (width, height) == pytest.approx(case["expected"], abs=1e-9)
 
-    layout, cell, _ = built(tmp_path, "letra_test_box", **case["params"])
+    # the hand calculation has the least straps, so they are given whole
+    params = dict(case["params"])
+    columns, sd_height = params.pop("contact_columns", 1), params.pop("sd_height", params["w"])
+    layout, cell, _ = built(tmp_path, "letra_test_box", straps_given=wiring.Straps(columns, sd_height), **params)
     box = cell.bbox()
     assert (box.left, box.bottom) == (0, 0)
     assert (box.width(), box.height()) == (dbu(width), dbu(height))

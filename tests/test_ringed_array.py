@@ -3,7 +3,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from letra import build, rules
+from letra import build, rules, wiring
 from letra.cells import guard_ring, mos_array, ringed_array
 from letra.layout import Drawing, DrawError
 from letra.rules import GRID, rule
@@ -106,7 +106,8 @@ SIZES = [
 
 @pytest.mark.parametrize("device, w, l, fingers, rows", SIZES)
 def test_ringed_array(device, w, l, fingers, rows):
-    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows, contact_columns=1)
+    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows,
+                                straps_given=wiring.Straps(1, w))
     drawing = built.drawing
     tap = "ntap" if device.startswith("pfet") else "ptap"
     thick = device not in ("nfet_01v8", "pfet_01v8")
@@ -148,7 +149,8 @@ def test_ringed_array(device, w, l, fingers, rows):
 
 @pytest.mark.parametrize("device, w, l, fingers, rows", SIZES)
 def test_body_is_one_net_with_the_ring(device, w, l, fingers, rows):
-    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows, contact_columns=1)
+    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows,
+                                straps_given=wiring.Straps(1, w))
     drawing = built.drawing
     placed = placed_alone(device, w, l, fingers, rows)
     nets = Nets(drawing)
@@ -171,7 +173,8 @@ def test_body_is_one_net_with_the_ring(device, w, l, fingers, rows):
 
 @pytest.mark.parametrize("device, w, l, fingers, rows", SIZES[:2] + SIZES[5:6])
 def test_body_reaches_every_side_on_met1(device, w, l, fingers, rows):
-    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows, contact_columns=1)
+    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows,
+                                straps_given=wiring.Straps(1, w))
     reference = Drawing("reference")
     placed = mos_array.place(reference, device, w, l, fingers=fingers, rows=rows)
     tap = "ntap" if device.startswith("pfet") else "ptap"
@@ -207,8 +210,8 @@ COLUMNED = [
 
 @pytest.mark.parametrize("device, w, l, fingers, rows, options", COLUMNED)
 def test_columns_reach_the_array_and_keep_ports_and_bridge(device, w, l, fingers, rows, options):
-    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows,
-                              **{"contact_columns": 1, **options})
+    least = wiring.Straps(options.get("contact_columns", 1), options.get("sd_height", w))
+    built = ringed_array.draw("letra_ringed_test", device, w, l, fingers=fingers, rows=rows, straps_given=least)
     drawing = built.drawing
     reference = Drawing("reference")
     placed = mos_array.place(reference, device, w, l, fingers=fingers, rows=rows, **options)

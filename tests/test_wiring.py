@@ -95,8 +95,34 @@ def test_size_that_no_choice_brings_under_the_limit_is_reported_unreachable():
 
 def test_hand_contacts_over_the_limit_are_built_with_a_warning():
     built = mos_array.draw("letra_test", "nfet_01v8", 1.0, 0.15, fingers=4, contact_columns=1)
-    assert built.notes[0].startswith("warning: contacts given by hand, predicted wiring loss")
+    assert built.notes[0].startswith("warning: contacts given by hand, straps chosen 1 column(s), sd_height 1 um")
+    assert "is over 5 %" in built.notes[0]
     assert built.drawing.bbox().width() > 0
+
+
+def test_hand_contacts_stay_and_only_the_straps_are_chosen():
+    choice, _ = wiring.choose("nfet_g5v0d10v5", 1.0, 0.5, 8, 4, contact_columns=2, sd_height=1.72)
+    assert (choice.straps.contact_columns, choice.straps.sd_height) == (2, 1.72)
+    least = wiring.worst(wiring.predict("nfet_g5v0d10v5", 1.0, 0.5, 8, 4, wiring.Straps(2, 1.72)))[0]
+    assert choice.loss < least
+
+
+def test_prediction_between_target_and_limit_is_marginal():
+    # one 0.42/0.15 pfet_01v8 finger with the contacts of letra_mos_pfet_01v8_min
+    chosen, note = mos_array.straps("pfet_01v8", 0.42, 0.15, contact_columns=2, sd_height=1.02)
+    loss = wiring.worst(wiring.predict("pfet_01v8", 0.42, 0.15, 1, 1, chosen))[0]
+    assert wiring.TARGET < loss <= wiring.LIMIT
+    assert note.startswith("marginal: contacts given by hand")
+
+
+def test_met3_false_keeps_met3_out_of_a_size_that_takes_it():
+    size = ("nfet_05v0_nvt", 1.0, 0.9, 32, 8)
+    chosen, _ = mos_array.straps(*size)
+    assert chosen.met3
+    kept, note = mos_array.straps(*size, met3=False)
+    assert not kept.met3 and "met3" not in note
+    with pytest.raises(DrawError, match="met3 'no' is not true or false"):
+        mos_array.straps(*size, met3="no")
 
 
 def test_ringed_array_reports_its_choice():
@@ -134,7 +160,10 @@ def test_channel_resistance_that_is_not_positive_fails(tmp_path):
 
 
 @pytest.mark.parametrize("options, message", [
-    (dict(bus=4.005), "bus 4.005 um is over 4 um"),
+    (dict(bus=4.005), "bus 4.005 um is outside 0.32 to 4 um"),
+    (dict(bus=0.315), "bus 0.315 um is outside 0.32 to 4 um"),
+    (dict(bus=0.365, met3=True), "bus 0.365 um is outside 0.37 to 4 um"),
+    (dict(bus=-1.0), "bus -1.0 um is outside"),
     (dict(spine=0.995), "spine 0.995 um is outside 1 to 4 um"),
     (dict(spine=4.005), "spine 4.005 um is outside 1 to 4 um"),
     (dict(met3="yes"), "met3 'yes' is not true or false"),
@@ -147,6 +176,8 @@ def test_straps_outside_their_range_are_refused(options, message):
 
 def test_straps_at_their_range_ends_are_taken():
     assert mos_array.check_straps(bus=4.0, spine=4.0, met3=True) == (4.0, 4.0, True)
+    assert mos_array.check_straps(bus=0.37, met3=True) == (0.37, 1.0, True)
+    assert mos_array.check_straps(bus=0.32) == (0.32, 1.0, False)
     assert mos_array.check_straps(bus=None, spine=1.0) == (None, 1.0, False)
 
 
@@ -185,3 +216,14 @@ def test_channel_table_agrees_with_the_reference_device_of_the_mos_bench():
         reference = float(line.split("iref ")[1].split(" A")[0])
         table = wiring.channel_resistance("nfet_01v8", 2.745, 2.37, corner)
         assert wiring.VDS * 15 / table == pytest.approx(reference, rel=0.1)
+
+
+@pytest.mark.xfail(reason="listed miss letra:test:wiring_model_order_least: the model puts 8 columns and "
+                          "sd_height 2.22 ahead of 4 columns and 1.74 on one 0.42/0.15 nfet_01v8 finger, "
+                          "where extraction gives 5.26 % against 4.47 %", strict=True)
+def test_model_orders_two_contact_choices_of_one_finger_as_extraction_does():
+    size = ("nfet_01v8", 0.42, 0.15, 1, 1)
+    hand = wiring.worst(wiring.predict(*size, wiring.Straps(4, 1.74)))[0]
+    chosen = wiring.worst(wiring.predict(*size, wiring.Straps(8, 2.22)))[0]
+    # extraction in signoff run signoff/primitives.toml: letra_mos_nfet_01v8_min 4.47 %, _least 5.26 %
+    assert hand < chosen

@@ -158,8 +158,8 @@ def check_straps(bus=None, spine=SPINE, met3=False):
         raise DrawError(f"met3 {met3!r} is not true or false")
     if bus is not None:
         bus = _length("bus", bus)
-        if bus > STRAP_RANGE["bus"] + 1e-9:
-            raise DrawError(f"bus {bus} um is over {STRAP_RANGE['bus']:g} um ({RANGE_NAME})")
+        if not least_bus(met3) - 1e-9 <= bus <= STRAP_RANGE["bus"] + 1e-9:
+            raise DrawError(f"bus {bus} um is outside {least_bus(met3):g} to {STRAP_RANGE['bus']:g} um ({RANGE_NAME})")
     spine = _length("spine", spine)
     if not SPINE - 1e-9 <= spine <= STRAP_RANGE["spine"] + 1e-9:
         raise DrawError(f"spine {spine} um is outside {SPINE:g} to {STRAP_RANGE['spine']:g} um ({RANGE_NAME})")
@@ -570,40 +570,54 @@ def _pad(left, right):
     return snap(left - below), snap(right + need - below)
 
 
-def straps(device, w, l, fingers=1, rows=1, contact_columns=None, sd_height=None, given=None):
+def describe(chosen):
+    bus = "least" if chosen.bus is None else f"{chosen.bus:g} um"
+    return (f"{chosen.contact_columns} column(s), sd_height {chosen.sd_height:g} um, bus {bus}, "
+            f"spine {chosen.spine:g} um" + (", met3 over buses and spines" if chosen.met3 else ""))
+
+
+def straps(device, w, l, fingers=1, rows=1, contact_columns=None, sd_height=None, given=None, met3=True):
     """Contacts and straps of an array, and a line on its predicted wiring loss.
 
-    With neither contact_columns nor sd_height nor given straps, all are chosen from the size.
-    given, a letra.wiring.Straps, sets contacts and straps by hand and excludes the other two.
+    With neither contact_columns nor sd_height, all are chosen from the size. Contacts given by
+    hand stay as given and the straps are chosen around them. given, a letra.wiring.Straps, sets
+    everything by hand and excludes the other two. met3 False keeps the chooser off met3.
     """
     from letra import wiring
 
+    if not isinstance(met3, bool):
+        raise DrawError(f"met3 {met3!r} is not true or false")
     if given is not None:
         if contact_columns is not None or sd_height is not None:
             raise DrawError("straps are given whole, so contact_columns and sd_height must not be given beside them")
         if not isinstance(given, wiring.Straps):
             raise DrawError(f"straps {given!r} are not a letra.wiring.Straps")
-        contact_columns, sd_height = given.contact_columns, given.sd_height
         check_straps(given.bus, given.spine, given.met3)
+        check_size(device, w, l, fingers, rows, given.contact_columns, given.sd_height)
+        loss, corner = wiring.worst(wiring.predict(device, w, l, fingers, rows, given))
+        state = "warning: " if loss > wiring.LIMIT else ""
+        return given, f"{state}straps given by hand ({describe(given)}): predicted wiring loss {loss:.2f} % at {corner}"
+
     columns = 1 if contact_columns is None else contact_columns
     device, w, l, fingers, rows, _, _ = check_size(device, w, l, fingers, rows, columns, sd_height)
-    if contact_columns is None and sd_height is None:
-        choice, met = wiring.choose(device, w, l, fingers, rows)
-        loss, corner = wiring.worst(choice.losses)
-        chosen = choice.straps
-        bus = "least" if chosen.bus is None else f"{chosen.bus:g} um"
-        what = (f"{chosen.contact_columns} column(s), sd_height {chosen.sd_height:g} um, "
-                f"bus {bus}, spine {chosen.spine:g} um" + (", met3 over buses and spines" if chosen.met3 else ""))
-        if met:
-            return chosen, f"chosen {what}: predicted wiring loss {loss:.2f} % at {corner}"
-        return chosen, (f"unreachable: no choice meets {wiring.LIMIT:g} %, best {what} with a predicted "
-                        f"wiring loss of {loss:.2f} % at {corner}")
-    given = given or wiring.Straps(columns, w if sd_height is None else sd_height)
-    loss, corner = wiring.worst(wiring.predict(device, w, l, fingers, rows, given))
-    if loss > wiring.LIMIT:
-        return given, (f"warning: contacts given by hand, predicted wiring loss {loss:.2f} % at {corner} "
-                       f"is over {wiring.LIMIT:g} %")
-    return given, f"contacts given by hand: predicted wiring loss {loss:.2f} % at {corner}"
+    by_hand = contact_columns is not None or sd_height is not None
+    if by_hand:
+        choice, met = wiring.choose(device, w, l, fingers, rows, contact_columns=columns,
+                                    sd_height=w if sd_height is None else sd_height, met3=met3)
+    else:
+        choice, met = wiring.choose(device, w, l, fingers, rows, met3=met3)
+    loss, corner = wiring.worst(choice.losses)
+    chosen = choice.straps
+    what = ("contacts given by hand, straps chosen" if by_hand else "chosen") + f" {describe(chosen)}"
+    prediction = f"predicted wiring loss {loss:.2f} % at {corner}"
+    if not met:
+        if by_hand:
+            return chosen, f"warning: {what}: {prediction} is over {wiring.LIMIT:g} %"
+        return chosen, f"unreachable: no choice meets {wiring.LIMIT:g} %, best {what[len('chosen '):]} with a {prediction}"
+    if loss > wiring.TARGET:
+        return chosen, (f"marginal: {what}: {prediction} is over the target of {wiring.TARGET:g} %, "
+                        f"within the model's error of {wiring.LIMIT:g} %, so extraction decides")
+    return chosen, f"{what}: {prediction}"
 
 
 def place(drawing, device, w, l, fingers=1, rows=1, x=0, y=0, contact_columns=1, sd_height=None, bus=None,
@@ -635,16 +649,17 @@ def place(drawing, device, w, l, fingers=1, rows=1, x=0, y=0, contact_columns=1,
                  plan.real + plan.dummies)
 
 
-def draw(name, device, w, l, fingers=1, rows=1, contact_columns=None, sd_height=None, kit="sky130A", straps_given=None):
+def draw(name, device, w, l, fingers=1, rows=1, contact_columns=None, sd_height=None, met3=True, kit="sky130A",
+         straps_given=None):
     """One array on its own, ports D G S B labelled on met1.
 
     Contacts and straps are chosen from the size unless contact_columns or sd_height, or the whole
-    straps_given (a letra.wiring.Straps, for studies), are given by hand.
+    straps_given (a letra.wiring.Straps, for studies), are given by hand. met3 False keeps met3 out.
     """
     check_kit(kit)
     if not isinstance(name, str) or not name:
         raise DrawError(f"cell name {name!r} is not a name")
-    chosen, note = straps(device, w, l, fingers, rows, contact_columns, sd_height, straps_given)
+    chosen, note = straps(device, w, l, fingers, rows, contact_columns, sd_height, straps_given, met3)
     device, w, l, fingers, rows, contact_columns, sd_height = check_size(
         device, w, l, fingers, rows, chosen.contact_columns, chosen.sd_height)
 

@@ -81,14 +81,15 @@ def join_body(drawing, port, placed_ring):
                     f"(m1.3ab to wide metal) to the other nets")
 
 
-def draw(name, device, w, l, fingers=1, rows=1, contact_columns=None, sd_height=None, kit="sky130A", straps_given=None):
+def draw(name, device, w, l, fingers=1, rows=1, contact_columns=None, sd_height=None, met3=True, kit="sky130A",
+         straps_given=None):
     check_kit(kit)
     if not isinstance(name, str) or not name:
         raise DrawError(f"cell name {name!r} is not a name")
     facts = device_facts(device)
     tap = body_tap(facts)
 
-    chosen, note = mos_array.straps(device, w, l, fingers, rows, contact_columns, sd_height, straps_given)
+    chosen, note = mos_array.straps(device, w, l, fingers, rows, contact_columns, sd_height, straps_given, met3)
 
     drawing = Drawing(name)
     placed = mos_array.place(drawing, device, w, l, fingers=fingers, rows=rows, contact_columns=chosen.contact_columns,
