@@ -182,5 +182,57 @@ Those sizes, and the corners of the range that the generator now states, are lis
    * - 20
      - mos_wiring_loss above 5 % on arrays with short l on long rows or with few contact columns, and on many range corners, because the contacts are the same whatever the size.
      - fails the mos_wiring_loss row for those sizes
-     - None yet. Contacts and straps chosen from the size are the next repair.
-     - ``primitives:spec:mos_wiring_loss`` and the ``letra:wiring_loss:`` rows on ``signoff/pending``, with each array's worst figure.
+     - Contacts and straps are chosen from the size by one wiring model (``letra.wiring``, described under Contacts and straps in ``doc/primitives.rst``). The arrays that still miss are thin NMOS at short l or with wide fingers, and twelve 10 um nvt fingers at l 0.9 um, which no choice brings under the limit.
+     - The ``mos`` bench in ``signoff run signoff/primitives.toml``, and for each array that still misses its ``letra:wiring_loss:`` row on ``signoff/pending`` with its best figure and the attempts of ``doc/wiring_attempts.rst``.
+
+Contacts and straps chosen from the size
+----------------------------------------
+
+The first version of the chooser (commit e19a692) was reviewed against its sign-off run by reading the code and the bench logs, drawing cells in memory and comparing the chooser with a search over every combination at two sizes.
+The rows below are its findings and what was done about them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - The build called a choice met whenever its prediction was under 5 %, although the model can read as low as 0.65 of extraction. One 0.42/0.15 nfet_01v8 finger was reported at 4.85 % with no warning and extracted at 5.15 %.
+     - misleads the user of a cell
+     - A prediction between the chooser's target of 3.25 % and the limit is reported as marginal, with the note that extraction decides. Above the limit the build reports unreachable, or a warning for contacts given by hand.
+     - ``test_prediction_between_target_and_limit_is_marginal`` in ``tests/test_wiring.py`` and the build's line for every array.
+   * - 22
+     - The model ranks two contact choices of one 0.42/0.15 nfet_01v8 finger the other way round from extraction (4 columns with sd_height 1.74 um extracted at 4.47 %, 8 columns with 2.22 um at 5.26 %).
+     - the chooser misses a size that can meet the limit
+     - Widened regions now count only the height that carries current, a decay length along the licon column above and below the gate, which brought the widened arrays to 0.74 to 1.56 of extraction. The single finger is still ranked wrongly, so that size stays on the pending list, and the hand choice of ``letra_mos_nfet_01v8_min`` meets the limit.
+     - ``test_model_orders_two_contact_choices_of_one_finger_as_extraction_does`` (expected to fail, listed as ``letra:test:wiring_model_order_least``) and ``letra:wiring_loss:letra_mos_nfet_01v8_least``.
+   * - 23
+     - The search stopped at the first value of each strap that changed the loss. A first widening step of 0.36 um costs loss where the second gains, so pfet_01v8 5/0.3 in two rows of eight was called unreachable at 5.02 %, and nfet_01v8 2/1.0 in two rows of four took 508 um2 where a better choice of 378 um2 exists.
+     - wastes area, or gives up on a size that can meet the limit
+     - Every later value of each strap is tried at each step. Both sizes now meet the target or the limit (3.77 % at 378 um2, and 4.95 %).
+     - ``test_chooser_looks_past_a_first_step_that_costs_loss``.
+   * - 24
+     - Contacts given by hand got the least straps, so nfet_g5v0d10v5 1/0.5 in 32 x 8 fingers with the chooser's own contacts was predicted at 9.64 % against 3.25 % with its straps.
+     - fails the row where a user sets the contacts
+     - Contacts given by hand stay as given and the straps are chosen around them. ``letra_mos_nfet_01v8_w8745_l3735_9x3``, drawn with its hand contacts, went from 5.58 % to 4.38 %.
+     - ``test_hand_contacts_stay_and_only_the_straps_are_chosen`` and the sign-off run.
+   * - 25
+     - met3 is drawn over the S and D spines and buses of some sizes, with the ports labelled on met1 only, so a block that routes met3 over the cell would short S or D, and only the block's LVS would find it.
+     - hazard for the user of a cell
+     - ``met3 = false`` in the cell list keeps the chooser off met3. The wiring-loss table names every cell that carries met3. The primitives have no LEF yet, so there is no obstruction to declare.
+     - ``test_met3_false_keeps_met3_out_of_a_size_that_takes_it``.
+   * - 26
+     - A bus narrower than the least (``bus=0.05``) or negative was drawn silently with the least bus.
+     - low
+     - The bus width is checked at both ends of its range.
+     - ``test_straps_outside_their_range_are_refused``.
+   * - 27
+     - The documents gave shortest lengths that the chooser already met below, said that no choice could bring thin short NMOS under the limit where one hand choice did, and the pending list still held the rows from before the chooser.
+     - low
+     - The lengths come from a scan in 0.05 um steps, the text names the exception, and the pending rows were written from the last sign-off run.
+     - ``doc/primitives.rst`` and ``signoff/pending``.
+

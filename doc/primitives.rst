@@ -25,21 +25,22 @@ The gates of a row are joined by a poly bus above the row, contacted along its w
      - Layer
      - Connects
    * - D
-     - met1 spine, right edge (also on met2)
+     - met1 spine, right edge (also on met2, and on met3 where chosen)
      - every drain region
    * - G
      - met1 spine, left of the array
      - every gate bus
    * - S
-     - met1 spine, left edge (also on met2)
+     - met1 spine, left edge (also on met2, and on met3 where chosen)
      - every source region
    * - B
      - met1 spine, right of the array
      - every tap strip and every dummy
 
-The cell list keys are ``device``, ``w`` and ``l`` in um, ``fingers`` per row, ``rows``, ``contact_columns`` and ``sd_height``.
+The cell list keys are ``device``, ``w`` and ``l`` in um, ``fingers`` per row, ``rows``, and optionally ``contact_columns`` and ``sd_height``.
 ``contact_columns`` sets how many licon columns each source and drain region holds, at the mcon pitch, so every licon has its own mcon.
-``sd_height`` widens the source and drain regions of a one-finger array above and below the gate, which keeps the drawn w at the gate and leaves room for more rows of cuts.
+``sd_height`` widens the source and drain regions above and below the gate, which keeps the drawn w at the gate and leaves room for more rows of cuts.
+When neither is given, the generator chooses the contacts and the straps from the size (see Contacts and straps below).
 The generator accepts the sizes in the table below, and it draws every one of them clean in the kit's KLayout deck and in Magic's full rules.
 Lengths are on the 5 nm grid, and ``sd_height`` must exceed ``w`` by a whole number of 10 nm steps, because the widening is split evenly above and below the gate.
 A size outside the range is refused before anything is drawn, with an error that names the kit rule (for example difftap.2) or the accepted range of mos_array.
@@ -76,6 +77,8 @@ A size outside the range is refused before anything is drawn, with an error that
      - 1 to 8
      - w to w + 2
 
+The straps that the chooser sets are a met2 bus from the least that holds a via row up to 4 um, S and D spines from 1 to 4 um wide, and met3 over the buses and spines.
+
 The kit models nfet_05v0_nvt only at the w/l pairs 0.42/0.9, 0.42/1, 0.7/0.9, 1/0.9, 1/2, 1/4, 1/8, 1/25, 10/0.9, 10/2 and 10/4, so no other pair is drawn.
 The upper limits are our own choice.
 They cover the regulator's pass array (about 200 fingers of 5 um) with room to spare and keep one cell's extraction short.
@@ -87,10 +90,45 @@ The met2 buses of one row are each rounded down, so that 0.28 um (m2.3ab) stays 
 The met1 stripes stop at 3 um wide, because a wider stripe would need m1.3ab to the G strap and the tap strips.
 And the diffusion that a widened source or drain leaves standing between the gates is at least 0.29 um wide on thick oxide (diff/tap.14), and 0.33 um on thick NMOS, because Magic grows its hvntm implant 0.185 um around it and checks the result against hvntm.1 (0.7 um).
 
-Contact resistance decides how an array is contacted.
-Magic's extraction charges 185 ohm for each licon on n diffusion and 585 ohm on p diffusion, which is as much as the channel of a minimum thin-oxide device at full gate drive.
-Extra columns cut this resistance, but beyond about five columns the diffusion and li between them take over.
-Long arrays therefore need a longer l as well, and the multi-finger cells below use the shortest l at which the wiring loss stays near 4 % at ff.
+Contacts and straps
+~~~~~~~~~~~~~~~~~~~
+
+The wiring of an array costs drain current, and the ``mos`` bench measures that loss on the extracted cell against one kit device of the same total size at VDS 0.1 V and full gate drive.
+The limit is 5 % at tt, ss and ff, and ff is nearly always the worst corner, because the channel is strongest there.
+``letra.wiring`` predicts the loss from the drawn plan with Magic's own sheet and contact resistances (185 ohm for each licon on n diffusion, 585 ohm on p diffusion, 9.3 ohm per mcon, 4.5 ohm per via, 0.125 ohm/sq on met1 and met2 and 0.047 ohm/sq on met3) against the on-resistance of one kit finger.
+That on-resistance comes from ``benches/channel_probe.py``, which runs every device type alone at VGS 1.8 V and VDS 0.1 V over a grid of w and l at the three corners and writes ``letra/data/channel.toml``.
+The model adds the S and D nets in series, each made of the licon columns (a column further from the gate is reached through more diffusion), the diffusion from the gate edge to the first column, the met1 stripes, the vias, the met2 bus along the row (with met3 over it where chosen) and the spine that joins the rows.
+A bus or spine collects currents along its length, so it enters as the resistance that dissipates the same power with the whole current.
+Source resistance also lowers the gate drive, which the model counts as a factor of 1 + VDS / (VGS - VT) on the S net.
+
+A widened region does not use its full height.
+The licons above and below the gate are reached through diffusion along the column, which acts as a line with the diffusion in series and the licons as shunts, so only about a decay length of it carries current (0.46 um on n diffusion, where a licon and its mcon take 194 ohm at a 0.36 um pitch).
+The model counts that carrying height in place of sd_height for the licons and for the spread into the region.
+
+Magic joins each extracted device to its source and drain at one point of the terminal edge, so the current spreads from that point into the diffusion.
+We add 0.045 squares of diffusion per terminal and finger for this spread.
+The value was fitted on the five ``_largest`` arrays, where the other parts are small and the spread was the only part the model had missed.
+
+When neither ``contact_columns`` nor ``sd_height`` is given, the chooser starts from one column and the least straps and takes, step by step, the change that buys the most loss per area: more contact columns (up to 8), a wider source and drain (in steps of 0.36 um up to w + 2 um), a wider met2 bus, or wider spines.
+At each step it tries every larger value of each of them, because a first widening step can cost loss where the second gains.
+It stops as soon as the predicted worst loss is at most 3.25 %, or when no step saves at least 0.1 points.
+met3 over the buses and spines is tried only when met1 and met2 alone stay above that target, and taken only when it saves at least 0.25 points, because it closes the cell to the user's met3 routing.
+``met3 = false`` in the cell list keeps the chooser off met3 altogether.
+The target sits under the 5 % limit by the lowest ratio of prediction to extraction seen while the chooser was set up (0.65).
+Contacts given by hand stay as given, and the chooser picks only the straps around them.
+
+The build prints one line for every array with the choice and its predicted worst loss, for example::
+
+    built letra_mos_nfet_g5v0d10v5_most; marginal: chosen 6 column(s), sd_height 3 um, bus 3 um, spine 4 um, met3 over buses and spines: predicted wiring loss 3.83 % at ff is over the target of 3.25 %, within the model's error of 5 %, so extraction decides
+
+A prediction up to the target is reported as chosen, and one between the target and the limit as marginal, because extraction can land on either side.
+A size whose best prediction is still above the limit is drawn with that best choice and reported as unreachable, or with a warning where the contacts were given by hand.
+
+Thin-oxide NMOS at short l often can't reach the limit.
+Its channel at ff is only about 620 ohm um at l 0.15 um, so the licons and the diffusion around them alone take most of 5 %, and the wider the finger, the longer l must be.
+By the model (``letra.wiring.choose`` at commit ae4ac61, l in 0.05 um steps), the shortest l that meets 5 % on nfet_01v8 is 0.5 um for four 1 um fingers, 0.7 um for two rows of four 2 um fingers, 1.2 um for two rows of eight 5 um fingers and 1.65 um for two rows of two 10 um fingers.
+On pfet_01v8, whose channel is about six times as resistive, it is 0.15, 0.2, 0.3 and 0.4 um for the same sizes.
+The single least nfet_01v8 finger (0.42/0.15) is the exception at the short end, where the model is least accurate: the chooser's choice extracts at 5.26 %, and the hand choice of ``letra_mos_nfet_01v8_min`` at 4.47 %.
 
 Guard rings
 -----------
@@ -106,27 +144,42 @@ LVS can't see this bridge, because Magic joins the ring and the array's taps thr
 Signed-off cells
 ----------------
 
-``signoff/primitives.toml`` lists 56 cells, all extracted with resistance and capacitance.
+``signoff/primitives.toml`` lists 65 cells, all extracted with resistance and capacitance.
 
 - ``_min`` and ``_multi`` arrays of each device type, with contacts chosen by hand for the wiring loss.
 - The 13 arrays and 3 ringed arrays of a draw of random sizes that the generator once drew with rule errors (rows 16 to 18 of ``doc/design_review.rst``). Their names give w and l in nm and the fingers and rows, as in ``letra_mos_nfet_01v8_w6245_l1205_12x2``.
-- The corners of each device type's range with default contacts: ``_least`` (least w and l), ``_largest`` (w 10 um, l 8 um or the longest bin at w 10 um, eight contact columns and sd_height w + 2 um, two fingers in two rows), ``_odd`` (w, l and sd_height odd multiples of 5 nm, except nfet_05v0_nvt, which the kit models at no such w) and ``_most`` (32 fingers in 8 rows of w 1 um at least l). nfet_05v0_nvt also has ``_longest`` (1/25).
+- The corners of each device type's range: ``_least`` (least w and l), ``_largest`` (w 10 um, l 8 um or the longest bin at w 10 um, eight contact columns and sd_height w + 2 um by hand, two fingers in two rows), ``_odd`` (w and l odd multiples of 5 nm, and sd_height too where the chooser widens them, except nfet_05v0_nvt, which the kit models at no such w) and ``_most`` (32 fingers in 8 rows of w 1 um at least l). nfet_05v0_nvt also has ``_longest`` (1/25).
 - One ringed array for each guard-ring variant: ptap around nfet_01v8 and nfet_g5v0d10v5, ntap around pfet_01v8 and pfet_g5v0d10v5, each around the least array (``_small``) and around two rows of six 4 um fingers (``_large``). The rings are signed off this way because LVS needs a device inside, and ``letra_ringed_pfet_g5v0d10v5`` keeps the contacts of the pass-array device.
+- The ten sizes of a later draw whose wiring loss was over the limit with one contact column. Three of them had contacts given by hand, and those are listed as drawn and again with the contacts chosen (``_chosen``).
 
+Contacts and straps are chosen from the size wherever the cell list gives neither ``contact_columns`` nor ``sd_height``, and ``doc/wiring_loss.rst`` names the choice of every cell.
 The six rings on their own (``letra_ring_*`` in ``letra/library/guard_ring.toml``) are still built, and ``make check-layout`` checks them, but they are not in the sign-off.
 
-In ``make signoff`` at commit 90d9c0a (after ``make build``), DRC, LVS and extraction passed on all 56 cells and both faults were caught by ``make check-layout``.
-The wiring loss of every cell follows.
-22 cells are above the limit, all at ff, and each is on ``signoff/pending`` with its worst figure until contacts and straps are chosen from the size.
+In ``make signoff`` at commit ae4ac61 (after ``make build``), DRC, LVS and extraction passed on all 65 cells and both faults were caught by ``make check-layout``.
+The wiring loss of every cell follows, and ``make wiring-loss`` writes the table and the plot again from the logs of the last sign-off.
+Over the 65 cells the model's prediction was 0.68 to 1.56 of the extracted worst loss.
 
 .. include:: wiring_loss.rst
+
+.. figure:: wiring_loss.png
+
+   Worst extracted wiring loss of every listed array against l, with the finger count in colour, from the same run (written by ``doc/wiring_plot.py``).
+
+Eleven cells are above the limit, all at ff, and each is on ``signoff/pending`` with its best figure.
+Seven are nfet_01v8 at short l or with wide fingers, where the licons alone take most of the limit: ``_least``, ``_odd`` and ``_most``, the ``_small`` and ``_large`` rings, ``w6245_l1205_12x2`` and ``w2900_l805_3x3_chosen``.
+For the least finger the hand choice of ``letra_mos_nfet_01v8_min`` meets the limit, and for ``w2900_l805_3x3_chosen`` the chooser's choice kept at the drawn w does (4.80 %), so those two are misses of the model rather than of the layout.
+Two are the hand choices of the draw as drawn (``w2900_l805_3x3`` and ``nfet_05v0_nvt_w10000_l900_4x3``), and ``letra_mos_nfet_05v0_nvt_w10000_l900_4x3_chosen`` and the ``_large`` ring around pfet_01v8 are the others.
+For each of them ``review/wiring_attempts.py`` draws four attempts (the chooser as the build runs it, the chooser aiming at 2.5 %, the chooser with the source and drain kept at w, and every strap at its most) and takes them through the same bench.
+``review/wiring_attempts.py write``, then ``signoff run build/attempts/attempts.toml``, then ``review/wiring_attempts.py read`` make the table again.
+
+.. include:: wiring_attempts.rst
 
 Random sizes
 ------------
 
 ``review/draw_sizes.py SEED`` draws 60 sizes over the accepted range (half of them in their rings), with each end of every parameter taken exactly about one time in seven, and writes a cell list and a sign-off configuration under ``build/draw/SEED/``.
 They are built with ``python -m letra.build --library build/draw/SEED/library --out build/draw/SEED`` and checked with ``signoff run build/draw/SEED/draw.toml --only drc,lvs``.
-Seeds 1, 2 and 3 were run on the generators of commit c33cce4, and all 180 cells passed DRC and LVS.
+Seeds 1, 2 and 3 were run on the generators of commit c33cce4, and again on those of commit e19a692, which choose the contacts and straps of the sizes that give neither (about a third of each draw). All 180 cells passed DRC and LVS both times.
 This is not part of CI.
 
 Checks of our own

@@ -27,7 +27,7 @@ def extracted(cell):
 
 def test_prediction_is_within_a_factor_of_one_and_a_half_of_the_extracted_loss():
     # letra_mos_nfet_01v8_w2745_l2370_5x3 as the chooser drew it in that run
-    straps = wiring.Straps(3, 2.745)
+    straps = wiring.Straps(4, 2.745)
     predicted, corner = wiring.worst(wiring.predict("nfet_01v8", 2.745, 2.37, 5, 3, straps))
     measured = extracted("letra_mos_nfet_01v8_w2745_l2370_5x3")
     assert corner == "ff"
@@ -227,3 +227,10 @@ def test_model_orders_two_contact_choices_of_one_finger_as_extraction_does():
     chosen = wiring.worst(wiring.predict(*size, wiring.Straps(8, 2.22)))[0]
     # extraction in signoff run signoff/primitives.toml: letra_mos_nfet_01v8_min 4.47 %, _least 5.26 %
     assert hand < chosen
+
+
+def test_chooser_looks_past_a_first_step_that_costs_loss():
+    # a first widening step of 0.36 um moves the columns away from the gate before it holds a
+    # further row of cuts, so a search that stopped there called this size unreachable at 5.02 %
+    choice, met = wiring.choose("pfet_01v8", 5.0, 0.3, 8, 2)
+    assert met and choice.straps.sd_height > 5.36
