@@ -178,8 +178,11 @@ Random sizes
 ------------
 
 ``review/draw_sizes.py SEED`` draws 60 sizes over the accepted range (half of them in their rings), with each end of every parameter taken exactly about one time in seven, and writes a cell list and a sign-off configuration under ``build/draw/SEED/``.
+Most of the sizes give their contacts by hand, and with ``--chooser`` the same sizes leave every choice to the generator (under ``build/draw/SEEDc/``).
 They are built with ``python -m letra.build --library build/draw/SEED/library --out build/draw/SEED`` and checked with ``signoff run build/draw/SEED/draw.toml --only drc,lvs``.
-Seeds 1, 2 and 3 were run on the generators of commit c33cce4, and again on those of commit e19a692, which choose the contacts and straps of the sizes that give neither (about a third of each draw). All 180 cells passed DRC and LVS both times.
+Seeds 1, 2 and 3 were run on the generators of commit c33cce4, and all 180 cells passed DRC and LVS.
+On the generators of commit ae4ac61 the same seeds were run both ways, and all 360 cells passed DRC and LVS.
+Of those, 76 carry met3 over their buses and spines, and the build called 36 of the sizes unreachable, all but three of them with the choice left to the generator.
 This is not part of CI.
 
 Checks of our own
