@@ -116,6 +116,8 @@ met3 over the buses and spines is tried only when met1 and met2 alone stay above
 ``met3 = false`` in the cell list keeps the chooser off met3 altogether.
 The target sits under the 5 % limit by the lowest ratio of prediction to extraction seen while the chooser was set up (0.65).
 Contacts given by hand stay as given, and the chooser picks only the straps around them.
+Every crossing of a stripe and a bus holds as many vias as fit.
+Taking S and D out at both ends of a long row is not drawn yet, so a long row still collects its current towards one spine.
 
 The build prints one line for every array with the choice and its predicted worst loss, for example::
 
