@@ -29,7 +29,6 @@ DRIVE = 1.8 - 0.5
 # spread, per terminal, were fitted on the _largest arrays of the primitives sign-off, where the
 # other parts are small.
 TERMINAL = 0.045
-CARRY = True
 
 
 class WiringError(ValueError):
@@ -143,7 +142,7 @@ def carrying_height(plan, diffusion, contact_cut):
     acts as a line with the diffusion in series and the licons as shunts, so only about a decay
     length of it is of use.
     """
-    if not plan.widened or not CARRY:
+    if not plan.widened:
         return plan.sd_height
     pitch = rule("licon.1") + max(rule("licon.2"), rule("ct.2"))
     decay = math.sqrt((contact_cut + CUT["mcon"]) * pitch * pitch / SHEET[diffusion])
@@ -252,8 +251,7 @@ def worst(losses):
 
 
 # The model read as low as 0.65 of the extracted figure on the listed arrays while the chooser was
-# set up, so the chooser aims at TARGET, LIMIT times that ratio, and calls a size unreachable only
-# when its best prediction is over LIMIT itself.
+# set up, so the chooser aims at TARGET, LIMIT times that ratio.
 TARGET = 3.25
 COLUMNS = range(1, 9)
 # widening of the source and drain regions, in steps up to the most that the range accepts
@@ -263,8 +261,16 @@ SPINES = (1.0, 2.0, 3.0, 4.0)
 # A step is taken only for at least this much less loss, in percentage points, so that no area
 # or metal is spent on a gain that the model cannot tell.
 GAIN = 0.1
-# met3 closes the cell to the user's met3 routing, so it is taken only for this much less loss.
+# met3 closes the cell to the user's met3 routing, so it is taken only for this much less loss,
+# or for less area at no more loss.
 METAL_GAIN = 0.25
+# Where the target is out of reach, a choice within SPARE points or SPARE_SHARE of the best loss
+# is as good, since the model can't tell them apart.
+SPARE = 0.25
+SPARE_SHARE = 0.05
+# The model read from 0.68 to 1.56 of the extracted figure on the listed arrays, so a prediction
+# over LIMIT is called unreachable only above LIMIT times the highest ratio.
+HIGHEST_RATIO = 1.56
 
 
 @dataclass
@@ -317,7 +323,7 @@ def _climb(size, options, met3, table, target):
     """
     state = (0, 0, 0, 0)
     current = _evaluate(size, options, state, met3, table)
-    best = current
+    visited = [current]
     while current.loss > target:
         steps = []
         for knob, values in enumerate(options):
@@ -330,9 +336,16 @@ def _climb(size, options, met3, table, target):
         if not steps:
             break
         _, state, current = max(steps, key=lambda step: step[0])
-        if current.loss < best.loss:
-            best = current
-    return best
+        visited.append(current)
+    if current.loss <= target:
+        return current
+
+    # out of reach: the least area that is as good as the best, on the same side of LIMIT
+    least = min(choice.loss for choice in visited)
+    cap = least + max(SPARE, SPARE_SHARE * least)
+    if least <= LIMIT:
+        cap = min(cap, LIMIT)
+    return min((choice for choice in visited if choice.loss <= cap), key=lambda choice: choice.area)
 
 
 def choose(device, w, l, fingers=1, rows=1, table=None, target=TARGET, contact_columns=None, sd_height=None,
@@ -340,16 +353,27 @@ def choose(device, w, l, fingers=1, rows=1, table=None, target=TARGET, contact_c
     """Contacts and straps for a size, the least area that the model puts under target.
 
     It starts from one column and the least straps and takes, step by step, the change that buys
-    the most loss for its area. Contacts given by hand stay as given, and only the straps are
-    chosen around them. met3 over the buses and spines is taken only where met1 and met2 alone
-    stay over target and met3 is allowed, since it closes met3 over the cell to the user's
-    routing. It returns the choice and whether it meets LIMIT.
+    the most loss for its area. contact_columns or sd_height, where given, stay fixed. met3 over
+    the buses and spines is taken only where met1 and met2 alone stay over target and met3 is
+    allowed, since it closes met3 over the cell to the user's routing. It returns the choice and
+    whether it meets LIMIT by the model.
     """
     size = (device, w, l, fingers, rows)
     options = _options(w, contact_columns, sd_height)
     best = _climb(size, options, False, table, target)
     if met3 and best.loss > target:
         over = _climb(size, options, True, table, target)
-        if over.loss <= best.loss - METAL_GAIN:
+        if over.loss <= best.loss - METAL_GAIN or (over.loss <= best.loss and over.area < best.area):
             best = over
     return best, best.loss <= LIMIT
+
+
+def verdict(loss):
+    """met, marginal, doubtful or unreachable, for a predicted worst loss in %."""
+    if loss <= TARGET:
+        return "met"
+    if loss <= LIMIT:
+        return "marginal"
+    if loss <= LIMIT * HIGHEST_RATIO:
+        return "doubtful"
+    return "unreachable"

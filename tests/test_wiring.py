@@ -83,6 +83,24 @@ def test_chooser_adds_columns_where_one_is_not_enough():
     assert choice.loss < wiring.worst(least)[0]
 
 
+def test_prediction_just_over_the_limit_is_doubtful_not_unreachable():
+    chosen, note = mos_array.straps("nfet_01v8", 0.42, 0.15)
+    assert note.startswith("doubtful: chosen ")
+    assert "over 5 % but within the model's error" in note
+
+
+def test_out_of_reach_takes_the_least_area_near_the_best_loss(monkeypatch):
+    size = ("nfet_01v8", 2.0, 0.3, 4, 2)
+    taken, met = wiring.choose(*size, met3=False)
+    assert not met
+    monkeypatch.setattr(wiring, "SPARE", 0.0)
+    monkeypatch.setattr(wiring, "SPARE_SHARE", 0.0)
+    lowest, _ = wiring.choose(*size, met3=False)
+    # 9.83 % in 225 um2 against the lowest 9.52 % in 345 um2
+    assert lowest.loss < taken.loss <= lowest.loss + max(0.25, 0.05 * lowest.loss)
+    assert taken.area < lowest.area
+
+
 def test_size_that_no_choice_brings_under_the_limit_is_reported_unreachable():
     built = mos_array.draw("letra_test", "nfet_01v8", 4.0, 0.15, fingers=6, rows=2)
     note = built.notes[0]
@@ -94,10 +112,24 @@ def test_size_that_no_choice_brings_under_the_limit_is_reported_unreachable():
 
 
 def test_hand_contacts_over_the_limit_are_built_with_a_warning():
-    built = mos_array.draw("letra_test", "nfet_01v8", 1.0, 0.15, fingers=4, contact_columns=1)
-    assert built.notes[0].startswith("warning: contacts given by hand, straps chosen 1 column(s), sd_height 1 um")
-    assert "is over 5 %" in built.notes[0]
+    built = mos_array.draw("letra_test", "nfet_01v8", 1.0, 0.15, fingers=4, contact_columns=1, sd_height=1.0)
+    assert built.notes[0].startswith("warning: contacts given by hand over 5 % with the least straps, the rest "
+                                     "chosen (1 column(s), sd_height 1 um")
+    assert built.notes[0].endswith("is over 5 %")
     assert built.drawing.bbox().width() > 0
+
+
+def test_hand_contacts_under_the_limit_keep_the_least_straps():
+    chosen, note = mos_array.straps("nfet_01v8", 2.0, 1.3, 4, 2, contact_columns=5)
+    assert chosen == wiring.Straps(5, 2.0)
+    assert note.startswith("marginal: contacts given by hand (5 column(s), sd_height 2 um, bus least, spine 1 um)")
+
+
+def test_one_contact_setting_given_leaves_the_other_to_the_chooser_when_over_the_limit():
+    # one column on 2/1.3 nfet_01v8 is over the limit, so the height is chosen for it
+    chosen, note = mos_array.straps("nfet_01v8", 2.0, 1.3, 4, 2, sd_height=3.0)
+    assert chosen.sd_height == 3.0 and chosen.contact_columns > 1
+    assert "the rest chosen" in note
 
 
 def test_hand_contacts_stay_and_only_the_straps_are_chosen():
@@ -112,7 +144,14 @@ def test_prediction_between_target_and_limit_is_marginal():
     chosen, note = mos_array.straps("pfet_01v8", 0.42, 0.15, contact_columns=2, sd_height=1.02)
     loss = wiring.worst(wiring.predict("pfet_01v8", 0.42, 0.15, 1, 1, chosen))[0]
     assert wiring.TARGET < loss <= wiring.LIMIT
-    assert note.startswith("marginal: contacts given by hand")
+    assert note.startswith("marginal: contacts given by hand (2 column(s), sd_height 1.02 um")
+    assert "under 5 % by less than the model's error" in note
+
+
+@pytest.mark.parametrize("loss, verdict", [(3.25, "met"), (3.26, "marginal"), (5.0, "marginal"), (5.01, "doubtful"),
+                                           (7.8, "doubtful"), (7.81, "unreachable")])
+def test_verdict_at_each_edge(loss, verdict):
+    assert wiring.verdict(loss) == verdict
 
 
 def test_met3_false_keeps_met3_out_of_a_size_that_takes_it():

@@ -580,8 +580,9 @@ def straps(device, w, l, fingers=1, rows=1, contact_columns=None, sd_height=None
     """Contacts and straps of an array, and a line on its predicted wiring loss.
 
     With neither contact_columns nor sd_height, all are chosen from the size. Contacts given by
-    hand stay as given and the straps are chosen around them. given, a letra.wiring.Straps, sets
-    everything by hand and excludes the other two. met3 False keeps the chooser off met3.
+    hand are drawn with the least straps while the model puts them under the limit, and
+    otherwise the rest is chosen around them. given, a letra.wiring.Straps, sets everything by
+    hand and excludes the other two. met3 False keeps the chooser off met3.
     """
     from letra import wiring
 
@@ -595,29 +596,44 @@ def straps(device, w, l, fingers=1, rows=1, contact_columns=None, sd_height=None
         check_straps(given.bus, given.spine, given.met3)
         check_size(device, w, l, fingers, rows, given.contact_columns, given.sd_height)
         loss, corner = wiring.worst(wiring.predict(device, w, l, fingers, rows, given))
-        state = "warning: " if loss > wiring.LIMIT else ""
-        return given, f"{state}straps given by hand ({describe(given)}): predicted wiring loss {loss:.2f} % at {corner}"
+        return given, _note(f"straps given by hand ({describe(given)})", loss, corner, True)
 
     columns = 1 if contact_columns is None else contact_columns
     device, w, l, fingers, rows, _, _ = check_size(device, w, l, fingers, rows, columns, sd_height)
-    by_hand = contact_columns is not None or sd_height is not None
-    if by_hand:
-        choice, met = wiring.choose(device, w, l, fingers, rows, contact_columns=columns,
-                                    sd_height=w if sd_height is None else sd_height, met3=met3)
-    else:
-        choice, met = wiring.choose(device, w, l, fingers, rows, met3=met3)
+    if contact_columns is None and sd_height is None:
+        choice, _ = wiring.choose(device, w, l, fingers, rows, met3=met3)
+        loss, corner = wiring.worst(choice.losses)
+        return choice.straps, _note(f"chosen {describe(choice.straps)}", loss, corner, False)
+
+    least = wiring.Straps(columns, w if sd_height is None else sd_height)
+    loss, corner = wiring.worst(wiring.predict(device, w, l, fingers, rows, least))
+    if loss <= wiring.LIMIT:
+        return least, _note(f"contacts given by hand ({describe(least)})", loss, corner, True)
+    choice, _ = wiring.choose(device, w, l, fingers, rows, contact_columns=contact_columns, sd_height=sd_height,
+                              met3=met3)
     loss, corner = wiring.worst(choice.losses)
-    chosen = choice.straps
-    what = ("contacts given by hand, straps chosen" if by_hand else "chosen") + f" {describe(chosen)}"
+    what = (f"contacts given by hand over {wiring.LIMIT:g} % with the least straps, the rest chosen "
+            f"({describe(choice.straps)})")
+    return choice.straps, _note(what, loss, corner, True)
+
+
+def _note(what, loss, corner, by_hand):
+    """The build's line on a choice, by how far its prediction is from the limit."""
+    from letra import wiring
+
     prediction = f"predicted wiring loss {loss:.2f} % at {corner}"
-    if not met:
-        if by_hand:
-            return chosen, f"warning: {what}: {prediction} is over {wiring.LIMIT:g} %"
-        return chosen, f"unreachable: no choice meets {wiring.LIMIT:g} %, best {what[len('chosen '):]} with a {prediction}"
-    if loss > wiring.TARGET:
-        return chosen, (f"marginal: {what}: {prediction} is over the target of {wiring.TARGET:g} %, "
-                        f"within the model's error of {wiring.LIMIT:g} %, so extraction decides")
-    return chosen, f"{what}: {prediction}"
+    verdict = wiring.verdict(loss)
+    if verdict == "met":
+        return f"{what}: {prediction}"
+    if verdict == "marginal":
+        return (f"marginal: {what}: {prediction} is under {wiring.LIMIT:g} % by less than the model's "
+                f"error, so extraction decides")
+    if verdict == "doubtful":
+        return (f"{'warning' if by_hand else 'doubtful'}: {what}: {prediction} is over {wiring.LIMIT:g} % "
+                f"but within the model's error, so extraction decides")
+    if by_hand:
+        return f"warning: {what}: {prediction} is over {wiring.LIMIT:g} %"
+    return f"unreachable: no choice meets {wiring.LIMIT:g} %, best {what[len('chosen '):]} with a {prediction}"
 
 
 def place(drawing, device, w, l, fingers=1, rows=1, x=0, y=0, contact_columns=1, sd_height=None, bus=None,
