@@ -264,7 +264,7 @@ GAIN = 0.1
 # met3 closes the cell to the user's met3 routing, so it is taken only for this much less loss,
 # or for less area at no more loss.
 METAL_GAIN = 0.25
-# Where the target is out of reach, a choice within SPARE points or SPARE_SHARE of the best loss
+# For a size past the model's error, a choice within SPARE points or SPARE_SHARE of the best loss
 # is as good, since the model can't tell them apart.
 SPARE = 0.25
 SPARE_SHARE = 0.05
@@ -340,11 +340,12 @@ def _climb(size, options, met3, table, target):
     if current.loss <= target:
         return current
 
-    # out of reach: the least area that is as good as the best, on the same side of LIMIT
+    # Near the limit every tenth of a point counts, so the lowest loss is kept. Past the model's
+    # error the size fails anyway, and the least area that is as good as the best is taken.
     least = min(choice.loss for choice in visited)
-    cap = least + max(SPARE, SPARE_SHARE * least)
-    if least <= LIMIT:
-        cap = min(cap, LIMIT)
+    cap = least
+    if least > LIMIT * HIGHEST_RATIO:
+        cap += max(SPARE, SPARE_SHARE * least)
     return min((choice for choice in visited if choice.loss <= cap), key=lambda choice: choice.area)
 
 
