@@ -38,6 +38,7 @@ CORNERS = wiring.CORNERS
 # The listed arrays whose extracted loss was over 5 % at ff in the sign-off that doc/primitives.rst names.
 MISSES = [
     "letra_mos_nfet_01v8_w6245_l1205_12x2",
+    "letra_mos_nfet_01v8_w8745_l3735_9x3",
     "letra_mos_nfet_01v8_least",
     "letra_mos_nfet_01v8_odd",
     "letra_mos_nfet_01v8_most",
