@@ -101,6 +101,7 @@ def main(argv=None):
     # sign-off configuration
     lines = [
         'include = "signoff/primitives.limits.toml"',
+        f'name = "draw-{base.name}"',
         "",
         "[library]",
         f'layout = "{base.as_posix()}/gds/{{cell}}.gds"',

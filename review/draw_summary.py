@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Write doc/draws.txt from the random-size draws under build/draw and their DRC and LVS runs."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KINDS = ("chosen", "contacts given by hand", "marginal", "doubtful", "warning", "unreachable", "straps given by hand")
+NOTE = re.compile(r"^\* Contacts: (.*)\.$", re.M)
+
+
+class SummaryError(ValueError):
+    pass
+
+
+def kind(note):
+    for name in KINDS:
+        if note.startswith(name):
+            return name
+    raise SummaryError(f"note {note!r} is of no known kind")
+
+
+def summary(draw, run):
+    """Counts of one draw: cells, DRC and LVS passes, and the build's verdicts."""
+    try:
+        cells = [cell["name"] for cell in tomllib.loads((draw / "library" / "cells.toml").read_text())["cell"]]
+        report = json.loads((run / "report.json").read_text())
+        checks = {name: report["checks"][name]["items"] for name in ("drc", "lvs")}
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
+        raise SummaryError(f"{draw} or {run}: {error}") from None
+    counts = {"cells": len(cells), "met3": 0, **{name: 0 for name in KINDS}}
+    for check, items in checks.items():
+        status = {item["name"]: item["status"] for item in items}
+        missing = [cell for cell in cells if cell not in status]
+        if missing:
+            raise SummaryError(f"{run}: no {check} result for {', '.join(missing)}")
+        counts[check] = sum(status[cell] == "pass" for cell in cells)
+    for cell in cells:
+        path = draw / "spice" / f"{cell}.spice"
+        try:
+            note = NOTE.search(path.read_text())
+        except OSError as error:
+            raise SummaryError(f"{path}: {error}") from None
+        if not note:
+            raise SummaryError(f"{path}: no contacts line")
+        counts[kind(note.group(1))] += 1
+        counts["met3"] += "met3 over buses and spines" in note.group(1)
+    return counts
+
+
+def table(rows, commit):
+    columns = ["draw", "cells", "drc", "lvs", "met3", *KINDS]
+    lines = [f"Random-size draws of review/draw_sizes.py at commit {commit}, built with letra.build and checked",
+             "with signoff run build/draw/DRAW/draw.toml --only drc,lvs. Written by review/draw_summary.py.",
+             "The last columns count the build's line on each cell.", ""]
+    widths = [max(len(column), 6) for column in columns]
+    lines.append("  ".join(column.ljust(width) for column, width in zip(columns, widths)).rstrip())
+    for name, counts in rows:
+        values = [name] + [str(counts[column]) for column in columns[1:]]
+        lines.append("  ".join(value.ljust(width) for value, width in zip(values, widths)).rstrip())
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("draws", nargs="+", help="draw folders, such as 1 or 1c under build/draw")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "draws.txt"))
+    args = parser.parse_args(argv)
+    try:
+        rows = [(name, summary(ROOT / "build" / "draw" / name, ROOT / "build" / "signoff" / f"draw-{name}"))
+                for name in args.draws]
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        text = table(rows, commit)
+    except SummaryError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    handle, temporary = tempfile.mkstemp(dir=out.parent, suffix=".txt")
+    os.close(handle)
+    try:
+        Path(temporary).write_text(text)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, out)
+    finally:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
