@@ -236,3 +236,50 @@ The rows below are its findings and what was done about them.
      - The lengths come from a scan in 0.05 um steps, the text names the exception, and the pending rows were written from the last sign-off run.
      - ``doc/primitives.rst`` and ``signoff/pending``.
 
+The rework (commit ae4ac61) was reviewed in the same way by reading the code, the bench logs of its sign-off and the random draws, and by drawing cells and running the chooser in memory.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - With straps chosen around contacts given by hand, cells sized by hand grew without being asked (``letra_mos_nfet_05v0_nvt_multi`` from 92 to 282 um2, ``letra_mos_nfet_01v8_multi`` from 142 to 317 um2), and four of them took met3, one of which already met the limit.
+     - hand-sized cells change under their user
+     - Contacts given by hand keep the least straps while the model puts them under 5 %, and only otherwise is the rest chosen. The ``_multi`` cells are back at their size. ``letra_mos_nfet_01v8_w8745_l3735_9x3`` then misses again as drawn by hand (5.58 %), and its ``_chosen`` twin meets the limit.
+     - ``test_hand_contacts_under_the_limit_keep_the_least_straps`` and the sign-off run.
+   * - 29
+     - Area was spent on steps of a tenth of a point where the target was out of reach, on sizes that fail anyway (nfet_01v8 2/0.3 in two rows of four took 345 um2 for 9.52 % where 225 um2 gives 9.83 %).
+     - wastes area
+     - Past the model's error (a prediction above 7.8 %) the chooser takes the least area within 0.25 points or 5 % of its best loss. Nearer the limit it keeps the lowest loss, because the first run of this rule on every prediction over the target pushed ``letra_mos_pfet_01v8_most`` from 4.85 % to 5.17 %.
+     - ``test_out_of_reach_takes_the_least_area_near_the_best_loss``.
+   * - 30
+     - met3 was decided on loss alone, so the area jumped between neighbouring sizes (nfet_01v8 2/1.05 in two rows of four took 485 um2 at 3.60 % without met3 where met3 gives 273 um2 at 3.43 %).
+     - wastes area
+     - met3 is also taken where it gives less area at no more loss.
+     - The build's line for every array and the sign-off run.
+   * - 31
+     - The build called a size unreachable, or warned, for predictions just over 5 %, where the model reads up to 1.56 of extraction (``letra_mos_pfet_01v8_most`` at 5.27 % extracted at 4.85 %, ``letra_mos_nfet_01v8_min`` at 6.96 % extracted at 4.47 %), and the marginal line read as if the model had a 5 % error.
+     - misleads the user of a cell
+     - Predictions from 5 % to 7.8 % are reported as doubtful, with extraction deciding, and only those above 7.8 % as unreachable. The marginal line says the prediction is under 5 % by less than the model's error.
+     - ``test_verdict_at_each_edge`` and ``test_prediction_just_over_the_limit_is_doubtful_not_unreachable``.
+   * - 32
+     - Giving only one of ``contact_columns`` and ``sd_height`` fixed the other at its default, although the chooser could pick it (nfet_01v8 2/1.3 in two rows of four with only sd_height 3 um kept one column at 6.85 %).
+     - low
+     - Where the model puts the given setting over 5 %, the other one is chosen with the straps.
+     - ``test_one_contact_setting_given_leaves_the_other_to_the_chooser_when_over_the_limit``.
+   * - 33
+     - A module switch turned the carrying height off, and the chooser's cache would have hidden a change of it.
+     - low
+     - The switch is removed.
+     - ``letra/wiring.py``.
+   * - 34
+     - The claim that the random draws passed DRC and LVS had no record beside it, and the shortest lengths were not marked as marginal predictions.
+     - low
+     - The draw runs are summarised in ``doc/draws.txt``, written by ``review/draw_summary.py`` from their logs, and the lengths are marked.
+     - ``doc/primitives.rst``.
+

@@ -112,23 +112,39 @@ The value was fitted on the five ``_largest`` arrays, where the other parts are 
 When neither ``contact_columns`` nor ``sd_height`` is given, the chooser starts from one column and the least straps and takes, step by step, the change that buys the most loss per area: more contact columns (up to 8), a wider source and drain (in steps of 0.36 um up to w + 2 um), a wider met2 bus, or wider spines.
 At each step it tries every larger value of each of them, because a first widening step can cost loss where the second gains.
 It stops as soon as the predicted worst loss is at most 3.25 %, or when no step saves at least 0.1 points.
-met3 over the buses and spines is tried only when met1 and met2 alone stay above that target, and taken only when it saves at least 0.25 points, because it closes the cell to the user's met3 routing.
+Where it stops above the target, it keeps the lowest loss it found, except for a size predicted above 7.8 % (the limit times the highest ratio of prediction to extraction), which fails anyway and gets the least area within 0.25 points or 5 % of that loss.
+met3 over the buses and spines is tried only when met1 and met2 alone stay above the target, and taken when it saves at least 0.25 points or gives less area at no more loss, because it closes the cell to the user's met3 routing.
 ``met3 = false`` in the cell list keeps the chooser off met3 altogether.
 The target sits under the 5 % limit by the lowest ratio of prediction to extraction seen while the chooser was set up (0.65).
-Contacts given by hand stay as given, and the chooser picks only the straps around them.
+
+Contacts given by hand are drawn with the least straps while the model puts them under 5 %, so a cell sized by hand keeps the area it was sized for.
+Where the model puts them over, the given setting stays and the chooser picks the rest (the other contact setting if only one was given, and the straps).
 Every crossing of a stripe and a bus holds as many vias as fit.
 Taking S and D out at both ends of a long row is not drawn yet, so a long row still collects its current towards one spine.
 
 The build prints one line for every array with the choice and its predicted worst loss, for example::
 
-    built letra_mos_nfet_g5v0d10v5_most; marginal: chosen 6 column(s), sd_height 3 um, bus 3 um, spine 4 um, met3 over buses and spines: predicted wiring loss 3.83 % at ff is over the target of 3.25 %, within the model's error of 5 %, so extraction decides
+    built letra_mos_nfet_g5v0d10v5_most; marginal: chosen 6 column(s), sd_height 3 um, bus 3 um, spine 4 um, met3 over buses and spines: predicted wiring loss 3.83 % at ff is under 5 % by less than the model's error, so extraction decides
 
-A prediction up to the target is reported as chosen, and one between the target and the limit as marginal, because extraction can land on either side.
-A size whose best prediction is still above the limit is drawn with that best choice and reported as unreachable, or with a warning where the contacts were given by hand.
+The line says how the prediction stands against the limit, because the model reads from 0.68 to 1.56 of the extracted figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Predicted worst loss
+     - Build line
+   * - up to 3.25 %
+     - chosen (or contacts given by hand)
+   * - 3.25 % to 5 %
+     - marginal, extraction decides
+   * - 5 % to 7.8 %
+     - doubtful (a warning for contacts given by hand), extraction decides
+   * - above 7.8 %
+     - unreachable (a warning for contacts given by hand), drawn with the best choice found
 
 Thin-oxide NMOS at short l often can't reach the limit.
 Its channel at ff is only about 620 ohm um at l 0.15 um, so the licons and the diffusion around them alone take most of 5 %, and the wider the finger, the longer l must be.
-By the model (``letra.wiring.choose`` at commit ae4ac61, l in 0.05 um steps), the shortest l that meets 5 % on nfet_01v8 is 0.5 um for four 1 um fingers, 0.7 um for two rows of four 2 um fingers, 1.2 um for two rows of eight 5 um fingers and 1.65 um for two rows of two 10 um fingers.
+By the model (``letra.wiring.choose`` at commit 214bb7b, l in 0.05 um steps, each a marginal prediction of 4.07 to 4.95 %), the shortest l that meets 5 % on nfet_01v8 is 0.5 um for four 1 um fingers, 0.7 um for two rows of four 2 um fingers, 1.2 um for two rows of eight 5 um fingers and 1.6 um for two rows of two 10 um fingers.
 On pfet_01v8, whose channel is about six times as resistive, it is 0.15, 0.2, 0.3 and 0.4 um for the same sizes.
 The single least nfet_01v8 finger (0.42/0.15) is the exception at the short end, where the model is least accurate: the chooser's choice extracts at 5.26 %, and the hand choice of ``letra_mos_nfet_01v8_min`` at 4.47 %.
 
@@ -157,7 +173,7 @@ Signed-off cells
 Contacts and straps are chosen from the size wherever the cell list gives neither ``contact_columns`` nor ``sd_height``, and ``doc/wiring_loss.rst`` names the choice of every cell.
 The six rings on their own (``letra_ring_*`` in ``letra/library/guard_ring.toml``) are still built, and ``make check-layout`` checks them, but they are not in the sign-off.
 
-In ``make signoff`` at commit ae4ac61 (after ``make build``), DRC, LVS and extraction passed on all 65 cells and both faults were caught by ``make check-layout``.
+In ``make signoff`` at commit 214bb7b (after ``make build``), DRC, LVS and extraction passed on all 65 cells and both faults were caught by ``make check-layout``.
 The wiring loss of every cell follows, and ``make wiring-loss`` writes the table and the plot again from the logs of the last sign-off.
 Over the 65 cells the model's prediction was 0.68 to 1.56 of the extracted worst loss.
 
@@ -167,12 +183,14 @@ Over the 65 cells the model's prediction was 0.68 to 1.56 of the extracted worst
 
    Worst extracted wiring loss of every listed array against l, with the finger count in colour, from the same run (written by ``doc/wiring_plot.py``).
 
-Eleven cells are above the limit, all at ff, and each is on ``signoff/pending`` with its best figure.
+Twelve cells are above the limit, all at ff, and each is on ``signoff/pending`` with its best figure.
 Seven are nfet_01v8 at short l or with wide fingers, where the licons alone take most of the limit: ``_least``, ``_odd`` and ``_most``, the ``_small`` and ``_large`` rings, ``w6245_l1205_12x2`` and ``w2900_l805_3x3_chosen``.
 For the least finger the hand choice of ``letra_mos_nfet_01v8_min`` meets the limit, and for ``w2900_l805_3x3_chosen`` the chooser's choice kept at the drawn w does (4.80 %), so those two are misses of the model rather than of the layout.
-Two are the hand choices of the draw as drawn (``w2900_l805_3x3`` and ``nfet_05v0_nvt_w10000_l900_4x3``), and ``letra_mos_nfet_05v0_nvt_w10000_l900_4x3_chosen`` and the ``_large`` ring around pfet_01v8 are the others.
+Three are the hand choices of the draw as drawn (``w8745_l3735_9x3``, ``w2900_l805_3x3`` and ``nfet_05v0_nvt_w10000_l900_4x3``), and the ``_chosen`` twin of the first meets the limit.
+``letra_mos_nfet_05v0_nvt_w10000_l900_4x3_chosen`` and the ``_large`` ring around pfet_01v8 are the others.
 For each of them ``review/wiring_attempts.py`` draws four attempts (the chooser as the build runs it, the chooser aiming at 2.5 %, the chooser with the source and drain kept at w, and every strap at its most) and takes them through the same bench.
 ``review/wiring_attempts.py write``, then ``signoff run build/attempts/attempts.toml``, then ``review/wiring_attempts.py read`` make the table again.
+The attempts were run at commit f3a56d0, whose generators are those of 214bb7b.
 
 .. include:: wiring_attempts.rst
 

@@ -29,12 +29,17 @@ def kind(note):
 
 def summary(draw, run):
     """Counts of one draw: cells, DRC and LVS passes, and the build's verdicts."""
+    library = draw / "library" / "cells.toml"
     try:
-        cells = [cell["name"] for cell in tomllib.loads((draw / "library" / "cells.toml").read_text())["cell"]]
-        report = json.loads((run / "report.json").read_text())
+        cells = [cell["name"] for cell in tomllib.loads(library.read_text())["cell"]]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise SummaryError(f"{library}: {error}") from None
+    path = run / "report.json"
+    try:
+        report = json.loads(path.read_text())
         checks = {name: report["checks"][name]["items"] for name in ("drc", "lvs")}
-    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
-        raise SummaryError(f"{draw} or {run}: {error}") from None
+    except (OSError, KeyError, TypeError, json.JSONDecodeError) as error:
+        raise SummaryError(f"{path}: {error}") from None
     counts = {"cells": len(cells), "met3": 0, **{name: 0 for name in KINDS}}
     for check, items in checks.items():
         status = {item["name"]: item["status"] for item in items}
