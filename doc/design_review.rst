@@ -270,8 +270,8 @@ The rework (commit ae4ac61) was reviewed in the same way by reading the code, th
    * - 32
      - Giving only one of ``contact_columns`` and ``sd_height`` fixed the other at its default, although the chooser could pick it (nfet_01v8 2/1.3 in two rows of four with only sd_height 3 um kept one column at 6.85 %).
      - low
-     - Where the model puts the given setting over 5 %, the other one is chosen with the straps.
-     - ``test_one_contact_setting_given_leaves_the_other_to_the_chooser_when_over_the_limit``.
+     - None. A setting left out keeps its stated default (one column, or sd_height w), because the cell list states those defaults and a user who gives one of them relies on the other. Where the model puts the pair over 5 %, the straps are chosen around it.
+     - ``test_contact_setting_left_out_keeps_its_default_and_the_straps_are_chosen``.
    * - 33
      - A module switch turned the carrying height off, and the chooser's cache would have hidden a change of it.
      - low

@@ -118,7 +118,7 @@ met3 over the buses and spines is tried only when met1 and met2 alone stay above
 The target sits under the 5 % limit by the lowest ratio of prediction to extraction seen while the chooser was set up (0.65).
 
 Contacts given by hand are drawn with the least straps while the model puts them under 5 %, so a cell sized by hand keeps the area it was sized for.
-Where the model puts them over, the given setting stays and the chooser picks the rest (the other contact setting if only one was given, and the straps).
+Where the model puts them over, the contacts stay as given (one column, or sd_height w, for the one left out) and the chooser picks the straps.
 Every crossing of a stripe and a bus holds as many vias as fit.
 Taking S and D out at both ends of a long row is not drawn yet, so a long row still collects its current towards one spine.
 

@@ -113,7 +113,7 @@ def test_size_that_no_choice_brings_under_the_limit_is_reported_unreachable():
 
 def test_hand_contacts_over_the_limit_are_built_with_a_warning():
     built = mos_array.draw("letra_test", "nfet_01v8", 1.0, 0.15, fingers=4, contact_columns=1, sd_height=1.0)
-    assert built.notes[0].startswith("warning: contacts given by hand over 5 % with the least straps, the rest "
+    assert built.notes[0].startswith("warning: contacts given by hand over 5 % with the least straps, straps "
                                      "chosen (1 column(s), sd_height 1 um")
     assert built.notes[0].endswith("is over 5 %")
     assert built.drawing.bbox().width() > 0
@@ -125,11 +125,11 @@ def test_hand_contacts_under_the_limit_keep_the_least_straps():
     assert note.startswith("marginal: contacts given by hand (5 column(s), sd_height 2 um, bus least, spine 1 um)")
 
 
-def test_one_contact_setting_given_leaves_the_other_to_the_chooser_when_over_the_limit():
-    # one column on 2/1.3 nfet_01v8 is over the limit, so the height is chosen for it
+def test_contact_setting_left_out_keeps_its_default_and_the_straps_are_chosen():
+    # one column on 2/1.3 nfet_01v8 is over the limit, so only the straps are chosen for it
     chosen, note = mos_array.straps("nfet_01v8", 2.0, 1.3, 4, 2, sd_height=3.0)
-    assert chosen.sd_height == 3.0 and chosen.contact_columns > 1
-    assert "the rest chosen" in note
+    assert (chosen.sd_height, chosen.contact_columns) == (3.0, 1)
+    assert "straps chosen" in note
 
 
 def test_hand_contacts_stay_and_only_the_straps_are_chosen():

@@ -580,8 +580,8 @@ def straps(device, w, l, fingers=1, rows=1, contact_columns=None, sd_height=None
     """Contacts and straps of an array, and a line on its predicted wiring loss.
 
     With neither contact_columns nor sd_height, all are chosen from the size. Contacts given by
-    hand are drawn with the least straps while the model puts them under the limit, and
-    otherwise the rest is chosen around them. given, a letra.wiring.Straps, sets everything by
+    hand (one column or sd_height w for the one left out) are drawn with the least straps while
+    the model puts them under the limit, and otherwise the straps are chosen around them. given, a letra.wiring.Straps, sets everything by
     hand and excludes the other two. met3 False keeps the chooser off met3.
     """
     from letra import wiring
@@ -609,10 +609,10 @@ def straps(device, w, l, fingers=1, rows=1, contact_columns=None, sd_height=None
     loss, corner = wiring.worst(wiring.predict(device, w, l, fingers, rows, least))
     if loss <= wiring.LIMIT:
         return least, _note(f"contacts given by hand ({describe(least)})", loss, corner, True)
-    choice, _ = wiring.choose(device, w, l, fingers, rows, contact_columns=contact_columns, sd_height=sd_height,
-                              met3=met3)
+    choice, _ = wiring.choose(device, w, l, fingers, rows, contact_columns=least.contact_columns,
+                              sd_height=least.sd_height, met3=met3)
     loss, corner = wiring.worst(choice.losses)
-    what = (f"contacts given by hand over {wiring.LIMIT:g} % with the least straps, the rest chosen "
+    what = (f"contacts given by hand over {wiring.LIMIT:g} % with the least straps, straps chosen "
             f"({describe(choice.straps)})")
     return choice.straps, _note(what, loss, corner, True)
 
