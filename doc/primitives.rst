@@ -173,7 +173,7 @@ Signed-off cells
 Contacts and straps are chosen from the size wherever the cell list gives neither ``contact_columns`` nor ``sd_height``, and ``doc/wiring_loss.rst`` names the choice of every cell.
 The six rings on their own (``letra_ring_*`` in ``letra/library/guard_ring.toml``) are still built, and ``make check-layout`` checks them, but they are not in the sign-off.
 
-In ``make signoff`` at commit 214bb7b (after ``make build``), DRC, LVS and extraction passed on all 65 cells and both faults were caught by ``make check-layout``.
+In ``make signoff`` at commit dfdcf04 (after ``make build``), DRC, LVS and extraction passed on all 65 cells and both faults were caught by ``make check-layout``.
 The wiring loss of every cell follows, and ``make wiring-loss`` writes the table and the plot again from the logs of the last sign-off.
 Over the 65 cells the model's prediction was 0.68 to 1.56 of the extracted worst loss.
 
@@ -190,7 +190,7 @@ Three are the hand choices of the draw as drawn (``w8745_l3735_9x3``, ``w2900_l8
 ``letra_mos_nfet_05v0_nvt_w10000_l900_4x3_chosen`` and the ``_large`` ring around pfet_01v8 are the others.
 For each of them ``review/wiring_attempts.py`` draws four attempts (the chooser as the build runs it, the chooser aiming at 2.5 %, the chooser with the source and drain kept at w, and every strap at its most) and takes them through the same bench.
 ``review/wiring_attempts.py write``, then ``signoff run build/attempts/attempts.toml``, then ``review/wiring_attempts.py read`` make the table again.
-The attempts were run at commit f3a56d0, whose generators are those of 214bb7b.
+The attempts were run at commit f3a56d0. Each gives its straps whole, so the later change to contacts given by hand does not touch them.
 
 .. include:: wiring_attempts.rst
 
@@ -201,8 +201,10 @@ Random sizes
 Most of the sizes give their contacts by hand, and with ``--chooser`` the same sizes leave every choice to the generator (under ``build/draw/SEEDc/``).
 They are built with ``python -m letra.build --library build/draw/SEED/library --out build/draw/SEED`` and checked with ``signoff run build/draw/SEED/draw.toml --only drc,lvs``.
 Seeds 1, 2 and 3 were run on the generators of commit c33cce4, and all 180 cells passed DRC and LVS.
-On the generators of commit ae4ac61 the same seeds were run both ways, and all 360 cells passed DRC and LVS.
-Of those, 76 carry met3 over their buses and spines, and the build called 36 of the sizes unreachable, all but three of them with the choice left to the generator.
+On the generators of commit dfdcf04 the same seeds were run both ways, and all 360 cells passed DRC and LVS.
+``review/draw_summary.py 1 2 3 1c 2c 3c`` wrote the counts in ``doc/draws.txt`` from those runs.
+90 of the cells carry met3 over their buses and spines.
+The build called 20 of the sizes unreachable (17 of them with the choice left to the generator) and warned on 55 random hand choices that the model puts over the limit.
 This is not part of CI.
 
 Checks of our own
