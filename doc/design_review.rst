@@ -213,7 +213,7 @@ The rows below are its findings and what was done about them.
    * - 23
      - The search stopped at the first value of each strap that changed the loss. A first widening step of 0.36 um costs loss where the second gains, so pfet_01v8 5/0.3 in two rows of eight was called unreachable at 5.02 %, and nfet_01v8 2/1.0 in two rows of four took 508 um2 where a better choice of 378 um2 exists.
      - wastes area, or gives up on a size that can meet the limit
-     - Every later value of each strap is tried at each step. Both sizes now meet the target or the limit (3.77 % at 378 um2, and 4.95 %).
+     - Every later value of each strap is tried at each step. By the model at commit dfdcf04 both sizes now meet the limit (3.57 % in 269 um2, and 4.95 %).
      - ``test_chooser_looks_past_a_first_step_that_costs_loss``.
    * - 24
      - Contacts given by hand got the least straps, so nfet_g5v0d10v5 1/0.5 in 32 x 8 fingers with the chooser's own contacts was predicted at 9.64 % against 3.25 % with its straps.
@@ -253,7 +253,7 @@ The rework (commit ae4ac61) was reviewed in the same way by reading the code, th
      - Contacts given by hand keep the least straps while the model puts them under 5 %, and only otherwise is the rest chosen. The ``_multi`` cells are back at their size. ``letra_mos_nfet_01v8_w8745_l3735_9x3`` then misses again as drawn by hand (5.58 %), and its ``_chosen`` twin meets the limit.
      - ``test_hand_contacts_under_the_limit_keep_the_least_straps`` and the sign-off run.
    * - 29
-     - Area was spent on steps of a tenth of a point where the target was out of reach, on sizes that fail anyway (nfet_01v8 2/0.3 in two rows of four took 345 um2 for 9.52 % where 225 um2 gives 9.83 %).
+     - Area was spent on steps of a tenth of a point where the target was out of reach, on sizes that fail anyway (nfet_01v8 2/0.3 in two rows of four without met3 took 345 um2 for 9.52 % where 225 um2 gives 9.83 %).
      - wastes area
      - Past the model's error (a prediction above 7.8 %) the chooser takes the least area within 0.25 points or 5 % of its best loss. Nearer the limit it keeps the lowest loss, because the first run of this rule on every prediction over the target pushed ``letra_mos_pfet_01v8_most`` from 4.85 % to 5.17 %.
      - ``test_out_of_reach_takes_the_least_area_near_the_best_loss``.
