@@ -10,6 +10,10 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from letra.files import replace_text  # noqa: E402
+
 PREFIX = "sky130_fd_pr__"
 VDS = 0.1
 VDD = 1.8
@@ -96,16 +100,7 @@ def write(tables, out):
             lines.append(f'  ["{device}", {w:g}, {l:g}, {resistance:.6g}],')
         lines.append("]")
         lines.append("")
-    out = Path(out)
-    handle, temporary = tempfile.mkstemp(dir=out.parent, suffix=".toml")
-    os.close(handle)
-    try:
-        Path(temporary).write_text("\n".join(lines))
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, out)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
+    replace_text(out, "\n".join(lines))
 
 
 def main(argv=None):

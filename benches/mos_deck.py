@@ -2,14 +2,16 @@
 """Write the mos bench deck (benches/mos.sp) from the cell lists of the MOS finger arrays, bare and in their rings."""
 
 import argparse
-import os
 import re
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from letra.files import replace_text  # noqa: E402
+
 PREFIX = "sky130_fd_pr__"
 POLARITY = {
     "nfet_01v8": "n",
@@ -139,20 +141,6 @@ def deck(cells, sources):
     return "\n".join(lines)
 
 
-def write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".sp")
-    os.close(handle)
-    try:
-        Path(temporary).write_text(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", nargs="+", default=["letra/library/mos_array.toml", "letra/library/ringed_array.toml"],
@@ -161,7 +149,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cells = read_cells([ROOT / path for path in args.cells])
-        write(ROOT / args.out, deck(cells, args.cells))
+        replace_text(ROOT / args.out, deck(cells, args.cells))
     except DeckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -2,11 +2,11 @@
 
 import argparse
 import importlib
-import os
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
+
+from letra.files import replace, replace_text
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "letra" / "library"
@@ -44,26 +44,12 @@ def draw(entry):
     return module.draw(entry["name"], **params)
 
 
-def _replace(path, write):
-    """Write through a temporary file, so a failed build leaves the old file whole."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=path.suffix)
-    os.close(handle)
-    try:
-        write(temporary)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-
-
 def build(entries, out):
     drawn = [(entry, draw(entry)) for entry in entries]
     for entry, cell in drawn:
         name = entry["name"]
-        _replace(out / "gds" / f"{name}.gds", cell.drawing.write)
-        _replace(out / "spice" / f"{name}.spice", lambda p, text=cell.spice: Path(p).write_text(text))
+        replace(out / "gds" / f"{name}.gds", cell.drawing.write)
+        replace_text(out / "spice" / f"{name}.spice", cell.spice)
         print(f"built {name}" + "".join(f"; {note}" for note in cell.notes))
 
 

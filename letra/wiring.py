@@ -226,20 +226,22 @@ def net_resistances(plan):
     return {net: sum(parts.values()) for net, parts in net_parts(plan).items()}
 
 
+def plan_losses(plan, table=None):
+    """Predicted wiring loss in % at each corner of a placed plan."""
+    nets = net_resistances(plan)
+    wiring = nets["S"] * (1 + VDS / DRIVE) + nets["D"]
+    losses = {}
+    for corner in CORNERS:
+        channel = channel_resistance(plan.device, plan.w, plan.l, corner, table) / (plan.fingers * plan.rows)
+        losses[corner] = 100 * wiring / (wiring + channel)
+    return losses
+
+
 def predict(device, w, l, fingers=1, rows=1, straps=None, table=None):
     """Predicted wiring loss in % at each corner."""
     from letra.cells import mos_array
 
-    straps = straps or Straps(1, w)
-    plan = mos_array.plan(device, w, l, fingers, rows, straps)
-    nets = net_resistances(plan)
-    losses = {}
-    for corner in CORNERS:
-        channel = channel_resistance(plan.device, w, l, corner, table) / (fingers * rows)
-        degenerate = nets["S"] * (1 + VDS / DRIVE)
-        wiring = degenerate + nets["D"]
-        losses[corner] = 100 * wiring / (wiring + channel)
-    return losses
+    return plan_losses(mos_array.plan(device, w, l, fingers, rows, straps or Straps(1, w)), table)
 
 
 def worst(losses):
@@ -295,23 +297,22 @@ def _options(w, contact_columns=None, sd_height=None):
     return columns, heights, list(BUSES), list(SPINES)
 
 
-@cache
-def _figures(size, straps):
+def _figures(size, straps, table=None):
+    """Predicted losses and area of one choice, from a single plan."""
     from letra.cells import mos_array
 
     plan = mos_array.plan(*size, straps)
-    return predict(*size, straps), plan.width * plan.height
+    return plan_losses(plan, table), plan.width * plan.height
+
+
+# the chooser visits the same choices again from step to step
+_cached_figures = cache(_figures)
 
 
 def _evaluate(size, options, state, met3, table):
-    from letra.cells import mos_array
-
     straps = Straps(*(values[index] for values, index in zip(options, state)), met3)
-    if table is None:
-        losses, area = _figures(size, straps)
-        return Choice(straps, dict(losses), area)
-    plan = mos_array.plan(*size, straps)
-    return Choice(straps, predict(*size, straps, table), plan.width * plan.height)
+    losses, area = _cached_figures(size, straps) if table is None else _figures(size, straps, table)
+    return Choice(straps, dict(losses), area)
 
 
 def _climb(size, options, met3, table, target):

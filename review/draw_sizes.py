@@ -65,6 +65,25 @@ def size(rng, chooser=False):
                 contact_columns=contact_columns, sd_height=sd_height)
 
 
+def configuration(name, base, cells, deck=None):
+    """Sign-off configuration for cells built under base, relative to the project's root."""
+    lines = [
+        'include = "signoff/primitives.limits.toml"',
+        f'name = "{name}"',
+        "",
+        "[library]",
+        f'layout = "{base.as_posix()}/gds/{{cell}}.gds"',
+        f'schematic = "{base.as_posix()}/spice/{{cell}}.spice"',
+        'parasitics = "rc"',
+        "",
+    ]
+    for cell in cells:
+        lines += ["[[cell]]", f'name = "{cell}"', ""]
+    if deck is not None:
+        lines += ["[[bench]]", 'name = "mos"', f'deck = "{deck.as_posix()}"', ""]
+    return "\n".join(lines)
+
+
 def value(item):
     return f'"{item}"' if isinstance(item, str) else repr(item)
 
@@ -98,20 +117,7 @@ def main(argv=None):
     library.parent.mkdir(parents=True, exist_ok=True)
     library.write_text("\n".join(lines))
 
-    # sign-off configuration
-    lines = [
-        'include = "signoff/primitives.limits.toml"',
-        f'name = "draw-{base.name}"',
-        "",
-        "[library]",
-        f'layout = "{base.as_posix()}/gds/{{cell}}.gds"',
-        f'schematic = "{base.as_posix()}/spice/{{cell}}.spice"',
-        'parasitics = "rc"',
-        "",
-    ]
-    for cell in cells:
-        lines += ["[[cell]]", f'name = "{cell["name"]}"', ""]
-    (ROOT / base / "draw.toml").write_text("\n".join(lines))
+    (ROOT / base / "draw.toml").write_text(configuration(f"draw-{base.name}", base, [cell["name"] for cell in cells]))
 
     for cell in cells:
         optional = ["-" if cell[key] is None else f"{cell[key]:g}" for key in ("contact_columns", "sd_height")]

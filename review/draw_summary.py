@@ -3,15 +3,17 @@
 
 import argparse
 import json
-import os
 import re
-import subprocess
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc"))
+
+from letra.files import replace_text  # noqa: E402
+import wiring_loss  # noqa: E402
 KINDS = ("chosen", "contacts given by hand", "marginal", "doubtful", "warning", "unreachable", "straps given by hand")
 NOTE = re.compile(r"^\* Contacts: (.*)\.$", re.M)
 
@@ -81,22 +83,11 @@ def main(argv=None):
     try:
         rows = [(name, summary(ROOT / "build" / "draw" / name, ROOT / "build" / "signoff" / f"draw-{name}"))
                 for name in args.draws]
-        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                                text=True).stdout.strip() or "unknown"
-        text = table(rows, commit)
-    except SummaryError as error:
+        text = table(rows, wiring_loss.commit(ROOT))
+    except (SummaryError, wiring_loss.TableError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    out = Path(args.out)
-    handle, temporary = tempfile.mkstemp(dir=out.parent, suffix=".txt")
-    os.close(handle)
-    try:
-        Path(temporary).write_text(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, out)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
+    replace_text(args.out, text)
     print(text, end="")
     return 0
 

@@ -1,16 +1,15 @@
-import importlib.util
 import json
 import shutil
 from pathlib import Path
 
 import pytest
 
+import scripts
+
 SCRIPT = Path(__file__).parent.parent / "review" / "draw_summary.py"
 CASES = Path(__file__).parent / "cases" / "draw_summary"
 
-spec = importlib.util.spec_from_file_location("draw_summary", SCRIPT)
-draw_summary = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(draw_summary)
+draw_summary = scripts.load(SCRIPT)
 
 
 def test_counts_of_a_draw():

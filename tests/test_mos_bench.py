@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import os
 import re
@@ -13,6 +12,7 @@ import pytest
 
 from letra import build as letra_build
 from letra.layout import Drawing
+import scripts
 
 ROOT = Path(__file__).resolve().parent.parent
 WIRING = Path(__file__).parent / "cases" / "wiring"
@@ -22,10 +22,7 @@ LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 
 
 def load_generator(path, name="mos_deck"):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load(path, name)
 
 
 mos_deck = load_generator(ROOT / "benches" / "mos_deck.py")

@@ -1,12 +1,11 @@
-import importlib.util
 import shutil
 from pathlib import Path
 
+import scripts
+
 PROBES = Path(__file__).resolve().parent.parent / "review" / "probes"
 
-spec = importlib.util.spec_from_file_location("write_decks", PROBES / "write_decks.py")
-write_decks = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(write_decks)
+write_decks = scripts.load(PROBES / "write_decks.py")
 
 
 def copy_templates(folder):

@@ -1,15 +1,14 @@
-import importlib.util
 import shutil
 from pathlib import Path
 
 import pytest
 
+import scripts
+
 SCRIPT = Path(__file__).parent.parent / "review" / "wiring_attempts.py"
 RUN = Path(__file__).parent / "cases" / "wiring_loss" / "run"
 
-spec = importlib.util.spec_from_file_location("wiring_attempts", SCRIPT)
-wiring_attempts = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(wiring_attempts)
+wiring_attempts = scripts.load(SCRIPT)
 
 
 def test_run_without_the_attempts_fails():

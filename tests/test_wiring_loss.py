@@ -1,15 +1,14 @@
-import importlib.util
 import shutil
 from pathlib import Path
 
 import pytest
 
+import scripts
+
 CASES = Path(__file__).parent / "cases" / "wiring_loss"
 SCRIPT = Path(__file__).parent.parent / "doc" / "wiring_loss.py"
 
-spec = importlib.util.spec_from_file_location("wiring_loss", SCRIPT)
-wiring_loss = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(wiring_loss)
+wiring_loss = scripts.load(SCRIPT)
 
 CELLS = [
     dict(name="letra_case_a", generator="mos_array", device="nfet_01v8", w=1, l=0.15),

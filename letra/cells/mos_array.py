@@ -596,29 +596,33 @@ def straps(device, w, l, fingers=1, rows=1, contact_columns=None, sd_height=None
         check_straps(given.bus, given.spine, given.met3)
         check_size(device, w, l, fingers, rows, given.contact_columns, given.sd_height)
         loss, corner = wiring.worst(wiring.predict(device, w, l, fingers, rows, given))
-        return given, _note(f"straps given by hand ({describe(given)})", loss, corner, True)
+        return given, _note(f"straps given by hand ({describe(given)})", loss, corner)
 
     columns = 1 if contact_columns is None else contact_columns
     device, w, l, fingers, rows, _, _ = check_size(device, w, l, fingers, rows, columns, sd_height)
     if contact_columns is None and sd_height is None:
         choice, _ = wiring.choose(device, w, l, fingers, rows, met3=met3)
         loss, corner = wiring.worst(choice.losses)
-        return choice.straps, _note(f"chosen {describe(choice.straps)}", loss, corner, False)
+        return choice.straps, _note(f"chosen {describe(choice.straps)}", loss, corner, chosen=describe(choice.straps))
 
     least = wiring.Straps(columns, w if sd_height is None else sd_height)
     loss, corner = wiring.worst(wiring.predict(device, w, l, fingers, rows, least))
     if loss <= wiring.LIMIT:
-        return least, _note(f"contacts given by hand ({describe(least)})", loss, corner, True)
+        return least, _note(f"contacts given by hand ({describe(least)})", loss, corner)
     choice, _ = wiring.choose(device, w, l, fingers, rows, contact_columns=least.contact_columns,
                               sd_height=least.sd_height, met3=met3)
     loss, corner = wiring.worst(choice.losses)
     what = (f"contacts given by hand over {wiring.LIMIT:g} % with the least straps, straps chosen "
             f"({describe(choice.straps)})")
-    return choice.straps, _note(what, loss, corner, True)
+    return choice.straps, _note(what, loss, corner)
 
 
-def _note(what, loss, corner, by_hand):
-    """The build's line on a choice, by how far its prediction is from the limit."""
+def _note(what, loss, corner, chosen=None):
+    """The build's line on a choice, by how far its prediction is from the limit.
+
+    chosen is the description of a choice that the chooser made whole, and None where anything
+    was given by hand.
+    """
     from letra import wiring
 
     prediction = f"predicted wiring loss {loss:.2f} % at {corner}"
@@ -629,11 +633,11 @@ def _note(what, loss, corner, by_hand):
         return (f"marginal: {what}: {prediction} is under {wiring.LIMIT:g} % by less than the model's "
                 f"error, so extraction decides")
     if verdict == "doubtful":
-        return (f"{'warning' if by_hand else 'doubtful'}: {what}: {prediction} is over {wiring.LIMIT:g} % "
+        return (f"{'doubtful' if chosen else 'warning'}: {what}: {prediction} is over {wiring.LIMIT:g} % "
                 f"but within the model's error, so extraction decides")
-    if by_hand:
+    if chosen is None:
         return f"warning: {what}: {prediction} is over {wiring.LIMIT:g} %"
-    return f"unreachable: no choice meets {wiring.LIMIT:g} %, best {what[len('chosen '):]} with a {prediction}"
+    return f"unreachable: no choice meets {wiring.LIMIT:g} %, best {chosen} with a {prediction}"
 
 
 def place(drawing, device, w, l, fingers=1, rows=1, x=0, y=0, contact_columns=1, sd_height=None, bus=None,
