@@ -188,7 +188,7 @@ Those sizes, and the corners of the range that the generator now states, are lis
 Contacts and straps chosen from the size
 ----------------------------------------
 
-The first version of the chooser (commit e19a692) was reviewed against its sign-off run by reading the code and the bench logs, drawing cells in memory and comparing the chooser with a search over every combination at two sizes.
+For the first version of the chooser (commit e19a692), a fresh helper read the diff from 6a9684c to e19a692 and the bench logs of its sign-off run, drew cells in memory and compared the chooser with a search over every combination at two sizes.
 The rows below are its findings and what was done about them.
 
 .. list-table::
@@ -236,7 +236,7 @@ The rows below are its findings and what was done about them.
      - The lengths come from a scan in 0.05 um steps, the text names the exception, and the pending rows were written from the last sign-off run.
      - ``doc/primitives.rst`` and ``signoff/pending``.
 
-The rework (commit ae4ac61) was reviewed in the same way by reading the code, the bench logs of its sign-off and the random draws, and by drawing cells and running the chooser in memory.
+For the rework (commit ae4ac61), a fresh helper read the diff of ``letra`` and ``benches`` from e19a692 to ae4ac61, the primitives document, the bench logs of its sign-off and the built random draws, and drew cells and ran the chooser in memory.
 
 .. list-table::
    :header-rows: 1
