@@ -5,9 +5,12 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 BUILT := build/.built
-SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py pyproject.toml
+LDO_SOURCES := $(wildcard ldo/*.sch ldo/*.sym) ldo/xschemrc ldo/sizes.toml ldo/write_ladder.py
+SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py pyproject.toml $(LDO_SOURCES)
+LDO_PORTS := VIN GND VOUT VSENSE VREF EN SEL TRIM0 TRIM1 TRIM2 TRIM3
+LDO_NETLISTS := build/ldo/letra_ldo.spice build/ldo/sizes.spice
 
-.PHONY: all venv build benches check-layout check-original signoff wiring-loss test clean FORCE
+.PHONY: all venv build netlist schematics benches check-layout check-original signoff wiring-loss test clean FORCE
 
 all: signoff
 
@@ -27,16 +30,33 @@ venv: $(VENV)/.done
 # `make build` always rebuilds, because the fault runs patch a generator and then
 # call it. Every other target rebuilds only when a source is newer than the stamp.
 ifneq ($(filter build,$(MAKECMDGOALS)),)
-$(BUILT): FORCE
+$(BUILT) $(LDO_NETLISTS): FORCE
 endif
 
-$(BUILT): $(VENV)/.done $(SOURCES)
+$(BUILT): $(VENV)/.done $(SOURCES) $(LDO_NETLISTS)
 	@rm -f $@
 	$(PY) -m letra.build
 	$(PY) benches/mos_deck.py --out build/benches/mos.sp
 	@touch $@
 
 build: $(BUILT)
+
+# regulator netlist from the xschem schematics, and the .param lines of its sizes
+# xschem keeps its settings in ~/.xschem and cannot start without a home folder.
+build/ldo/letra_ldo.spice: $(VENV)/.done $(LDO_SOURCES) letra/netlist.py letra/sizes.py letra/files.py
+	@[ -n "$$HOME" ] || { echo "error: HOME is not set, and xschem needs a home folder" >&2; exit 1; }
+	@mkdir -p "$$HOME/.xschem"
+	$(PY) ldo/write_ladder.py --check
+	$(PY) -m letra.netlist ldo/letra_ldo.sch $@ --ports "$(LDO_PORTS)"
+
+build/ldo/sizes.spice: $(VENV)/.done ldo/sizes.toml letra/sizes.py letra/files.py
+	$(PY) -m letra.sizes ldo/sizes.toml $@
+
+netlist: $(LDO_NETLISTS)
+
+# the generated ladder and multiplexer schematics, committed beside their script
+schematics: venv
+	$(PY) ldo/write_ladder.py
 
 # the committed deck is regenerated here and compared with the build by signoff's rebuilt check
 benches: venv

@@ -283,3 +283,88 @@ For the rework (commit ae4ac61), a fresh helper read the diff of ``letra`` and `
      - The draw runs are summarised in ``doc/draws.txt``, written by ``review/draw_summary.py`` from their logs, and the lengths are marked.
      - ``doc/primitives.rst``.
 
+
+The hand sizing and the first schematic of the regulator answer findings 1, 2 and 6 of the plan's review with these tests and runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 35
+     - Finding 1: the IQ budget and the bias growth at fast and hot corners.
+     - blocks the quiescent row
+     - The bias is a PTAT plus VSG/R reference whose probe grows at most 1.157 times. ``letra.sizing`` counts every branch at every corner and temperature, 45.2 uA at tt, 27 C and 52.0 uA at worst (ff, -40 C, VIN 3.3 V) against 85 uA.
+     - ``test_iq_and_vout_agree_with_the_operating_point`` (tt, 27 C and ff, -40 C against ``ldo/benches/op.sp``), ``test_iq_worst_point_follows_the_bias_growth``, ``test_iq_request_just_past_the_sizes_fails``.
+   * - 36
+     - Finding 2: phase margin at no load, 100 pF, 125 C, VIN 3.3 V.
+     - blocks the phase-margin row
+     - The sizing model gives 87.7 deg at 1.2 V and 93.6 deg at 1.8 V there, and the schematic's loop probe 88.2 and 69.0 deg. The 1.8 V point misses the 8 deg agreement because the loop gain lies within 2 dB of one over a decade.
+     - ``test_phase_margin_agrees_with_the_loop_probe`` (1.8 V point a listed miss), ``test_phase_margin_request_just_past_the_sizes_fails``.
+   * - 37
+     - Finding 6: offset against the trim windows.
+     - degrades the trimmed-VOUT row
+     - Input devices of 80 um2 and a mirror load of 24 um2 give 7.2 mV at VOUT at 1.8 V. The windows are placed by ``letra.sizing`` to balance their ends, 51.9 mV (7.3 sigma) and 46.5 mV on their shorter sides.
+     - ``doc/ldo_sizing.txt`` and ``ldo/write_ladder.py --check`` in ``make``; the ladder bench of the next step reads the ends.
+
+The first schematic changed the plan (the mixed bias, the error amplifier's sizes, the current amplifier's quarter-unit feed, the gate damping network and the ladder's 1 um units).
+A fresh helper read ``letra/sizing.py``, ``letra/loop.py``, the sizes, the netlist built from the schematics and the point benches, ran the sizing report, and simulated 9 operating points, 5 load steps and 9 loop points of the netlist. It did not open the ``.sch`` files, and it ran no start-up, SEL or TRIM switching, trim extreme, dropout or Monte Carlo case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 38
+     - The load step at tt, 27 C, VIN 2.1 V undershoots by 2763 mV (CL 0) and 2769 mV (100 pF). The gate falls at about 0.14 V/us, and the current amplifier's output mirror turns off as its input is pulled below ground through Cc. Cm at 1 pF still gives 2515 mV.
+     - blocks the undershoot row
+     - Not fixed in this step. The next step is a current amplifier whose push into the gate grows with a falling VOUT (a PMOS-diode input, or the plan's load-following bias) with a gate pull-down that is not capped by the second stage's 10 uA, then a smaller Cm.
+     - ``letra:ldo:undershoot`` on ``signoff/pending``; ``ldo/benches/step_point.sp``.
+   * - 39
+     - The sizing model predicts 1244 mV for that step, under half the simulated figure, because only the pass array is non-linear in it.
+     - hides row 38
+     - Not fixed. The model's figure is reported beside the requirement and fails it anyway, and the transient decides.
+     - ``test_undershoot_agrees_with_the_transient`` (listed miss ``letra:test:sizing_undershoot``).
+   * - 40
+     - At tt, 125 C, VIN 3.3 V, no load, 100 pF, 1.8 V the model gives 93.6 deg at 255 kHz and the loop probe 69.0 deg at 83 kHz. At ff, 125 C the probe gives 51.1 and 55.5 deg.
+     - degrades the model's use
+     - Not fixed. The loop gain lies within 2 dB of one from 80 to 250 kHz there, so a 0.5 dB error moves the crossing by a factor of three. The loop bench of the next step decides the row.
+     - ``test_phase_margin_agrees_with_the_loop_probe`` (listed miss ``letra:test:sizing_pm_hard_point_1v8``).
+   * - 41
+     - The report's loop table covers only tt at 27 and 125 C. The probe gives 49.0 deg at ff, -40 C, VIN 3.3 V, 1 mA, no load capacitor, 1.2 V, crossing at 73 MHz where the model reads 20 to 25 deg high.
+     - degrades
+     - ``--corner`` runs the table at any corner. The model's high-frequency blind spot is listed, and the loop bench over every corner is the next step.
+     - ``letra:ldo:model_high_frequency`` on ``signoff/pending``.
+   * - 42
+     - Without the gate damping network the probe gives 23.9 deg (1 mA) and 15.3 deg (10 mA) at 100 pF, so the network is needed, but its 20 pF is the largest load on the gate once row 38 is fixed.
+     - degrades
+     - Kept for now. Damping the current amplifier's loop at the PD node or with a resistor in series with Cc is to be tried with the fix of row 38.
+     - ``letra:ldo:undershoot``.
+   * - 43
+     - At ff, 125 C, VIN 3.3 V, no load the current amplifier's output PMOS has 525 mV across it against 513 mV of saturation voltage.
+     - degrades
+     - Not changed in this step, because it would move every loop figure above. Widening both PMOS of the 1:1 mirror to 12 to 16 um halves the saturation voltage.
+     - ``letra:ldo:ca_mirror_headroom`` on ``signoff/pending``.
+   * - 44
+     - The helper read ``rc()`` as taking gm2 at 5 uA.
+     - minor
+     - It took gm2 at 10.1 uA, the current of the second stage. It now uses the same expression as the branch count, and the sizes did not change (Rc 39.8 kohm). An unused value in ``params()`` is removed.
+     - ``test_sizes_file_is_what_the_sizing_writes``.
+   * - 45
+     - The top step of the 1.8 V window, taps 244 to 243, is 7.59 mV by hand against the 8 mV trim-step limit, before mismatch.
+     - minor
+     - Not changed. The ladder bench of the next step measures every step at every corner.
+     - ``letra:ldo:trim_step_margin`` on ``signoff/pending``.
+   * - 46
+     - The dropout is 299 mV by the sizing's triode fit at sf, 125 C, against 300 mV, and was not simulated.
+     - minor risk
+     - Not changed. The dc bench of the next step measures it, and the array grows if it misses.
+     - ``letra:ldo:dropout_margin`` on ``signoff/pending``.

@@ -6,6 +6,7 @@ LETRA design notes
 
    primitives
    ldo
+   ldo_sizing
    sram
    design_review
    mos_bench

@@ -7,8 +7,8 @@ It follows the topology of the thesis A 0.18 um CMOS Internally-Compensated Low-
 
 .. note::
 
-   The regulator is not built yet.
-   This page describes the plan, and every number on it is a plan value until the sizing code and the benches replace it.
+   The regulator has its xschem schematic in ``ldo/`` and its hand sizing (``ldo_sizing``), and no benches, layout or sign-off yet.
+   This page describes the plan, and every number on it is a plan value until the sizing note and the benches replace it.
    The whole block stands on ``signoff/pending`` under ``ldo:*``.
 
 Design

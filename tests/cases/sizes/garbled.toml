@@ -1,0 +1,3 @@
+[params]
+pass_w = 5.0
+pass_l = 
