@@ -3,7 +3,7 @@ Hand sizing of letra_ldo
 
 The regulator's device sizes come from ``letra/sizing.py``.
 It counts the operating point by hand from the branch currents, reads every small-signal value off the probe tables in ``letra/data/devices.toml`` at that point, and writes ``ldo/sizes.toml``, from which every schematic in ``ldo/`` takes its sizes.
-``python -m letra.sizing`` prints the report, and ``doc/ldo_sizing.txt`` is that report as it was run at commit COMMIT (``python -m letra.sizing --out doc/ldo_sizing.txt``).
+``python -m letra.sizing`` prints the report, and ``doc/ldo_sizing.txt`` is that report as it was run at commit b160e2f (``python -m letra.sizing --out doc/ldo_sizing.txt``).
 The command exits with 1 while a requirement below is not met.
 
 Circuit
@@ -65,7 +65,7 @@ The loop table is at tt, because the model's agreement with the schematic was ch
 Model against the schematic
 ---------------------------
 
-The same points were simulated on the netlisted schematic with ``ldo/benches/op.sp``, ``ldo/benches/loop_point.sp`` and ``ldo/benches/step_point.sp`` (``tests/test_sizing.py``, commit COMMIT, tt unless named).
+The same points were simulated on the netlisted schematic with ``ldo/benches/op.sp``, ``ldo/benches/loop_point.sp`` and ``ldo/benches/step_point.sp`` (``tests/test_sizing.py``, commit b160e2f, tt unless named).
 
 .. list-table::
    :header-rows: 1
