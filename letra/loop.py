@@ -102,6 +102,9 @@ def margins(frequencies, gain):
     """Unity-gain frequency, phase margin and low-frequency gain in dB of a loop gain."""
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
+    # A return ratio starts near 0 deg at DC and only falls from there, so the unwrapped curve is moved
+    # by whole turns until its first point lies in (-300, 60] deg.
+    phase -= 360.0 * math.ceil((phase[0] - 60.0) / 360.0)
     if magnitude[0] <= 1.0:
         raise LoopError("loop gain is below one at the lowest frequency")
     crossings = np.nonzero((magnitude[:-1] > 1.0) & (magnitude[1:] <= 1.0))[0]

@@ -66,19 +66,28 @@ class Design:
     ca_bias_stretch: int = 4
     ca_in_w: float = 1.0
     ca_in_l: float = 4.0
-    ca_mirror_w: float = 4.0
+    ca_mirror_w: float = 12.0
     ca_mirror_l: float = 2.0
     bleed_units: float = 0.9375
     bleed_w: float = 1.0
     bleed_l: float = 4.0
-    bleed_m: int = 8
+    bleed_m: int = 14
     pass_finger: float = 5.0
     pass_l: float = 0.5
-    cc: float = 2.5e-12
-    cm: float = 20e-12
-    zero: float = 290e3
-    cd: float = 20e-12
-    rd: float = 3.2e3
+    cc: float = 2.8e-12
+    cm: float = 1.8e-12
+    zero: float = 0.91e6
+    cf: float = 1.4e-12
+    cd: float = 1.4e-12
+    rd: float = 10.7e3
+    # push branch: Cc2 into a PMOS diode, so a falling VSENSE raises a sink on the pass gate
+    cc2: float = 12e-12
+    push_gain: int = 6
+    push_p_w: float = 2.0
+    push_p_l: float = 2.0
+    push_n_w: float = 1.0
+    push_n_l: float = 2.0
+    push_stretch: int = 4
     ladder_units: int = 750
     ladder_current: float = 1.7e-6
     ladder_w: float = 0.35
@@ -198,13 +207,17 @@ class Sizing:
         unit = self.unit(corner, temp, vin)
         tail = d.tail_units * unit
         cs = d.ca_gain * unit / d.ca_bias_stretch
+        push = unit / d.push_stretch
         ladder = SETTINGS[setting] / self.ladder_resistance(corner, temp)
         return {
             "bias": self.bias_own[corner, temp, vin],
             "error amplifier, first stage": tail,
             "current amplifier input": cs / d.ca_gain,
             "current amplifier, PMOS mirror diode": cs,
-            "second stage (current amplifier output)": cs,
+            "current amplifier output (second stage and push sink)": cs,
+            "push branch bias": push,
+            "push branch input": push,
+            "push branch mirror": d.push_gain * push,
             "bleeder source": d.bleed_units * unit,
             "bleeder": d.bleed_units * unit * d.bleed_m,
             "ladder": ladder,
@@ -324,8 +337,9 @@ class Sizing:
     def rc(self):
         """Nulling resistor: 1/gm2 plus the resistance that puts the Miller zero at design.zero."""
         d = self.design
-        current = d.ca_gain * self.unit("tt", 27) / d.ca_bias_stretch
-        cs = self.data.mos(NFET, d.load_l, "tt", 27, density=current / (10 * d.load_w / d.load_l))
+        unit = self.unit("tt", 27)
+        current = d.ca_gain * unit / d.ca_bias_stretch - d.push_gain * unit / d.push_stretch
+        cs = self.data.mos(NFET, d.load_l, "tt", 27, density=current / (self.cs_copies() * d.load_w / d.load_l))
         return 1 / (cs.gm_id * current) + 1 / (2 * math.pi * d.zero * d.cm)
 
     def operating(self, p):
@@ -334,7 +348,8 @@ class Sizing:
         unit = self.unit(p.corner, p.temp, p.vin)
         side = d.tail_units * unit / 2
         ca_in = unit / d.ca_bias_stretch
-        cs = d.ca_gain * ca_in
+        push = unit / d.push_stretch
+        cs = d.ca_gain * ca_in - d.push_gain * push
         bleed = d.bleed_units * unit * d.bleed_m
         vout = SETTINGS[p.setting]
         ladder = vout / self.ladder_resistance(p.corner, p.temp)
@@ -354,15 +369,26 @@ class Sizing:
             "tail": mos(PFET, d.unit_l, 2 * side, d.unit_w * d.tail_units),
             "in": mos(PFET, d.in_l, side, d.in_w),
             "load": mos(NFET, d.load_l, side, d.load_w),
-            "cs": mos(NFET, d.load_l, cs, 10 * d.load_w),
+            "cs": mos(NFET, d.load_l, cs, self.cs_copies() * d.load_w),
             "ca_bias": mos(PFET, max(self.data.lengths(PFET)), ca_in, d.unit_w * max(self.data.lengths(PFET)) / (d.unit_l * d.ca_bias_stretch)),
             "ca_in": mos(NFET, d.ca_in_l, ca_in, d.ca_in_w),
-            "ca_mirror": mos(PFET, d.ca_mirror_l, cs, d.ca_mirror_w),
+            "ca_mirror": mos(PFET, d.ca_mirror_l, d.ca_gain * ca_in, d.ca_mirror_w),
+            "push_in": mos(PFET, d.push_p_l, push, d.push_p_w),
+            "push_sink": mos(NFET, d.push_n_l, d.push_gain * push, d.push_n_w),
             "pass": mos(PFET, d.pass_l, pass_current, width, pass_vds),
             "bleed": mos(NFET, d.bleed_l, bleed, d.bleed_w * d.bleed_m),
             "ladder": ladder,
             "pass_current": pass_current,
         }
+
+    def cs_copies(self):
+        """Copies of the load device in the second stage, whose current is what the push sink leaves."""
+        d = self.design
+        share = d.ca_gain / d.ca_bias_stretch - d.push_gain / d.push_stretch
+        copies = share / (d.tail_units / 2)
+        if copies < 1 or abs(copies - round(copies)) > 1e-9:
+            raise SizingError(f"the second stage takes {copies:g} copies of the load device, not a whole number")
+        return int(round(copies))
 
     def network(self, p):
         d = self.design
@@ -414,7 +440,20 @@ class Sizing:
         n.g("PG", "0", mirror["gds"])
         n.c("PD", "PG", mirror["cgd"])
 
-        # gate damping
+        # push branch
+        push_in, push_sink = op["push_in"], op["push_sink"]
+        n.c("VSENSE", "CAIN2", self.mim_value(self.mim_side(d.cc2), p.corner, p.temp))
+        n.gm("CAIN2", "CAIN2", -push_in["gm"])
+        n.g("CAIN2", "0", push_in["gds"])
+        n.c("CAIN2", "0", (1 + d.push_gain) * push_in["cgs"])
+        n.gm("ND2", "CAIN2", -d.push_gain * push_in["gm"])
+        n.g("ND2", "0", push_sink["gm"] + push_sink["gds"] + d.push_gain * push_in["gds"])
+        n.c("ND2", "0", 2 * push_sink["cgs"])
+        n.gm("PG", "ND2", -push_sink["gm"])
+        n.g("PG", "0", push_sink["gds"])
+
+        # direct coupling of VSENSE into the pass gate, and the gate damping
+        n.c("VSENSE", "PG", self.mim_value(self.mim_side(d.cf), p.corner, p.temp))
         n.r("PG", "PGD", self.resistor_value(self.resistor_length(d.rd), p.corner, p.temp))
         n.c("PGD", "0", self.mim_value(self.mim_side(d.cd), p.corner, p.temp))
 
@@ -439,7 +478,7 @@ class Sizing:
 
     def margin(self, p):
         n, op = self.network(p)
-        grid = loop.frequencies(10, 1e9, 40)
+        grid = loop.frequencies(1e-3, 1e11, 40)
         unity, phase, gain = loop.margins(grid, loop.loop_gain(n, "VOUT", "VSENSE", grid))
         return {"ugf": unity, "pm": phase, "gain_db": gain, "op": op}
 
@@ -477,39 +516,33 @@ class Sizing:
     # load step
 
     def undershoot(self, p, start=0.1e-3, stop=LOAD_MAX, edge=1e-6, span=4e-6, steps=2000):
-        """Drop of VOUT in the load step, from the network with the pass array's current taken off its table.
+        """Drop of VOUT in the load step, from the network with two devices taken off their tables.
 
-        Everything but the pass array stays linear about the operating point at the step's start, and
-        the pass current follows its VSG through the probe table, so the low gm at the start of the ramp
-        slows the response as it does in the circuit.
+        The pass array's current follows its VSG, so the low gm at the start of the ramp slows the
+        response as it does in the circuit. The push branch's PMOS diode and its mirror, and the
+        second stage, follow theirs, so the sinks on the pass gate grow faster than linearly. The rest
+        of the network stays linear about the operating point at the step's start.
         """
         d = self.design
         n, op = self.network(replace(p, load=start))
         # the loop is closed here, with VSENSE tied to VOUT as the user ties it at the load
         n.r("VOUT", "VSENSE", 1e-3)
-        out, gate = n.node("VOUT"), n.node("PG")
+        out, gate, push = n.node("VOUT"), n.node("PG"), n.node("CAIN2")
         conductance, capacitance = n.matrices()
-        gm0 = op["pass"]["gm"]
-        conductance[out, gate] -= gm0
-        vds = DROPOUT if p.vin - SETTINGS[p.setting] < 0.65 else 1.0
-        table = self.data.pass_table = getattr(self.data, "pass_table", {})
-        key = (p.corner, p.temp, vds)
-        if key not in table:
-            densities = np.logspace(-9, math.log10(9.9e-6 if vds == DROPOUT else 2.9e-5), 80)
-            table[key] = (np.array([self.data.mos(PFET, d.pass_l, p.corner, p.temp, density=x, vds=vds).vgs
-                                    for x in densities]), densities * self.pass_m * d.pass_finger / d.pass_l)
-        vgs_axis, current_axis = table[key]
-        start_current = op["pass_current"]
-        vsg0 = float(np.interp(math.log(start_current), np.log(current_axis), vgs_axis))
-        log_current = np.log(current_axis)
+        sink = n.node("ND2")
+        # linear parts that the table currents below replace
+        conductance[out, gate] -= op["pass"]["gm"]
+        conductance[push, push] -= op["push_in"]["gm"]
+        conductance[sink, push] -= d.push_gain * op["push_in"]["gm"]
+        first = n.node("V1")
+        conductance[gate, first] -= op["cs"]["gm"]
 
-        def passing(v_gate):
-            vsg = vsg0 - v_gate
-            if vsg > vgs_axis[-1]:
-                raise SizingError(f"the load step drives the pass array past its table at {p}")
-            value = math.exp(float(np.interp(vsg, vgs_axis, log_current)))
-            slope = np.interp(vsg, vgs_axis, np.gradient(log_current, vgs_axis)) * value
-            return value - start_current, slope
+        vds = DROPOUT if p.vin - SETTINGS[p.setting] < 0.65 else 1.0
+        passing = self._table_current(PFET, d.pass_l, p, self.pass_m * d.pass_finger, op["pass_current"], vds)
+        unit = self.unit(p.corner, p.temp, p.vin)
+        pushing = self._table_current(PFET, d.push_p_l, p, d.push_p_w, unit / d.push_stretch, 1.0)
+        second = d.ca_gain * unit / d.ca_bias_stretch - d.push_gain * unit / d.push_stretch
+        sinking = self._table_current(NFET, d.load_l, p, self.cs_copies() * d.load_w, second, 1.0)
 
         h = span / steps
         system = conductance + capacitance / h
@@ -519,13 +552,21 @@ class Sizing:
             load = (stop - start) * min(k * h / edge, 1.0)
             history = capacitance @ state / h
             guess = state.copy()
-            for _ in range(30):
-                extra, slope = passing(guess[gate])
+            for _ in range(40):
+                extra, slope = passing(-guess[gate])
+                diode, diode_slope = pushing(-guess[push])
+                stage, stage_slope = sinking(guess[first])
                 rhs = history.copy()
                 rhs[out] += extra - load
+                rhs[gate] -= stage
+                rhs[push] += diode
+                rhs[sink] += d.push_gain * diode
                 residual = system @ guess - rhs
                 jacobian = system.copy()
                 jacobian[out, gate] += slope
+                jacobian[gate, first] += stage_slope
+                jacobian[push, push] += diode_slope
+                jacobian[sink, push] += d.push_gain * diode_slope
                 change = np.linalg.solve(jacobian, -residual)
                 guess = guess + change
                 if np.max(np.abs(change)) < 1e-7:
@@ -535,6 +576,23 @@ class Sizing:
             state = guess
             lowest = min(lowest, state[out])
         return -lowest
+
+    def _table_current(self, device, l, p, width, current, vds):
+        """Current change and its slope of a device against the rise of its |VGS|, from its table."""
+        top = 9.9e-6 if vds == DROPOUT else 2.9e-5
+        densities = np.logspace(-9, math.log10(top), 80)
+        vgs_axis = np.array([self.data.mos(device, l, p.corner, p.temp, density=x, vds=vds).vgs for x in densities])
+        log_current = np.log(densities * width / l)
+        slope_axis = np.gradient(log_current, vgs_axis)
+        vsg0 = float(np.interp(math.log(current), log_current, vgs_axis))
+
+        def change(rise):
+            vsg = vsg0 + rise
+            if vsg > vgs_axis[-1]:
+                raise SizingError(f"the load step drives {device} past its table at {p}")
+            value = math.exp(float(np.interp(vsg, vgs_axis, log_current)))
+            return value - current, float(np.interp(vsg, vgs_axis, slope_axis)) * value
+        return change
 
     # report
 
@@ -551,13 +609,18 @@ class Sizing:
         return {
             "ea_tail_w": d.unit_w, "ea_tail_l": d.unit_l, "ea_tail_m": d.tail_units,
             "ea_in_w": d.in_w, "ea_in_l": d.in_l,
-            "ea_load_w": d.load_w, "ea_load_l": d.load_l, "ea_cs_m": 10,
+            "ea_load_w": d.load_w, "ea_load_l": d.load_l, "ea_cs_m": self.cs_copies(),
             "ea_cm_w": round(self.mim_side(d.cm), 2), "ea_cm_l": round(self.mim_side(d.cm), 2),
             "ea_rc_w": d.resistor_w, "ea_rc_l": round(self.resistor_length(self.rc()), 2),
             "ca_bias_w": d.unit_w, "ca_bias_l": d.unit_l * d.ca_bias_stretch,
             "ca_cc_w": round(self.mim_side(d.cc), 2), "ca_cc_l": round(self.mim_side(d.cc), 2),
             "ca_in_w": d.ca_in_w, "ca_in_l": d.ca_in_l, "ca_gain": d.ca_gain,
             "ca_mirror_w": d.ca_mirror_w, "ca_mirror_l": d.ca_mirror_l,
+            "ca_cf_w": round(self.mim_side(d.cf), 2), "ca_cf_l": round(self.mim_side(d.cf), 2),
+            "ca_cc2_w": round(self.mim_side(d.cc2), 2), "ca_cc2_l": round(self.mim_side(d.cc2), 2),
+            "ca_push_bias_w": d.unit_w, "ca_push_bias_l": d.unit_l * d.push_stretch,
+            "ca_push_p_w": d.push_p_w, "ca_push_p_l": d.push_p_l, "ca_push_gain": d.push_gain,
+            "ca_push_n_w": d.push_n_w, "ca_push_n_l": d.push_n_l,
             "ca_cd_w": round(self.mim_side(d.cd), 2), "ca_cd_l": round(self.mim_side(d.cd), 2),
             "ca_rd_w": d.resistor_w, "ca_rd_l": round(self.resistor_length(d.rd), 2),
             "off_w": d.off_w, "off_l": d.off_l,
@@ -632,7 +695,7 @@ class Sizing:
         say(f"  Cc {d.cc * 1e12:.2f} pF into a current amplifier of gain {d.ca_gain} (Cceff {d.cc * d.ca_gain * 1e12:.1f} pF); "
             f"equation 3.27 gives {self.cc_equation() * 1e12:.2f} pF for the full step and a {UNDERSHOOT_LIMIT * 1e3:.0f} mV spike at tt 27 C")
         say(f"  Miller capacitor {d.cm * 1e12:.1f} pF, nulling resistor Rc {self.rc() / 1e3:.1f} kohm (zero at {d.zero / 1e3:.0f} kHz); "
-            f"gate damping Rd {d.rd / 1e3:.2f} kohm with Cd {d.cd * 1e12:.1f} pF")
+            f"Cf {d.cf * 1e12:.2f} pF from VSENSE to the pass gate; gate damping Rd {d.rd / 1e3:.2f} kohm with Cd {d.cd * 1e12:.2f} pF")
 
         say(f"Loop at {corner} (A0 dB, UGF, PM deg; thesis pd, pnd, z in Hz; input pole)")
         lowest = None

@@ -119,9 +119,7 @@ def test_iq_and_vout_agree_with_the_operating_point(sized, tmp_path, corner, tem
 
 LOOP_POINTS = [
     pytest.param(125, 3.3, 1, id="125C-3.3V-1.2V-noload-100p"),
-    pytest.param(125, 3.3, 0, id="125C-3.3V-1.8V-noload-100p", marks=pytest.mark.xfail(
-        strict=True, reason="letra:test:sizing_pm_hard_point_1v8: the loop gain lies within 2 dB of one from 80 to "
-                            "250 kHz; the model stays 0.5 dB above one and crosses at 255 kHz, the schematic at 83 kHz")),
+    pytest.param(125, 3.3, 0, id="125C-3.3V-1.8V-noload-100p"),
 ]
 
 
@@ -134,8 +132,6 @@ def test_phase_margin_agrees_with_the_loop_probe(sized, tmp_path, temp, vin, sel
     assert abs(figures["pm_deg"][0] - predicted) <= 8.0
 
 
-@pytest.mark.xfail(strict=True, reason="letra:test:sizing_undershoot: the schematic's output collapses by 2.76 V in "
-                                       "the step, the partly linear model predicts 1.25 V")
 def test_undershoot_agrees_with_the_transient(sized, tmp_path):
     netlist_or_fail()
     deck = point_deck(tmp_path, "step_point.sp", {"vin": 2.1, "cl": 0})

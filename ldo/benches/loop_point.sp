@@ -19,14 +19,15 @@ iprobe 0 VOUT dc 0 ac {iac}
 xdut VIN 0 VOUT VSENSE VREF EN SEL TRIM0 TRIM1 TRIM2 TRIM3 letra_ldo
 
 * Two AC runs, a voltage and then a current injected at the probe, combined by Tian's formula.
+* The sweep starts far below the dominant pole, so the unwrapped phase starts at 0 deg.
 .control
 set num_threads=1
-ac dec 40 10 1e9
+ac dec 40 1e-3 1e11
 set first = $curplot
 alterparam vac=0
 alterparam iac=1
 reset
-ac dec 40 10 1e9
+ac dec 40 1e-3 1e11
 let vx1 = {$first}.v(vout)
 let ix1 = {$first}.i(vprobe)
 let d = 2*(ix1*v(vout) - vx1*i(vprobe)) + vx1 + i(vprobe)
