@@ -298,13 +298,13 @@ The hand sizing and the first schematic of the regulator answer findings 1, 2 an
    * - 35
      - Finding 1: the IQ budget and the bias growth at fast and hot corners.
      - blocks the quiescent row
-     - The bias is a PTAT plus VSG/R reference whose probe grows at most 1.157 times. ``letra.sizing`` counts every branch at every corner and temperature, 45.2 uA at tt, 27 C and 52.0 uA at worst (ff, -40 C, VIN 3.3 V) against 85 uA.
+     - The bias is a PTAT plus VSG/R reference whose probe grows at most 1.157 times. ``letra.sizing`` counts every branch at every corner and temperature, 60.9 uA at tt, 27 C and 70.2 uA at worst (ff, -40 C, VIN 3.3 V) against 85 uA, with the bleeder at 27 uA.
      - ``test_iq_and_vout_agree_with_the_operating_point`` (tt, 27 C and ff, -40 C against ``ldo/benches/op.sp``), ``test_iq_worst_point_follows_the_bias_growth``, ``test_iq_request_just_past_the_sizes_fails``.
    * - 36
      - Finding 2: phase margin at no load, 100 pF, 125 C, VIN 3.3 V.
      - blocks the phase-margin row
-     - The sizing model gives 87.7 deg at 1.2 V and 93.6 deg at 1.8 V there, and the schematic's loop probe 88.2 and 69.0 deg. The 1.8 V point misses the 8 deg agreement because the loop gain lies within 2 dB of one over a decade.
-     - ``test_phase_margin_agrees_with_the_loop_probe`` (1.8 V point a listed miss), ``test_phase_margin_request_just_past_the_sizes_fails``.
+     - The sizing model gives 58.6 deg at 1.8 V and 53.7 deg at 1.2 V there, and the schematic's loop probe 61.7 and 57.3 deg. The larger bleeder and Cf hold the no-load margin with the small Miller capacitor that the load step needs.
+     - ``test_phase_margin_agrees_with_the_loop_probe``, ``test_phase_margin_request_just_past_the_sizes_fails``, ``review/ldo_sweep.py``.
    * - 37
      - Finding 6: offset against the trim windows.
      - degrades the trimmed-VOUT row
@@ -326,33 +326,33 @@ A fresh helper read ``letra/sizing.py``, ``letra/loop.py``, the sizes, the netli
    * - 38
      - The load step at tt, 27 C, VIN 2.1 V undershoots by 2763 mV (CL 0) and 2769 mV (100 pF). The gate falls at about 0.14 V/us, and the current amplifier's output mirror turns off as its input is pulled below ground through Cc. Cm at 1 pF still gives 2515 mV.
      - blocks the undershoot row
-     - Not fixed in this step. The next step is a current amplifier whose push into the gate grows with a falling VOUT (a PMOS-diode input, or the plan's load-following bias) with a gate pull-down that is not capped by the second stage's 10 uA, then a smaller Cm.
-     - ``letra:ldo:undershoot`` on ``signoff/pending``; ``ldo/benches/step_point.sp``.
+     - A push branch (Cc2 into a PMOS diode, mirrored into a sink on the gate that grows with a falling VSENSE), Cf from VSENSE to the gate, and the Miller and damping capacitors cut to 1.8 and 1.4 pF (fd192c1). The worst undershoot over 120 load steps at every corner, temperature, VIN, setting and CL is 182 mV (sf, 125 C, VIN 2.1 V).
+     - ``test_undershoot_agrees_with_the_transient``; ``review/ldo_sweep.py``.
    * - 39
      - The sizing model predicts 1244 mV for that step, under half the simulated figure, because only the pass array is non-linear in it.
      - hides row 38
-     - Not fixed. The model's figure is reported beside the requirement and fails it anyway, and the transient decides.
-     - ``test_undershoot_agrees_with_the_transient`` (listed miss ``letra:test:sizing_undershoot``).
+     - The second stage and the push branch are taken off their probe tables in the model's load step too. It now gives 161 mV against 149 mV on the schematic (tt, 27 C, VIN 2.1 V).
+     - ``test_undershoot_agrees_with_the_transient``.
    * - 40
      - At tt, 125 C, VIN 3.3 V, no load, 100 pF, 1.8 V the model gives 93.6 deg at 255 kHz and the loop probe 69.0 deg at 83 kHz. At ff, 125 C the probe gives 51.1 and 55.5 deg.
      - degrades the model's use
-     - Not fixed. The loop gain lies within 2 dB of one from 80 to 250 kHz there, so a 0.5 dB error moves the crossing by a factor of three. The loop bench of the next step decides the row.
-     - ``test_phase_margin_agrees_with_the_loop_probe`` (listed miss ``letra:test:sizing_pm_hard_point_1v8``).
+     - With the new compensation the loop gain crosses one cleanly there. The model gives 58.6 and 53.7 deg against 61.7 and 57.3 deg on the schematic at 1.8 and 1.2 V, and the least margin over all 360 cases is 56.6 deg.
+     - ``test_phase_margin_agrees_with_the_loop_probe``; ``review/ldo_sweep.py``.
    * - 41
      - The report's loop table covers only tt at 27 and 125 C. The probe gives 49.0 deg at ff, -40 C, VIN 3.3 V, 1 mA, no load capacitor, 1.2 V, crossing at 73 MHz where the model reads 20 to 25 deg high.
      - degrades
-     - ``--corner`` runs the table at any corner. The model's high-frequency blind spot is listed, and the loop bench over every corner is the next step.
+     - ``--corner`` runs the table at any corner, and ``review/ldo_sweep.py`` runs the netlist over every corner and case. The model's high-frequency blind spot is listed.
      - ``letra:ldo:model_high_frequency`` on ``signoff/pending``.
    * - 42
      - Without the gate damping network the probe gives 23.9 deg (1 mA) and 15.3 deg (10 mA) at 100 pF, so the network is needed, but its 20 pF is the largest load on the gate once row 38 is fixed.
      - degrades
-     - Kept for now. Damping the current amplifier's loop at the PD node or with a resistor in series with Cc is to be tried with the fix of row 38.
-     - ``letra:ldo:undershoot``.
+     - Kept, at 1.4 pF with 10.7 kohm, with Cf taking most of the damping.
+     - ``review/ldo_sweep.py``.
    * - 43
      - At ff, 125 C, VIN 3.3 V, no load the current amplifier's output PMOS has 525 mV across it against 513 mV of saturation voltage.
      - degrades
-     - Not changed in this step, because it would move every loop figure above. Widening both PMOS of the 1:1 mirror to 12 to 16 um halves the saturation voltage.
-     - ``letra:ldo:ca_mirror_headroom`` on ``signoff/pending``.
+     - Both PMOS of the 1:1 mirror are W 12 um. The margin at that point is now 263 mV (562 mV across, 299 mV of saturation voltage).
+     - An operating point of the netlist at ff, 125 C (fd192c1).
    * - 44
      - The helper read ``rc()`` as taking gm2 at 5 uA.
      - minor
@@ -368,3 +368,56 @@ A fresh helper read ``letra/sizing.py``, ``letra/loop.py``, the sizes, the netli
      - minor risk
      - Not changed. The dc bench of the next step measures it, and the array grows if it misses.
      - ``letra:ldo:dropout_margin`` on ``signoff/pending``.
+
+The load-step fix (commit fd192c1) changed the architecture again: a push branch in the current amplifier, Cf from VSENSE to the gate, a small Miller capacitor and a 27 uA bleeder.
+A second fresh helper read ``letra/sizing.py``, ``letra/loop.py``, ``letra/corners.py``, ``letra/ldo_sim.py``, the sizes, the point benches, the netlist and the limits file (not the ``.sch`` files and not the plan), ran the sizing report, and simulated 120 operating points, 15 load steps with both edges, 14 VIN steps, 6 EN start-ups, a dropout sweep at 5 corners, 24 PSR points with CL 0, and 3 runs without the push branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 47
+     - VIN 2.1 to 3.3 V in 1 us at no load: VOUT rises 807 mV (sf, 125 C) and settles in 26.6 us. Cc2 holds CAIN2 to VOUT, so the push branch fires on the rising VIN, and the gate lags VIN.
+     - degrades, no row
+     - Not fixed. The line-step event of the review list covers it, with a filtered supply for the push branch or a cancelling capacitor from VIN to CAIN2 as the fix to try.
+     - ``letra:review:line_step`` on ``signoff/pending``.
+   * - 48
+     - VIN 3.3 to 2.1 V in 1 us at no load: VOUT dips 1.11 to 1.18 V, and CAIN2 overshoots to 2.2 V and is still 1.31 V at 30 us.
+     - degrades, no row
+     - As row 47.
+     - ``letra:review:line_step``.
+   * - 49
+     - Settling after the load edges is 12.8 and 14.2 us at ss, 125 C, VIN 2.1 V against the 10 us stretch row. A push bias twice as large (gain 3) moved it only to 12.4 and 13.9 us and raised the undershoot to 214 mV, so the push branch's recovery is not the main cause.
+     - stretch row fails
+     - Not fixed. The slow tail is left to the step bench over every corner.
+     - ``letra:ldo:settling`` on ``signoff/pending``; ``review/ldo_sweep.py``.
+   * - 50
+     - The 10 to 0.1 mA release overshoots 292 mV at ss, 125 C, VIN 2.1 V (to 2.09 V), because the gate rises at about 0.6 V/us, Miller slew-limited through Cm.
+     - degrades, no row binds
+     - Not fixed. The release event of the review list covers it, with a sink on V1 driven from CAIN or more first-stage current as the fix to try.
+     - ``letra:review:release_charge``; ``review/ldo_sweep.py`` prints the overshoot.
+   * - 51
+     - At EN start-up CAIN2 is driven 0.4 V above VIN and recovers at about 40 mV/us, so the push branch is off for the first 35 us, and VOUT peaks at 2.03 to 2.24 V. Nothing latches, and EN low leaves CAIN2 at 1.72 V.
+     - degrades, no row
+     - Not fixed. A clamp of CAIN2 while EN is low needs EN inside the current amplifier, and goes with the start-up event of the review list.
+     - ``letra:review:startup_overshoot``.
+   * - 52
+     - PSR at 10 kHz, 10 mA, CL 0 is 16.8 dB at ss, 125 C, VIN 2.1 V and 30 to 40 dB at VIN 3.3 V against the 40 dB stretch row.
+     - stretch row fails
+     - Not fixed. The loop gain at 10 kHz is short at full load and low VIN.
+     - ``letra:ldo:psr`` on ``signoff/pending``.
+   * - 53
+     - The model's load step left the current amplifier linear, so its lost push into the gate was not capped at its bias, and it ran only the rising edge at tt, 27 C.
+     - minor
+     - The current amplifier's diode and gain mirror are on their tables too. The model now gives 170 mV against 149 mV on the schematic at tt, 27 C, VIN 2.1 V, and 209 and 215 mV at ss and sf, 125 C against 178 and 182 mV. The release edge is measured by ``review/ldo_sweep.py``.
+     - ``test_undershoot_agrees_with_the_transient``.
+   * - 54
+     - The pass array was sized for the full load plus 20 uA, with the bleeder now 27 to 31 uA.
+     - minor
+     - The sizing takes the bleeder and the ladder from its branch count. The array stays at 148 fingers, and the hand dropout at sf, 125 C is 299.5 mV. The helper's DC sweep gave 257 mV there.
+     - ``letra:ldo:dropout_margin``.

@@ -193,8 +193,8 @@ class Sizing:
         self.design = design
         self.data = data or device_data.load()
         self.units, self.bias_own = bias or unit_currents()
-        self.pass_m = self.size_pass()
         self.ladder = self.size_ladder()
+        self.pass_m = self.size_pass()
         self.windows = {name: self.window(name) for name in SETTINGS}
 
     # currents
@@ -241,9 +241,14 @@ class Sizing:
                 # above the table's top density this corner cannot be the worst, so its top stands in
                 point = self.data.mos(PFET, d.pass_l, corner, temp, vgs=min(vsg, self.vgs_top(corner, temp)), vds=DROPOUT)
                 per_finger = point.density * d.pass_finger / d.pass_l
-                need[corner, temp] = (LOAD_MAX + 20e-6) / per_finger
+                need[corner, temp] = self.full_current(corner, temp) / per_finger
         self.pass_worst, fingers = worst(need)
         return int(math.ceil(fingers))
+
+    def full_current(self, corner, temp):
+        """Pass current at the full load: the load, the bleeder and the ladder at VIN 2.1 V."""
+        branches = self.branches(corner, temp, "1.8", VIN_LOW)
+        return LOAD_MAX + branches["bleeder"] + branches["ladder"]
 
     def dropout(self, corner, temp):
         """VIN - VOUT at the full load with the gate at GATE_LOW and VOUT 1 % low, from a triode fit."""
@@ -258,12 +263,13 @@ class Sizing:
             shape = lambda v: (overdrive * min(v, overdrive) - min(v, overdrive) ** 2 / 2)
             return point.density * width / d.pass_l * shape(vsd) / shape(DROPOUT)
 
+        target = self.full_current(corner, temp)
         low, high = 0.01, 0.6
-        if current(high) < LOAD_MAX:
+        if current(high) < target:
             return high
         for _ in range(60):
             middle = (low + high) / 2
-            low, high = (middle, high) if current(middle) < LOAD_MAX else (low, middle)
+            low, high = (middle, high) if current(middle) < target else (low, middle)
         return (low + high) / 2
 
     def vgs_top(self, corner, temp):
@@ -520,8 +526,9 @@ class Sizing:
 
         The pass array's current follows its VSG, so the low gm at the start of the ramp slows the
         response as it does in the circuit. The push branch's PMOS diode and its mirror, and the
-        second stage, follow theirs, so the sinks on the pass gate grow faster than linearly. The rest
-        of the network stays linear about the operating point at the step's start.
+        second stage, follow theirs, so the sinks on the pass gate grow faster than linearly, and the
+        current amplifier's diode and gain mirror follow theirs, so its push into the gate can fall by
+        no more than its bias. The rest of the network stays linear about the step's start.
         """
         d = self.design
         n, op = self.network(replace(p, load=start))
@@ -536,6 +543,9 @@ class Sizing:
         conductance[sink, push] -= d.push_gain * op["push_in"]["gm"]
         first = n.node("V1")
         conductance[gate, first] -= op["cs"]["gm"]
+        amplifier, drain = n.node("CAIN"), n.node("PD")
+        conductance[amplifier, amplifier] -= op["ca_in"]["gm"]
+        conductance[drain, amplifier] -= d.ca_gain * op["ca_in"]["gm"]
 
         vds = DROPOUT if p.vin - SETTINGS[p.setting] < 0.65 else 1.0
         passing = self._table_current(PFET, d.pass_l, p, self.pass_m * d.pass_finger, op["pass_current"], vds)
@@ -543,6 +553,7 @@ class Sizing:
         pushing = self._table_current(PFET, d.push_p_l, p, d.push_p_w, unit / d.push_stretch, 1.0)
         second = d.ca_gain * unit / d.ca_bias_stretch - d.push_gain * unit / d.push_stretch
         sinking = self._table_current(NFET, d.load_l, p, self.cs_copies() * d.load_w, second, 1.0)
+        amplifying = self._table_current(NFET, d.ca_in_l, p, d.ca_in_w, unit / d.ca_bias_stretch, 1.0)
 
         h = span / steps
         system = conductance + capacitance / h
@@ -556,15 +567,20 @@ class Sizing:
                 extra, slope = passing(-guess[gate])
                 diode, diode_slope = pushing(-guess[push])
                 stage, stage_slope = sinking(guess[first])
+                input_change, input_slope = amplifying(guess[amplifier])
                 rhs = history.copy()
                 rhs[out] += extra - load
                 rhs[gate] -= stage
+                rhs[amplifier] -= input_change
+                rhs[drain] -= d.ca_gain * input_change
                 rhs[push] += diode
                 rhs[sink] += d.push_gain * diode
                 residual = system @ guess - rhs
                 jacobian = system.copy()
                 jacobian[out, gate] += slope
                 jacobian[gate, first] += stage_slope
+                jacobian[amplifier, amplifier] += input_slope
+                jacobian[drain, amplifier] += d.ca_gain * input_slope
                 jacobian[push, push] += diode_slope
                 jacobian[sink, push] += d.push_gain * diode_slope
                 change = np.linalg.solve(jacobian, -residual)
@@ -651,7 +667,7 @@ class Sizing:
         for c in CORNERS:
             say(f"  dropout at {c}: " + ", ".join(f"{dropouts[c, t] * 1e3:.0f} mV at {t} C" for t in TEMPS))
         key, value = worst(dropouts)
-        say(f"  worst dropout {value * 1e3:.0f} mV at {key[0]} {key[1]} C (limit {DROPOUT * 1e3:.0f} mV)")
+        say(f"  worst dropout {value * 1e3:.1f} mV at {key[0]} {key[1]} C (limit {DROPOUT * 1e3:.0f} mV)")
         if value > DROPOUT:
             misses.append(f"dropout {value * 1e3:.0f} mV at {key[0]} {key[1]} C")
 

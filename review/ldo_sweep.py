@@ -72,11 +72,19 @@ def loop_deck(corner, temp, circuit):
 def step_deck(corner, temp, vin, cl, sel, circuit):
     return (f"letra_ldo load step at {corner} {temp} C\n{corners.header(corner, temp)}\n{circuit}\n"
             f".param vin={vin} sel={sel}\n" + TOP +
-            f"iload VOUT 0 pwl(0 0.1m 2u 0.1m 3u 10m)\ncload VOUT 0 {cl}\n"
+            f"iload VOUT 0 pwl(0 0.1m 2u 0.1m 3u 10m 20u 10m 21u 0.1m)\ncload VOUT 0 {cl}\n"
             "xdut VIN 0 VOUT VOUT VREF EN SEL TRIM0 TRIM1 TRIM2 TRIM3 letra_ldo\n"
-            ".control\nset num_threads=1\noption method=gear\ntran 2n 12u\n"
-            "meas tran before find v(vout) at=1.99u\nmeas tran lowest min v(vout) from=2u to=12u\n"
-            f"let undershoot = (before - lowest) * 1e3\necho \"STEP {vin} {sel} {cl} $&undershoot\"\n.endc\n.end\n")
+            ".control\nset num_threads=1\noption method=gear\ntran 2n 40u\n"
+            "meas tran before find v(vout) at=1.99u\nmeas tran lowest min v(vout) from=2u to=20u\n"
+            "meas tran loaded find v(vout) at=19.99u\nmeas tran highest max v(vout) from=20u to=40u\n"
+            "meas tran final find v(vout) at=39.9u\n"
+            "let rising = abs(v(vout) - loaded) - 0.001 * loaded\n"
+            "meas tran rise_end when rising=0 fall=last from=2u to=20u\n"
+            "let falling = abs(v(vout) - final) - 0.001 * final\n"
+            "meas tran fall_end when falling=0 fall=last from=20u to=40u\n"
+            "let undershoot = (before - lowest) * 1e3\nlet overshoot = (highest - final) * 1e3\n"
+            "let settle_rise = (rise_end - 2u) * 1e6\nlet settle_fall = (fall_end - 20u) * 1e6\n"
+            f"echo \"STEP {vin} {sel} {cl} $&undershoot $&overshoot $&settle_rise $&settle_fall\"\n.endc\n.end\n")
 
 
 def run(name, text, expected, tag):
@@ -89,7 +97,7 @@ def run(name, text, expected, tag):
         raise SystemExit(f"error: {name} gave {len(lines)} of {expected} results (status {result.returncode})")
     for fields in lines:
         try:
-            values = [float(x) for x in fields[-2 if tag == "LOOP" else -1:]]
+            values = [float(x) for x in fields[-2 if tag == "LOOP" else -4:]]
         except ValueError:
             values = [math.nan]
         if not all(math.isfinite(x) for x in values):
@@ -121,16 +129,19 @@ def main(argv=None):
                     margin = (float(fields[4]) + 180) % 360 - 180
                     margins.append((margin, job[4], job[5], *fields[:4], float(fields[5])))
                 else:
-                    drops.append((float(fields[3]), job[4], job[5], *fields[:3]))
+                    drops.append((float(fields[3]), job[4], job[5], *fields[:3], *map(float, fields[4:7])))
     margins.sort()
     drops.sort(reverse=True)
     print(f"{len(margins)} loop cases, {len(drops)} load steps, netlist {ldo_sim.NETLIST.relative_to(ROOT)}")
     print("least phase margins (deg; corner, temp, VIN, SEL, load, CL, UGF Hz):")
     for row in margins[:5]:
         print("  {:.1f}  {} {} C  VIN {}  SEL {}  {}  CL {}  {:.3g}".format(*row))
-    print("largest undershoots (mV; corner, temp, VIN, SEL, CL):")
+    print("largest undershoots (mV; corner, temp, VIN, SEL, CL; overshoot at the release mV; settling after each edge us):")
     for row in drops[:5]:
-        print("  {:.1f}  {} {} C  VIN {}  SEL {}  CL {}".format(*row))
+        print("  {:.1f}  {} {} C  VIN {}  SEL {}  CL {}  {:.1f}  {:.1f} {:.1f}".format(*row))
+    for index, label in ((6, "overshoot at the release"), (7, "settling after the rising edge"), (8, "settling after the falling edge")):
+        row = max(drops, key=lambda item: item[index])
+        print(f"largest {label}: {row[index]:.1f} at {row[1]} {row[2]} C, VIN {row[3]}, SEL {row[4]}, CL {row[5]}")
     return 0
 
 
