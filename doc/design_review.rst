@@ -397,7 +397,7 @@ A second fresh helper read ``letra/sizing.py``, ``letra/loop.py``, ``letra/corne
      - Not fixed. The slow tail is left to the step bench over every corner.
      - ``letra:ldo:settling`` on ``signoff/pending``; ``review/ldo_sweep.py``.
    * - 50
-     - The 10 to 0.1 mA release overshoots 292 mV at ss, 125 C, VIN 2.1 V (to 2.09 V), because the gate rises at about 0.6 V/us, Miller slew-limited through Cm.
+     - The 10 to 0.1 mA release overshoots 292 mV at ss, 125 C, VIN 2.1 V (to 2.09 V), and 356 mV at VIN 3.3 V by ``review/ldo_sweep.py`` at 65f0581, because the gate rises at about 0.6 V/us, Miller slew-limited through Cm.
      - degrades, no row binds
      - Not fixed. The release event of the review list covers it, with a sink on V1 driven from CAIN or more first-stage current as the fix to try.
      - ``letra:review:release_charge``; ``review/ldo_sweep.py`` prints the overshoot.

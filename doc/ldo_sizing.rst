@@ -3,7 +3,7 @@ Hand sizing of letra_ldo
 
 The regulator's device sizes come from ``letra/sizing.py``.
 It counts the operating point by hand from the branch currents, reads every small-signal value off the probe tables in ``letra/data/devices.toml`` at that point, and writes ``ldo/sizes.toml``, from which every schematic in ``ldo/`` takes its sizes.
-``python -m letra.sizing`` prints the report, and ``doc/ldo_sizing.txt`` is that report as it was run at commit fd192c1 (``python -m letra.sizing --out doc/ldo_sizing.txt``).
+``python -m letra.sizing`` prints the report, and ``doc/ldo_sizing.txt`` is that report as it was run at commit REPORT (``python -m letra.sizing --out doc/ldo_sizing.txt``).
 The command exits with 1 while a requirement below is not met.
 
 Circuit
@@ -69,7 +69,8 @@ The report gives each figure at every corner and temperature it names, and its l
      - 200 mV
 
 ``review/ldo_sweep.py`` runs the netlist over the five corners, three temperatures, both VIN, both settings, loads of 0, 1 and 10 mA and CL of 0 and 100 pF (360 loop cases, and 120 load steps at both settings).
-At commit fd192c1 (``review/ldo_sweep.py --jobs 6``) the least phase margin was 56.6 deg (ff, 27 C, VIN 3.3 V, 1.2 V, no load, 100 pF, crossing at 1.9 MHz) and the largest undershoot 182 mV (sf, 125 C, VIN 2.1 V, 1.8 V, no load capacitor), against the specification's 45 deg and 200 mV.
+At commit 65f0581 (``review/ldo_sweep.py --jobs 6``) the least phase margin was 56.6 deg (ff, 27 C, VIN 3.3 V, 1.2 V, no load, 100 pF, crossing at 1.9 MHz) and the largest undershoot 182 mV (sf, 125 C, VIN 2.1 V, 1.8 V, no load capacitor), against the specification's 45 deg and 200 mV.
+The same run gives the release edge's overshoot, 356 mV at worst (ss, 125 C, VIN 3.3 V), and the settling after the rising and falling edges, 12.8 and 14.2 us at worst (ss, 125 C, VIN 2.1 V), which miss the 10 us stretch row.
 
 Model against the schematic
 ---------------------------

@@ -704,6 +704,12 @@ class Sizing:
             f"({key[0]} {key[1]} C, VIN {key[2]} V), budget {max_iq * 1e6:.1f} uA")
         for c in CORNERS:
             say(f"  {c}: " + ", ".join(f"{totals[c, t, VIN_HIGH] * 1e6:.1f} uA at {t} C" for t in TEMPS) + " (VIN 3.3 V)")
+        names = list(self.branches("tt", 27))
+        say("  every branch in uA at VIN 3.3 V, in the order above:")
+        for c in CORNERS:
+            for t in TEMPS:
+                values = self.branches(c, t, "1.8", VIN_HIGH)
+                say(f"    {c} {t:4d} C: " + " ".join(f"{values[name] * 1e6:.2f}" for name in names))
         if value > max_iq:
             misses.append(f"IQ {value * 1e6:.1f} uA at {key[0]} {key[1]} C")
 
