@@ -3,7 +3,7 @@ Hand sizing of letra_ldo
 
 The regulator's device sizes come from ``letra/sizing.py``.
 It counts the operating point by hand from the branch currents, reads every small-signal value off the probe tables in ``letra/data/devices.toml`` at that point, and writes ``ldo/sizes.toml``, from which every schematic in ``ldo/`` takes its sizes.
-``python -m letra.sizing`` prints the report, and ``doc/ldo_sizing.txt`` is that report as it was run at commit REPORT (``python -m letra.sizing --out doc/ldo_sizing.txt``).
+``python -m letra.sizing`` prints the report, and ``doc/ldo_sizing.txt`` is that report as it was run at commit 2509d15 (``python -m letra.sizing --out doc/ldo_sizing.txt``).
 The command exits with 1 while a requirement below is not met.
 
 Circuit
