@@ -75,8 +75,8 @@ The same run gives the release edge's overshoot, 356 mV at worst (ss, 125 C, VIN
 Model against the schematic
 ---------------------------
 
-The same points were simulated on the netlisted schematic at commit fd192c1 with ``ldo/benches/op.sp``, ``ldo/benches/loop_point.sp`` and ``ldo/benches/step_point.sp`` through ``letra.ldo_sim`` (tt unless named).
-``tests/test_sizing.py`` repeats the first, the two 125 C loop points and the undershoot, with the tolerances in the last column.
+The same points were simulated on the netlisted schematic at commit fd192c1, whose netlist is unchanged since, with ``ldo/benches/op.sp``, ``ldo/benches/loop_point.sp`` and ``ldo/benches/step_point.sp`` through ``letra.ldo_sim`` (tt unless named).
+The sizing column is the report at commit 2509d15. ``tests/test_sizing.py`` repeats the IQ points, the two 125 C loop points and the undershoot, with the tolerances in the last column.
 
 .. list-table::
    :header-rows: 1
