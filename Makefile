@@ -8,7 +8,7 @@ BUILT := build/.built
 LDO_SOURCES := $(wildcard ldo/*.sch ldo/*.sym) ldo/xschemrc ldo/sizes.toml ldo/write_ladder.py
 SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py pyproject.toml $(LDO_SOURCES)
 LDO_PORTS := VIN GND VOUT VSENSE VREF EN SEL TRIM0 TRIM1 TRIM2 TRIM3
-LDO_NETLISTS := build/ldo/letra_ldo.spice build/ldo/sizes.spice
+LDO_NETLISTS := build/ldo/letra_ldo.spice build/ldo/sizes.spice build/ldo/letra_ldo_sized.spice
 
 .PHONY: all venv build netlist schematics benches check-layout check-original signoff wiring-loss test clean FORCE
 
@@ -51,6 +51,10 @@ build/ldo/letra_ldo.spice: $(VENV)/.done $(LDO_SOURCES) letra/netlist.py letra/s
 
 build/ldo/sizes.spice: $(VENV)/.done ldo/sizes.toml letra/sizes.py letra/files.py
 	$(PY) -m letra.sizes ldo/sizes.toml $@
+
+# the schematic that signoff and the benches simulate: the sizes' .param lines, then the subcircuits
+build/ldo/letra_ldo_sized.spice: build/ldo/sizes.spice build/ldo/letra_ldo.spice
+	cat build/ldo/sizes.spice build/ldo/letra_ldo.spice > $@.part && mv $@.part $@
 
 netlist: $(LDO_NETLISTS)
 

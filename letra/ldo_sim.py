@@ -12,6 +12,7 @@ from letra.files import replace_text
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "ldo" / "letra_ldo.spice"
 PARAMS = ROOT / "build" / "ldo" / "sizes.spice"
+SIZED = ROOT / "build" / "ldo" / "letra_ldo_sized.spice"
 RUNS = ROOT / "build" / "ldo" / "runs"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"^\s*(Error|Fatal)\b|aborted|Timestep too small|singular matrix|failed", re.I)
@@ -69,3 +70,31 @@ def parse(text, where, status=0):
     if not figures:
         raise SimulationError(f"{where}: no figures printed")
     return figures
+
+
+def bench(deck, corner, temp, name, cells=SIZED, vdd=2.1, params=None, timeout=1800):
+    """Run a bench deck as the sign-off composes it: title, corner header, vdd, cells, then the deck.
+
+    The deck itself holds no models and no cells. Figures are returned in the order printed.
+    """
+    deck, cells = Path(deck), Path(cells)
+    for path in (deck, cells):
+        if not path.is_file():
+            raise SimulationError(f"{path}: no such file (run make netlist first for the build files)")
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    lines = deck.read_text().splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
+        raise SimulationError(f"{deck}: the first line must be the deck's title")
+    folder = RUNS / name
+    folder.mkdir(parents=True, exist_ok=True)
+    given = [f".param {key}={value}" for key, value in (params or {}).items()]
+    text = "\n".join([lines[0], corners.header(corner, temp), f".param vdd={vdd}", *given, cells.read_text()]
+                     + lines[1:]) + "\n"
+    replace_text(folder / "run.sp", text)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck.name} at {corner} {temp} C did not end within {timeout} s") from None
+    (folder / "run.out").write_text(result.stdout + result.stderr)
+    return parse(result.stdout + result.stderr, f"{deck.name} at {corner} {temp} C", result.returncode)
