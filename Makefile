@@ -3,7 +3,7 @@
 PYTHON_EXE ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/ldo.toml
 BUILT := build/.built
 LDO_SOURCES := $(wildcard ldo/*.sch ldo/*.sym) ldo/xschemrc ldo/sizes.toml ldo/write_ladder.py
 SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py pyproject.toml $(LDO_SOURCES)

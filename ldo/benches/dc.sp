@@ -2,9 +2,10 @@ letra_ldo dc bench: dropout, quiescent current, line and load regulation
 .param vin=3.3 load=0 sel=0
 vin VIN 0 {vin}
 vref VREF 0 0.6
-ven EN 0 {vin}
+* EN and TRIM3 sit on VIN itself, so they follow the supply in the dropout sweep
+ven EN VIN 0
 vsel SEL 0 {sel*vin}
-vtrim3 TRIM3 0 {vin}
+vtrim3 TRIM3 VIN 0
 vtrim2 TRIM2 0 0
 vtrim1 TRIM1 0 0
 vtrim0 TRIM0 0 0
@@ -57,7 +58,7 @@ foreach s 0 1
     alterparam load=10m
     reset
     op
-    let load_mv_per_ma = abs(v(vout) - $light) / 10
+    let load_mv_per_ma = abs(v(vout) - $light) * 1e3 / 10
     print load_mv_per_ma
   end
 end
