@@ -421,3 +421,25 @@ A second fresh helper read ``letra/sizing.py``, ``letra/loop.py``, ``letra/corne
      - minor
      - The sizing takes the bleeder and the ladder from its branch count. The array stays at 148 fingers, and the hand dropout at sf, 125 C is 299.5 mV. The helper's DC sweep gave 257 mV there.
      - ``letra:ldo:dropout_margin``.
+
+The regulator's benches and ``signoff/ldo.toml`` answer findings 5 and 7 with these tests and runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 55
+     - Finding 5: signed regulation figures fail a lone maximum.
+     - blocks the line-regulation row on a good design
+     - The dc bench prints magnitudes, and ``doc/ldo_benches.rst`` gives the signs (VOUT rises with VIN and falls with load). A stand-in whose VOUT falls with VIN and with load must print the positive hand value. The stand-ins also found the load figure printed in V/mA, and EN and TRIM3 left at 3.3 V while the dropout sweep lowered VIN; both are fixed.
+     - ``test_line_regulation_is_a_positive_magnitude``, ``test_load_regulation``.
+   * - 56
+     - Finding 7: the CI time budget.
+     - blocks acceptance
+     - One run of each bench was timed on the schematic, 27.5 core-minutes for the 90 runs the rows ask for, in ``doc/ldo_benches.rst``. The ladder bench changes its logic sources with ``alter`` rather than reloading the circuit, which took it from 29.6 to 10.0 s. ``.ci/run`` is timed on this machine and under ``taskset -c 0,1``.
+     - ``doc/ldo_benches.rst``; the timed CI runs named in the closing note of this step.

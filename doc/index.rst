@@ -7,6 +7,7 @@ LETRA design notes
    primitives
    ldo
    ldo_sizing
+   ldo_benches
    sram
    design_review
    mos_bench
