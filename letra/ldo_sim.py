@@ -46,7 +46,11 @@ def run(deck, corner, temp, name, netlist=NETLIST, params=PARAMS, timeout=600):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck.name} at {corner} {temp} C did not end within {timeout} s") from None
     (folder / "run.out").write_text(result.stdout + result.stderr)
-    return parse(result.stdout + result.stderr, f"{deck.name} at {corner} {temp} C", result.returncode)
+    figures = parse(result.stdout + result.stderr, f"{deck.name} at {corner} {temp} C", result.returncode)
+    missing = [figure for figure in expect if figure not in figures]
+    if missing:
+        raise SimulationError(f"{deck.name} at {corner} {temp} C printed no {', '.join(missing)}")
+    return figures
 
 
 def parse(text, where, status=0):
@@ -72,10 +76,11 @@ def parse(text, where, status=0):
     return figures
 
 
-def bench(deck, corner, temp, name, cells=SIZED, vdd=2.1, params=None, timeout=1800):
+def bench(deck, corner, temp, name, cells=SIZED, vdd=2.1, params=None, expect=(), timeout=1800):
     """Run a bench deck as the sign-off composes it: title, corner header, vdd, cells, then the deck.
 
-    The deck itself holds no models and no cells. Figures are returned in the order printed.
+    The deck itself holds no models and no cells. Figures are returned in the order printed, and each
+    name in expect must be among them.
     """
     deck, cells = Path(deck), Path(cells)
     for path in (deck, cells):
@@ -97,4 +102,8 @@ def bench(deck, corner, temp, name, cells=SIZED, vdd=2.1, params=None, timeout=1
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck.name} at {corner} {temp} C did not end within {timeout} s") from None
     (folder / "run.out").write_text(result.stdout + result.stderr)
-    return parse(result.stdout + result.stderr, f"{deck.name} at {corner} {temp} C", result.returncode)
+    figures = parse(result.stdout + result.stderr, f"{deck.name} at {corner} {temp} C", result.returncode)
+    missing = [figure for figure in expect if figure not in figures]
+    if missing:
+        raise SimulationError(f"{deck.name} at {corner} {temp} C printed no {', '.join(missing)}")
+    return figures

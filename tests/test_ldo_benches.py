@@ -168,3 +168,9 @@ def test_failing_run_names_the_bench(cells, message):
         run("dc.sp", cells)
     assert str(error.value).startswith("dc.sp at tt 27 C: ")
     assert message in str(error.value)
+
+
+def test_figure_that_the_deck_never_prints_fails():
+    with pytest.raises(ldo_sim.SimulationError, match="printed no settle_us"):
+        ldo_sim.bench(BENCHES / "ladder.sp", "tt", 27, "test_benches_expect", cells=CASES / "trim.spice",
+                      expect=("step_mv", "settle_us"))
