@@ -110,3 +110,5 @@ The rows ask for 15 runs of dc and ladder (five corners at three temperatures) a
 
 The whole regulator sign-off took 335 s of wall time on 8 cores at commit 517904b.
 This replaces the plan's 30 core-minutes for the regulator's benches on the schematic. The extracted netlist and the trim bench will add to it, and are timed when they are written.
+
+``.ci/run`` on a fresh clone with an empty HOME took 624 s on this machine's 8 cores and 1717 s under ``taskset -c 0,1`` (commit 0abdff0), both green and within the 60 minutes of the plan.
