@@ -46,11 +46,7 @@ def run(deck, corner, temp, name, netlist=NETLIST, params=PARAMS, timeout=600):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck.name} at {corner} {temp} C did not end within {timeout} s") from None
     (folder / "run.out").write_text(result.stdout + result.stderr)
-    figures = parse(result.stdout + result.stderr, f"{deck.name} at {corner} {temp} C", result.returncode)
-    missing = [figure for figure in expect if figure not in figures]
-    if missing:
-        raise SimulationError(f"{deck.name} at {corner} {temp} C printed no {', '.join(missing)}")
-    return figures
+    return parse(result.stdout + result.stderr, f"{deck.name} at {corner} {temp} C", result.returncode)
 
 
 def parse(text, where, status=0):
