@@ -1,4 +1,4 @@
-"""Runs of the regulator's own decks on the netlisted schematic, one folder and one ngspice thread each."""
+"""Runs of the regulator's decks on the netlisted schematic, one folder and one ngspice thread each."""
 
 import math
 import re
@@ -10,8 +10,6 @@ from letra import corners
 from letra.files import replace_text
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "ldo" / "letra_ldo.spice"
-PARAMS = ROOT / "build" / "ldo" / "sizes.spice"
 SIZED = ROOT / "build" / "ldo" / "letra_ldo_sized.spice"
 RUNS = ROOT / "build" / "ldo" / "runs"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -20,33 +18,6 @@ FAILURE = re.compile(r"^\s*(Error|Fatal)\b|aborted|Timestep too small|singular m
 
 class SimulationError(RuntimeError):
     pass
-
-
-def run(deck, corner, temp, name, netlist=NETLIST, params=PARAMS, timeout=600):
-    """Run deck (a path) at one corner and return its figures, every one of them finite.
-
-    The run folder gets header.spice for the corner, sizes.spice and letra_ldo.spice, which the
-    deck includes by those names.
-    """
-    deck = Path(deck)
-    for path in (deck, Path(netlist), Path(params)):
-        if not path.is_file():
-            raise SimulationError(f"{path}: no such file (run make netlist first for the build files)")
-    if shutil.which("ngspice") is None:
-        raise SimulationError("ngspice is not on PATH")
-    folder = RUNS / name
-    folder.mkdir(parents=True, exist_ok=True)
-    replace_text(folder / "header.spice", corners.header(corner, temp))
-    shutil.copyfile(params, folder / "sizes.spice")
-    shutil.copyfile(netlist, folder / "letra_ldo.spice")
-    shutil.copyfile(deck, folder / deck.name)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck.name} at {corner} {temp} C did not end within {timeout} s") from None
-    (folder / "run.out").write_text(result.stdout + result.stderr)
-    return parse(result.stdout + result.stderr, f"{deck.name} at {corner} {temp} C", result.returncode)
 
 
 def parse(text, where, status=0):

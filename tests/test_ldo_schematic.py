@@ -1,11 +1,9 @@
-import re
-import subprocess
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from letra import corners, netlist, sizes
+from letra import ldo_sim, netlist, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = Path(__file__).parent / "cases" / "ldo_schematic" / "blocks_ref.sp"
@@ -85,41 +83,15 @@ def test_top_holds_every_block_once_on_nets_named_as_its_ports(cells):
         assert instance.nodes == cells[instance.model].ports, instance.name
 
 
-# Operating point at tt and 27 C, with VIN at 3.3 V, code 8 of the 1.8 V setting and a 1 mA load
+# Operating point at tt and 27 C, with VIN at 3.3 V, code 8 of the 1.8 V setting and a 1 mA load (ldo/benches/op.sp)
 
 @pytest.fixture(scope="module")
 def operating_point(tmp_path_factory, text):
-    folder = tmp_path_factory.mktemp("ldo_op")
-    (folder / "sizes.spice").write_text(sizes.spice_params(sizes.load()))
-    (folder / "letra_ldo.spice").write_text(text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    deck = [
-        "* letra_ldo operating point at tt, 27 C",
-        corners.header("tt", 27),
-        ".include sizes.spice",
-        ".include letra_ldo.spice",
-        "xldo VIN 0 VOUT VOUT VREF VIN 0 0 0 0 VIN letra_ldo",
-        "vin VIN 0 3.3",
-        "vref VREF 0 0.600",
-        "iload VOUT 0 1m",
-        ".control",
-        "op",
-        "print v(VOUT) v(xldo.PG) i(vin)",
-        ".endc",
-        ".end",
-    ]
-    (folder / "op.sp").write_text("\n".join(deck) + "\n")
-    try:
-        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        pytest.fail("ngspice is not on PATH")
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert not re.search(r"^\s*error|no convergence|singular matrix", output, re.IGNORECASE | re.MULTILINE), output
-    values = dict(re.findall(r"^(\S+) = (\S+)$", output, re.MULTILINE))
-    assert {"v(vout)", "v(xldo.pg)", "i(vin)"} <= set(values), output
-    return {name: float(value) for name, value in values.items()}
+    cells = tmp_path_factory.mktemp("ldo_op") / "letra_ldo.spice"
+    cells.write_text(sizes.spice_params(sizes.load()) + text)
+    return ldo_sim.bench(ROOT / "ldo" / "benches" / "op.sp", "tt", 27, "test_ldo_schematic_op", cells=cells,
+                         params={"vin": 3.3, "sel": 0, "load": "1m"}, expect=("vout",))
 
 
 def test_output_regulates_at_tt(operating_point):
-    assert operating_point["v(vout)"] == pytest.approx(1.8, rel=0.05)
+    assert operating_point["vout"][0] == pytest.approx(1.8, rel=0.05)

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -17,7 +18,7 @@ def test_routine_output_passes():
         "Created /tmp/home/.xschem dir with template xschemrc\n"
         "Using run time directory XSCHEM_SHAREDIR = /usr/local/share/xschem\n"
         "Sourcing ldo/xschemrc init file\n"
-        "open_pdks installation: using /opt/pdk\n\n"
+        f"open_pdks installation: using {os.environ.get('PDK_ROOT', '$PDK_ROOT')}\n\n"
     )
     assert netlist.check_output(output) == []
 

@@ -1,7 +1,6 @@
 """Hand sizing of letra_ldo against its own probes and against simulations of the schematic."""
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -18,20 +17,10 @@ def sized():
     return sizing.Sizing()
 
 
-def netlist_or_fail():
-    for path in (ldo_sim.NETLIST, ldo_sim.PARAMS):
-        if not path.is_file():
-            pytest.fail(f"{path} is missing: run make netlist before the tests")
-
-
-def point_deck(tmp_path, bench, values):
-    text = (BENCHES / bench).read_text()
-    text, count = re.subn(r"^\.param vin=.*$", ".param " + " ".join(f"{k}={v}" for k, v in values.items()),
-                          text, count=1, flags=re.M)
-    assert count == 1
-    path = tmp_path / bench
-    path.write_text(text)
-    return path
+def point(bench, corner, temp, name, **values):
+    if not ldo_sim.SIZED.is_file():
+        pytest.fail(f"{ldo_sim.SIZED} is missing: run make netlist before the tests")
+    return ldo_sim.bench(BENCHES / bench, corner, temp, name, params=values)
 
 
 # worst-case picks
@@ -110,9 +99,8 @@ def test_sizes_file_is_what_the_sizing_writes(sized):
 # second methods: the schematic in ngspice
 
 @pytest.mark.parametrize("corner, temp", [("tt", 27), ("ff", -40)])
-def test_iq_and_vout_agree_with_the_operating_point(sized, tmp_path, corner, temp):
-    netlist_or_fail()
-    figures = ldo_sim.run(point_deck(tmp_path, "op.sp", {"vin": 3.3, "load": 0}), corner, temp, f"test_op_{corner}_{temp}")
+def test_iq_and_vout_agree_with_the_operating_point(sized, corner, temp):
+    figures = point("op.sp", corner, temp, f"test_op_{corner}_{temp}", vin=3.3, sel=0, load=0)
     assert figures["vout"][0] == pytest.approx(1.8, rel=0.15)
     assert figures["iq"][0] * 1e-6 == pytest.approx(sized.iq(corner, temp, "1.8", 3.3), rel=0.15)
 
@@ -124,17 +112,14 @@ LOOP_POINTS = [
 
 
 @pytest.mark.parametrize("temp, vin, sel", LOOP_POINTS)
-def test_phase_margin_agrees_with_the_loop_probe(sized, tmp_path, temp, vin, sel):
-    netlist_or_fail()
-    deck = point_deck(tmp_path, "loop_point.sp", {"vin": vin, "load": 0, "cl": "100p", "sel": sel, "vac": 1, "iac": 0})
-    figures = ldo_sim.run(deck, "tt", temp, f"test_loop_{temp}_{sel}")
+def test_phase_margin_agrees_with_the_loop_probe(sized, temp, vin, sel):
+    figures = point("loop_point.sp", "tt", temp, f"test_loop_{temp}_{sel}", vin=vin, sel=sel, load=0, cload="100p")
     predicted = sized.margin(sizing.Point("tt", temp, vin, "1.2" if sel else "1.8", 0.0, 100e-12))["pm"]
     assert abs(figures["pm_deg"][0] - predicted) <= 8.0
 
 
-def test_undershoot_agrees_with_the_transient(sized, tmp_path):
-    netlist_or_fail()
-    deck = point_deck(tmp_path, "step_point.sp", {"vin": 2.1, "cl": 0})
-    figures = ldo_sim.run(deck, "tt", 27, "test_step")
+def test_undershoot_agrees_with_the_transient(sized):
+    # the step bench's first case is the 1.8 V setting at VIN 2.1 V
+    figures = point("step.sp", "tt", 27, "test_step", cload=0)
     predicted = sized.undershoot(sizing.Point("tt", 27, 2.1, "1.8", 0.0, 0.0))
     assert figures["undershoot_mv"][0] * 1e-3 == pytest.approx(predicted, rel=0.30)

@@ -1,20 +1,16 @@
-letra_ldo operating point at no load, 1.8 V setting, trim code 8
-.include header.spice
-.include sizes.spice
-.include letra_ldo.spice
-
-.param vin=3.3 load=0
+letra_ldo operating point, trim code 8
 vin VIN 0 {vin}
 vref VREF 0 0.6
-ven EN 0 {vin}
-vsel SEL 0 0
-vtrim3 TRIM3 0 {vin}
+ven EN VIN 0
+vsel SEL 0 {sel*vin}
+vtrim3 TRIM3 VIN 0
 vtrim2 TRIM2 0 0
 vtrim1 TRIM1 0 0
 vtrim0 TRIM0 0 0
 iload VOUT 0 {load}
 xdut VIN 0 VOUT VOUT VREF EN SEL TRIM0 TRIM1 TRIM2 TRIM3 letra_ldo
 
+* vin, sel and load come from the caller
 .control
 set num_threads=1
 op

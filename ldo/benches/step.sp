@@ -27,8 +27,11 @@ foreach s 0 1
     meas tran lowest min v(vout) from=2u to=20u
     meas tran loaded find v(vout) at=19.99u
     meas tran final find v(vout) at=37.9u
+    meas tran highest max v(vout) from=20u to=38u
     let undershoot_mv = (before - lowest) * 1e3
     print undershoot_mv
+    let overshoot_mv = (highest - final) * 1e3
+    print overshoot_mv
     let rising = abs(v(vout) - loaded) - 0.001 * loaded
     meas tran rise_end when rising=0 fall=last from=2u to=20u
     let settle_us = (rise_end - 2u) * 1e6
