@@ -68,14 +68,15 @@ The report gives each figure at every corner and temperature it names, and its l
      - 127 to 170 mV
      - 200 mV
 
-``review/ldo_sweep.py`` runs the netlist over the five corners, three temperatures, both VIN, both settings, loads of 0, 1 and 10 mA and CL of 0 and 100 pF (360 loop cases, and 120 load steps at both settings).
-At commit 65f0581 (``review/ldo_sweep.py --jobs 6``) the least phase margin was 56.6 deg (ff, 27 C, VIN 3.3 V, 1.2 V, no load, 100 pF, crossing at 1.9 MHz) and the largest undershoot 182 mV (sf, 125 C, VIN 2.1 V, 1.8 V, no load capacitor), against the specification's 45 deg and 200 mV.
-The same run gives the release edge's overshoot, 356 mV at worst (ss, 125 C, VIN 3.3 V), and the settling after the rising and falling edges, 12.8 and 14.2 us at worst (ss, 125 C, VIN 2.1 V), which miss the 10 us stretch row.
+``review/ldo_sweep.py`` runs the loop and step benches of ``ldo/benches`` on the netlist over the five corners, three temperatures and CL of 0 and 100 pF, as the sign-off does, and lists the worst cases with their labels (360 loop cases over both VIN, both settings and loads of 0, 1 and 10 mA, and 120 load steps).
+At commit facb227 (``review/ldo_sweep.py --jobs 6``) the least phase margin was 56.6 deg (ff, 27 C, VIN 3.3 V, 1.2 V, no load, 100 pF) and the largest undershoot 182 mV (sf, 125 C, VIN 2.1 V, 1.8 V, no load capacitor), against the specification's 45 deg and 200 mV.
+The same run gives the release edge's overshoot, 354 mV at worst (ss, 125 C, VIN 3.3 V), which no row judges, and the settling after the rising and falling edges, 12.8 and 14.4 us at worst (ss, 125 C, VIN 2.1 V), which miss the 10 us stretch row.
+The sign-off's own run of the same loop bench reads the least margin 1.5 deg lower (55.1 deg at sf, 27 C), a difference between its composition of the deck and ours that we have not traced.
 
 Model against the schematic
 ---------------------------
 
-The same points were simulated on the netlisted schematic at commit fd192c1, whose netlist is unchanged since, with ``ldo/benches/op.sp``, ``ldo/benches/loop_point.sp`` and ``ldo/benches/step_point.sp`` through ``letra.ldo_sim`` (tt unless named).
+The same points were simulated on the netlisted schematic at commit fd192c1, whose netlist is unchanged since, with point decks that ``ldo/benches/op.sp``, ``ldo/benches/loop_point.sp`` and the first case of ``ldo/benches/step.sp`` have since replaced (tt unless named).
 The sizing column is the report at commit 2509d15. ``tests/test_sizing.py`` repeats the IQ points, the two 125 C loop points and the undershoot, with the tolerances in the last column.
 
 .. list-table::
