@@ -34,10 +34,18 @@ so a row is a set of gates whose extents in y overlap, ordered by x. A gate
 that runs the other way fails, because its row can't be read. Cells are read
 from the GDS layers alone.
 
-Run it on the ringed arrays and the ring cells. Bare MOS arrays carry no ring
-by design, so pass --no-ring for them, which keeps the dummy rule and drops the
-ring rules (a cell with no gate then fails, because nothing is left to check).
-Exit status is 0 only when every file passes."""
+The gates held by one ring (or, with --no-ring, all gates of a cell) form one
+structure. Its real fingers are sorted into devices by their gate net and the
+nets of the diffusion on either side, and the structure is named from them: an
+array is one device, a mirror has two or more devices on one gate net, and a
+pair is two devices on their own gate nets that share one diffusion net. One
+line is printed for every structure with its verdict. --expect pair (or mirror,
+or array) fails a cell that holds no structure of that kind.
+
+Run it on the ringed arrays, the pairs, the mirrors and the ring cells. Bare
+MOS arrays carry no ring by design, so pass --no-ring for them, which keeps the
+dummy rule and drops the ring rules (a cell with no gate then fails, because
+nothing is left to check). Exit status is 0 only when every file passes."""
 
 CONDUCTORS = ("sd", "tap", "poly", "li", "met1", "met2", "met3")
 CUTS = (("licon", ("sd", "tap", "poly"), "li"), ("mcon", ("li",), "met1"),
@@ -324,10 +332,67 @@ def check_bridges(shapes, notes):
     return problems
 
 
-def check_cell(layout, cell, ring=True, notes=None):
-    """Problems of one cell; with the ring rule on, one line for every closed ring goes to notes."""
+def is_dummy(shapes, gate):
+    kind = shapes.implant(gate)
+    return kind is not None and not loose_terminals(shapes, gate, "ptap" if kind == "n" else "ntap")
+
+
+class Structure:
+    """The real fingers of one group of gates, sorted into devices by their nets."""
+
+    KINDS = ("array", "pair", "mirror")
+
+    def __init__(self, shapes, gates):
+        rows = rows_of(gates)
+        self.rows = len(rows)
+        # the end of a row is a dummy's place, which check_dummies judges, so a loose one there
+        # is left out rather than taken for a device of its own
+        ends = set()
+        for row in rows:
+            line = sorted(row["gates"], key=lambda g: g.bbox().center().x)
+            ends.update(id(gate) for gate in (line[0], line[-1]))
+        self.dummies = 0
+        devices = {}
+        for gate in gates:
+            if is_dummy(shapes, gate):
+                self.dummies += 1
+                continue
+            if id(gate) in ends:
+                continue
+            sides = frozenset(shapes.net_at("sd", interior_point(piece))
+                              for piece in shapes.layers["sd"].interacting(gate).each())
+            key = (shapes.net_at("poly", gate.bbox().center()), sides)
+            devices[key] = devices.get(key, 0) + 1
+        self.devices = devices
+        self.kind = self._kind()
+
+    def _kind(self):
+        keys = list(self.devices)
+        gates = [gate for gate, _ in keys]
+        if len(keys) == 1:
+            return "array"
+        if len(set(gates)) < len(gates):
+            return "mirror"
+        if len(keys) == 2 and len(keys[0][1] & keys[1][1]) == 1:
+            return "pair"
+        return None
+
+    def describe(self):
+        fingers = " + ".join(str(count) for count in sorted(self.devices.values(), reverse=True))
+        what = self.kind or f"group of {len(self.devices)} unrelated device(s)"
+        if not self.devices:
+            what = "group of dummies only"
+        return (f"{what}: {len(self.devices)} device(s) of {fingers or 0} finger(s) and {self.dummies} "
+                f"dummy finger(s) in {self.rows} row(s)")
+
+
+def check_cell(layout, cell, ring=True, notes=None, structures=None):
+    """Problems of one cell; with the ring rule on, one line for every closed ring goes to notes, and one
+    line for every structure of gates, with its verdict, goes to structures as (kind, line)."""
     if notes is None:
         notes = []
+    if structures is None:
+        structures = []
     shapes = CellShapes(layout, cell)
     if not shapes.gates:
         if not ring:
@@ -337,8 +402,15 @@ def check_cell(layout, cell, ring=True, notes=None):
     problems = check_fingers(shapes, shapes.gates)
     if problems:
         return problems
+
+    def judge(gates, found, where, failed=False):
+        structure = Structure(shapes, gates)
+        verdict = "FAIL" if found or failed else "pass"
+        structures.append((structure.kind, f"{structure.describe()} {where}: {verdict}"))
+        return found
+
     if not ring:
-        return check_dummies(shapes, shapes.gates)
+        return judge(shapes.gates, check_dummies(shapes, shapes.gates), "with no ring checked")
 
     taps, groups, outside, problems = group_by_ring(shapes)
     for number, tap in enumerate(taps):
@@ -346,19 +418,26 @@ def check_cell(layout, cell, ring=True, notes=None):
             content = kdb.Region()
             for gate in groups[number]:
                 content += gate
-            problems += check_ring(shapes, tap, content, f"{len(groups[number])} gate(s)")
-            problems += check_dummies(shapes, groups[number])
+            found = check_ring(shapes, tap, content, f"{len(groups[number])} gate(s)")
+            found += check_dummies(shapes, groups[number])
+            problems += judge(groups[number], found, f"inside the tap ring at {shapes.span(tap.bbox())}")
         elif tap.holes():
             problems += check_ring(shapes, tap, holes(tap), "its opening")
     if outside:
-        problems += check_dummies(shapes, outside)
+        # group_by_ring has already reported the open ring or the loose gates
+        problems += judge(outside, check_dummies(shapes, outside), "outside every closed tap ring", failed=True)
     return problems + check_bridges(shapes, notes)
 
 
-def check_file(path, ring=True, notes=None):
-    """Problems found in every top cell of one GDS, each naming the file and the cell; ring lines go to notes."""
+def check_file(path, ring=True, notes=None, expect=None, structures=None):
+    """Problems found in every top cell of one GDS, each naming the file and the cell; ring lines go to
+    notes and structure lines to structures. With expect, a cell that holds no structure of that kind fails."""
     if notes is None:
         notes = []
+    if structures is None:
+        structures = []
+    if expect is not None and expect not in Structure.KINDS:
+        raise ValueError(f"unknown structure {expect!r}, expected one of {', '.join(Structure.KINDS)}")
     try:
         layout = read_layout(path)
     except LayoutError as error:
@@ -369,9 +448,13 @@ def check_file(path, ring=True, notes=None):
         if top.bbox().empty():
             problems.append(f"{path}: {top.name}: the cell is empty")
             continue
-        lines = []
-        problems += [f"{path}: {top.name}: {problem}" for problem in check_cell(layout, top, ring, lines)]
+        lines, found = [], []
+        problems += [f"{path}: {top.name}: {problem}" for problem in check_cell(layout, top, ring, lines, found)]
         notes += [f"{path}: {top.name}: {line}" for line in lines]
+        structures += [f"{path}: {top.name}: {line}" for _, line in found]
+        if expect is not None and expect not in [kind for kind, _ in found]:
+            problems.append(f"{path}: {top.name}: holds no {expect} (found {len(found)} structure(s) of gates, "
+                            f"none of them a {expect})")
     return problems
 
 
@@ -380,12 +463,15 @@ def main(argv=None):
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("gds", nargs="+", help="GDS files to check")
     parser.add_argument("--no-ring", action="store_true", help="check the end dummies only")
+    parser.add_argument("--expect", choices=Structure.KINDS, help="fail a cell that holds no structure of this kind")
     args = parser.parse_args(argv)
 
     failed = 0
     for path in args.gds:
-        notes = []
-        problems = check_file(path, ring=not args.no_ring, notes=notes)
+        notes, structures = [], []
+        problems = check_file(path, ring=not args.no_ring, notes=notes, expect=args.expect, structures=structures)
+        for line in structures:
+            print(f"structure {line}")
         for note in notes:
             print(f"ring {note}")
         if problems:

@@ -722,7 +722,7 @@ def test_command_prints_a_line_for_every_ring(tmp_path, capsys):
     bad = write(drawing, tmp_path)
 
     assert layout_check.main([str(good), str(bad)]) == 1
-    lines = capsys.readouterr().out.splitlines()
+    lines = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("structure ")]
     span = ring_span(placed_ring)
     assert lines[0] == f"ring {good}: bridged: ptap ring at {span} joins 2 of 2 inner ptap(s): pass"
     assert lines[1] == f"pass {good}"

@@ -1,0 +1,176 @@
+import klayout.db as kdb
+import pytest
+
+from letra import layout_check
+from letra.cells import guard_ring, mos_array, ringed_array
+from letra.layout import Drawing
+from letra.rules import rule, snap
+
+
+# two arrays in one ring
+#
+# Each array is drawn by mos_array.place with its own spines. A pair joins the two S spines
+# and a mirror the two G spines, each by met1 run up over the arrays' tops, so the join
+# crosses nothing.
+
+def two_arrays(name, join=None, fingers=(2, 2), device="nfet_01v8"):
+    drawing = Drawing(name)
+    first = mos_array.place(drawing, device, 0.42, 0.15, fingers=fingers[0])
+    second = mos_array.place(drawing, device, 0.42, 0.15, fingers=fingers[1],
+                             x=snap(first.bbox.right + 1.0))
+    box = first.bbox + second.bbox
+    if join is not None:
+        spine = rule("m1.1") * 3
+        top = snap(box.top + 0.5)
+        for port in (first.ports[join], second.ports[join]):
+            drawing.rect("met1", port.left, port.top - 0.01, port.left + spine, top + spine)
+        drawing.rect("met1", first.ports[join].left, top, second.ports[join].left + spine, top + spine)
+        box += kdb.DBox(box.left, box.bottom, box.right, top + spine)
+    tap = "ptap" if device.startswith("n") else "ntap"
+    placed = guard_ring.around(drawing, box, tap)
+    for array in (first, second):
+        ringed_array.join_body(drawing, array.ports["B"], placed)
+    return drawing, placed
+
+
+def write(drawing, tmp_path):
+    path = tmp_path / f"{drawing.name}.gds"
+    drawing.write(path)
+    return path
+
+
+def run(drawing, tmp_path, expect=None):
+    structures = []
+    found = layout_check.check_file(write(drawing, tmp_path), expect=expect, structures=structures)
+    return found, structures
+
+
+def side_gap(placed, side, gap):
+    """A box across one side of a ring, gap wide along that side, at its middle."""
+    inner, outer = placed.inner, placed.tap_outer
+    middle_x, middle_y = snap(inner.center().x), snap(inner.center().y)
+    half = gap / 2
+    return {
+        "left": kdb.DBox(outer.left - 0.01, middle_y - half, inner.left + 0.01, middle_y + half),
+        "right": kdb.DBox(inner.right - 0.01, middle_y - half, outer.right + 0.01, middle_y + half),
+        "bottom": kdb.DBox(middle_x - half, outer.bottom - 0.01, middle_x + half, inner.bottom + 0.01),
+        "top": kdb.DBox(middle_x - half, inner.top - 0.01, middle_x + half, outer.top + 0.01),
+    }[side]
+
+
+def cut(drawing, layer, box):
+    index = drawing.layer_index(layer)
+    kept = drawing.region(layer) - kdb.Region(box.to_itype(drawing.layout.dbu))
+    drawing.top.shapes(index).clear()
+    drawing.top.shapes(index).insert(kept)
+
+
+# naming
+
+def test_pair_is_named_and_meets_its_expectation(tmp_path):
+    drawing, _ = two_arrays("pair", join="S")
+    found, structures = run(drawing, tmp_path, expect="pair")
+    assert found == []
+    assert len(structures) == 1
+    assert ": pair: 2 device(s) of 2 + 2 finger(s) and 4 dummy finger(s) in 1 row(s) inside the tap ring" in structures[0]
+    assert structures[0].endswith(": pass")
+
+
+def test_mirror_is_named(tmp_path):
+    drawing, _ = two_arrays("mirror", join="G")
+    found, structures = run(drawing, tmp_path, expect="mirror")
+    assert found == []
+    assert ": mirror: 2 device(s)" in structures[0]
+
+
+@pytest.mark.parametrize("fingers", [(2, 4), (4, 2)])
+def test_finger_counts_are_listed_largest_first_in_either_order(tmp_path, fingers):
+    drawing, _ = two_arrays("uneven", join="S", fingers=fingers)
+    _, structures = run(drawing, tmp_path)
+    assert "of 4 + 2 finger(s)" in structures[0]
+
+
+def test_two_unrelated_devices_are_no_pair(tmp_path):
+    drawing, _ = two_arrays("apart")
+    found, structures = run(drawing, tmp_path, expect="pair")
+    assert ": group of 2 unrelated device(s)" in structures[0]
+    assert len(found) == 1 and found[0].endswith("holds no pair (found 1 structure(s) of gates, none of them a pair)")
+
+
+def test_array_is_no_pair(tmp_path):
+    drawing = ringed_array.draw("single", "nfet_01v8", 0.42, 0.15, fingers=2).drawing
+    found, structures = run(drawing, tmp_path, expect="pair")
+    assert ": array: 1 device(s) of 2 finger(s)" in structures[0]
+    assert "holds no pair" in found[0]
+
+
+def test_unknown_expectation_is_refused(tmp_path):
+    drawing, _ = two_arrays("pair_unknown", join="S")
+    with pytest.raises(ValueError, match="unknown structure 'pairs'"):
+        layout_check.check_file(write(drawing, tmp_path), expect="pairs")
+
+
+# ring gaps of one least spacing
+
+GAPS = {"tap": ("difftap.3", "open tap ring"), "li": ("li.3", "open li ring"), "met1": ("m1.2", "open met1 ring")}
+
+
+@pytest.mark.parametrize("layer", list(GAPS))
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_gap_of_one_spacing_in_each_side_fails(tmp_path, side, layer):
+    drawing, placed = two_arrays(f"gap_{side}_{layer}", join="S")
+    spacing, expected = GAPS[layer]
+    cut(drawing, layer, side_gap(placed, side, rule(spacing)))
+    found, structures = run(drawing, tmp_path, expect="pair")
+    assert any(expected in problem for problem in found), found
+    assert structures[-1].endswith(": FAIL")
+
+
+# end dummies
+
+def end_gate(drawing, last=False):
+    gates = (drawing.region("poly") & drawing.region("diff")).merged()
+    return kdb.Region(sorted(gates.each(), key=lambda gate: gate.bbox().left)[-1 if last else 0])
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_pair_missing_an_end_dummy_fails(tmp_path, side):
+    drawing, _ = two_arrays(f"loose_{side}", join="S")
+    gate = end_gate(drawing, last=side == "right")
+    pad = drawing.region("poly").merged().interacting(gate) - drawing.region("diff")
+    licons = drawing.region("licon").merged()
+    index = drawing.layer_index("licon")
+    drawing.top.shapes(index).clear()
+    drawing.top.shapes(index).insert(licons.not_interacting(pad))
+    found, structures = run(drawing, tmp_path, expect="pair")
+    assert len(found) == 1 and f"has no dummy at its {side} end" in found[0]
+    assert structures[0].endswith(": FAIL")
+
+
+# files with an expectation
+
+def test_bad_files_fail_with_an_expectation(tmp_path, capsys):
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream file" * 20)
+    ring = write(guard_ring.draw("ring_only", "ptap", 3, 3).drawing, tmp_path)
+    for path in (tmp_path / "absent.gds", empty, garbled, ring):
+        assert layout_check.main(["--expect", "pair", str(path)]) == 1
+    out = capsys.readouterr().out
+    assert f"FAIL {tmp_path / 'absent.gds'}: no such file" in out
+    assert f"FAIL {empty}: file is empty" in out
+    assert f"FAIL {garbled}: can't be read as a layout" in out
+    assert f"FAIL {ring}: ring_only: holds no pair (found 0 structure(s) of gates" in out
+
+
+def test_command_prints_each_structure_with_its_verdict(tmp_path, capsys):
+    good, _ = two_arrays("pair_good", join="S")
+    bad, placed = two_arrays("pair_gap", join="S")
+    cut(bad, "met1", side_gap(placed, "top", rule("m1.2")))
+    paths = [write(good, tmp_path), write(bad, tmp_path)]
+    assert layout_check.main(["--expect", "pair", *map(str, paths)]) == 1
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("structure ")]
+    assert len(lines) == 2
+    assert lines[0].startswith(f"structure {paths[0]}: pair_good: pair:") and lines[0].endswith(": pass")
+    assert lines[1].startswith(f"structure {paths[1]}: pair_gap: pair:") and lines[1].endswith(": FAIL")
