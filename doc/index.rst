@@ -5,6 +5,7 @@ LETRA design notes
    :maxdepth: 1
 
    primitives
+   pnp
    ldo
    ldo_sizing
    ldo_benches

@@ -40,8 +40,15 @@ def read_library(folder=LIBRARY):
 
 def draw(entry):
     params = {k: v for k, v in entry.items() if k not in ("name", "generator", "source")}
-    module = importlib.import_module(f"letra.cells.{entry['generator']}")
-    return module.draw(entry["name"], **params)
+    try:
+        module = importlib.import_module(f"letra.cells.{entry['generator']}")
+    except ModuleNotFoundError:
+        raise LibraryError(f"{entry['source']}: cell {entry['name']}: no generator {entry['generator']!r}") from None
+    try:
+        return module.draw(entry["name"], **params)
+    except TypeError as error:
+        # a misspelt or missing parameter
+        raise LibraryError(f"{entry['source']}: cell {entry['name']}: {error}") from None
 
 
 def build(entries, out):

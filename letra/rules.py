@@ -36,6 +36,7 @@ LAYERS = {
     "rpm": (86, 20),
     "poly_res": (66, 13),
     "prbndry": (235, 4),
+    "pnp": (82, 44),          # PNPID marker, which turns the nwell under it into Magic's pnp base
 }
 
 RULES = {
@@ -124,6 +125,17 @@ RULES = {
     "hvi.5": 0.7,             # hvi to thin-oxide nwell spacing
     "hvntm.1": 0.7,           # hvntm width
     "hvntm.3": 0.185,         # hvntm enclosure of thick-oxide n diffusion, as Magic generates it
+    "poly.3": 0.33,           # poly resistor width
+    "poly.9": 0.48,           # poly resistor spacing to poly or diffusion
+    "rpm.1a": 1.27,           # rpm width
+    "rpm.2": 0.84,            # rpm spacing
+    "rpm.3": 0.2,             # rpm enclosure of the poly resistor
+    "rpm.4": 0.11,            # psdm enclosure of the poly resistor
+    "rpm.5": 0.095,           # npc enclosure of the poly resistor
+    "licon.1b": 0.19,         # licon width inside a poly resistor
+    "licon.1c": 2.0,          # licon length inside a poly resistor
+    "licon.2c": 0.51,         # spacing of the 2.0 um edges of poly resistor licons
+    "rpm.head": 2.16,         # Magic: poly contact extends the poly resistor by licon.1c + li.5 (its xpc reaches 0.08 into the body)
 }
 
 

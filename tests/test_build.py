@@ -56,3 +56,12 @@ def test_bad_size_list_builds_nothing_and_keeps_what_was_built(capsys, tmp_path,
     assert error.startswith("error: ") and library in error
     assert gds.read_bytes() == before
     assert sorted(path.name for path in (tmp_path / "gds").iterdir()) == ["letra_mos_nfet_01v8_min.gds"]
+
+
+@pytest.mark.parametrize("library, message", [("misspelt", "unexpected keyword argument 'finger'"),
+                                              ("no_such_generator", "no generator 'no_such_generator'")])
+def test_bad_cell_entry_names_its_list_and_cell(capsys, tmp_path, library, message):
+    assert build.main(["--library", str(CASES / library), "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("error: ") and library in error and message in error
+    assert not (tmp_path / "gds").exists()
