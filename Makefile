@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/ldo.toml
 BUILT := build/.built
 LDO_SOURCES := $(wildcard ldo/*.sch ldo/*.sym) ldo/xschemrc ldo/sizes.toml ldo/write_ladder.py
-SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py pyproject.toml $(LDO_SOURCES)
+SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py benches/mim_deck.py pyproject.toml $(LDO_SOURCES)
 LDO_PORTS := VIN GND VOUT VSENSE VREF EN SEL TRIM0 TRIM1 TRIM2 TRIM3
 LDO_NETLISTS := build/ldo/letra_ldo.spice build/ldo/sizes.spice build/ldo/letra_ldo_sized.spice
 
@@ -37,6 +37,7 @@ $(BUILT): $(VENV)/.done $(SOURCES) $(LDO_NETLISTS)
 	@rm -f $@
 	$(PY) -m letra.build
 	$(PY) benches/mos_deck.py --out build/benches/mos.sp
+	$(PY) benches/mim_deck.py --out build/benches/mim.sp
 	@touch $@
 
 build: $(BUILT)
@@ -65,6 +66,7 @@ schematics: venv
 # the committed deck is regenerated here and compared with the build by signoff's rebuilt check
 benches: venv
 	$(PY) benches/mos_deck.py
+	$(PY) benches/mim_deck.py
 
 check-layout: $(BUILT)
 	$(PY) -m letra.layout_check build/gds/letra_ring_*.gds build/gds/letra_ringed_*.gds

@@ -6,6 +6,7 @@ LETRA design notes
 
    primitives
    pnp
+   mim
    ldo
    ldo_sizing
    ldo_benches

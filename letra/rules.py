@@ -33,6 +33,10 @@ LAYERS = {
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
     "capm": (89, 44),
+    "via3": (70, 44),         # via3 drawing, MiM top-plate contact on capm
+    "met4": (71, 20),         # met4 drawing
+    "met4_label": (71, 5),    # met4 label
+    "met4_pin": (71, 16),     # met4 pin
     "rpm": (86, 20),
     "poly_res": (66, 13),
     "prbndry": (235, 4),
@@ -111,6 +115,22 @@ RULES = {
     "m3.3cd": 0.4,            # met3 spacing to met3 wider than 3 um
     "m3.4": 0.065,            # met3 enclosure of via2
     "m3.6": 0.24,             # met3 area
+    "via3.1": 0.2,            # via3 size
+    "via3.2": 0.2,            # via3 spacing
+    "via3.4": 0.06,           # met3 enclosure of via3
+    "via3.5": 0.09,           # met3 enclosure of via3 on two adjacent sides
+    "m4.1": 0.3,              # met4 width
+    "m4.2": 0.3,              # met4 spacing
+    "m4.3": 0.065,            # met4 enclosure of via3
+    "m4.4a": 0.24,            # met4 area
+    "m4.5ab": 0.4,            # met4 spacing to met4 wider than 3 um
+    "capm.1": 1.0,            # capm width
+    "capm.2a": 0.84,          # capm spacing
+    "capm.2b": 1.2,           # spacing of separate met3 bottom plates (capm grown by capm.3)
+    "capm.3": 0.14,           # met3 enclosure of capm
+    "capm.4": 0.14,           # capm enclosure of via3
+    "capm.5": 0.14,           # capm spacing to via3
+    "capm.11": 0.5,           # capm spacing to met3 not under capm
     # implants and markers
     "nsdm.2": 0.38,           # nsdm width
     "psdm.2": 0.38,           # psdm width
@@ -136,6 +156,7 @@ RULES = {
     "licon.1c": 2.0,          # licon length inside a poly resistor
     "licon.2c": 0.51,         # spacing of the 2.0 um edges of poly resistor licons
     "rpm.head": 2.16,         # Magic: poly contact extends the poly resistor by licon.1c + li.5 (its xpc reaches 0.08 into the body)
+    "P+poly.1a": 0.35,        # Magic: xhrpoly width, which also bounds the body length less 0.08 um at each end
 }
 
 

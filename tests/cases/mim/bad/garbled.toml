@@ -1,0 +1,5 @@
+[[cell]]
+name = "letra_mim_x"
+generator = "mim_array"
+w = 5
+l = [5

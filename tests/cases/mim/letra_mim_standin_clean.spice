@@ -1,0 +1,9 @@
+* letra_mim_standin_clean: stand-in for an extracted 2 x 2 array of 5 x 5 um units
+* with no wiring at all
+.subckt letra_mim_standin_clean TOP BOT
+XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XC2 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XC3 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XC4 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XD1 BOT BOT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+.ends
