@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/ldo.toml
 BUILT := build/.built
 LDO_SOURCES := $(wildcard ldo/*.sch ldo/*.sym) ldo/xschemrc ldo/sizes.toml ldo/write_ladder.py
-SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py benches/mim_deck.py pyproject.toml $(LDO_SOURCES)
+SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py benches/mim_deck.py benches/mirror_deck.py pyproject.toml $(LDO_SOURCES)
 LDO_PORTS := VIN GND VOUT VSENSE VREF EN SEL TRIM0 TRIM1 TRIM2 TRIM3
 LDO_NETLISTS := build/ldo/letra_ldo.spice build/ldo/sizes.spice build/ldo/letra_ldo_sized.spice
 
@@ -38,6 +38,7 @@ $(BUILT): $(VENV)/.done $(SOURCES) $(LDO_NETLISTS)
 	$(PY) -m letra.build
 	$(PY) benches/mos_deck.py --out build/benches/mos.sp
 	$(PY) benches/mim_deck.py --out build/benches/mim.sp
+	$(PY) benches/mirror_deck.py --out build/benches/mirror.sp
 	@touch $@
 
 build: $(BUILT)
@@ -67,9 +68,12 @@ schematics: venv
 benches: venv
 	$(PY) benches/mos_deck.py
 	$(PY) benches/mim_deck.py
+	$(PY) benches/mirror_deck.py
 
 check-layout: $(BUILT)
-	$(PY) -m letra.layout_check build/gds/letra_ring_*.gds build/gds/letra_ringed_*.gds
+	$(PY) -m letra.layout_check build/gds/letra_ring_*.gds
+	$(PY) -m letra.layout_check --expect array build/gds/letra_ringed_*.gds
+	$(PY) -m letra.layout_check --expect mirror build/gds/letra_mirror_*.gds
 	$(PY) -m letra.layout_check --no-ring build/gds/letra_mos_*.gds
 
 check-original: $(BUILT)

@@ -5,6 +5,7 @@ LETRA design notes
    :maxdepth: 1
 
    primitives
+   mirror
    pnp
    mim
    ldo
