@@ -6,11 +6,11 @@ PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/ldo.toml
 BUILT := build/.built
 LDO_SOURCES := $(wildcard ldo/*.sch ldo/*.sym) ldo/xschemrc ldo/sizes.toml ldo/write_ladder.py
-SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py benches/mim_deck.py benches/mirror_deck.py pyproject.toml $(LDO_SOURCES)
+SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py benches/pair_deck.py benches/mim_deck.py benches/mirror_deck.py pyproject.toml $(LDO_SOURCES)
 LDO_PORTS := VIN GND VOUT VSENSE VREF EN SEL TRIM0 TRIM1 TRIM2 TRIM3
 LDO_NETLISTS := build/ldo/letra_ldo.spice build/ldo/sizes.spice build/ldo/letra_ldo_sized.spice
 
-.PHONY: all venv build netlist schematics benches check-layout check-original signoff wiring-loss test clean FORCE
+.PHONY: all venv build netlist schematics benches check-layout check-original signoff characterise wiring-loss test clean FORCE
 
 all: signoff
 
@@ -37,6 +37,7 @@ $(BUILT): $(VENV)/.done $(SOURCES) $(LDO_NETLISTS)
 	@rm -f $@
 	$(PY) -m letra.build
 	$(PY) benches/mos_deck.py --out build/benches/mos.sp
+	$(PY) benches/pair_deck.py --out build/benches/pair.sp
 	$(PY) benches/mim_deck.py --out build/benches/mim.sp
 	$(PY) benches/mirror_deck.py --out build/benches/mirror.sp
 	@touch $@
@@ -67,12 +68,14 @@ schematics: venv
 # the committed deck is regenerated here and compared with the build by signoff's rebuilt check
 benches: venv
 	$(PY) benches/mos_deck.py
+	$(PY) benches/pair_deck.py
 	$(PY) benches/mim_deck.py
 	$(PY) benches/mirror_deck.py
 
 check-layout: $(BUILT)
 	$(PY) -m letra.layout_check build/gds/letra_ring_*.gds
 	$(PY) -m letra.layout_check --expect array build/gds/letra_ringed_*.gds
+	$(PY) -m letra.layout_check --expect pair build/gds/letra_pair_*.gds
 	$(PY) -m letra.layout_check --expect mirror build/gds/letra_mirror_*.gds
 	$(PY) -m letra.layout_check --no-ring build/gds/letra_mos_*.gds
 
@@ -84,6 +87,12 @@ signoff: $(BUILT)
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# fixed-seed Monte Carlo of the extracted pairs' offset and mirrors' ratio, each against the
+# kit's mismatch coefficients by hand; either script fails outside a factor of 1.5
+characterise: $(BUILT)
+	$(PY) benches/pair_mc.py --extract signoff/primitives.toml
+	$(PY) benches/mirror_mc.py --config signoff/primitives.toml
 
 # doc/wiring_loss.rst and doc/wiring_loss.png from the logs of the last full primitives sign-off
 wiring-loss: venv
@@ -97,6 +106,7 @@ test: $(BUILT)
 		[ $$status -ne 5 ] || echo "error: pytest collected no tests" >&2; exit $$status; }
 	$(MAKE) --no-print-directory check-layout check-original
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory characterise
 
 clean:
 	rm -rf build

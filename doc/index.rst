@@ -5,6 +5,7 @@ LETRA design notes
    :maxdepth: 1
 
    primitives
+   pair
    mirror
    pnp
    mim
