@@ -756,15 +756,21 @@ def test_guard_ring_gap_patch_opens_every_ring(tmp_path):
         "from letra.cells import guard_ring, ringed_array\n"
         "guard_ring.draw('opened', 'ptap', 4, 3).drawing.write(sys.argv[1])\n"
         "ringed_array.draw('opened_array', 'nfet_01v8', 0.42, 0.15, fingers=2).drawing.write(sys.argv[2])\n"
+        "from letra.cells import diff_pair, cascode_mirror\n"
+        "diff_pair.draw('opened_pair', 'nfet_01v8', 2, 0.5, fingers=4).drawing.write(sys.argv[3])\n"
+        "cascode_mirror.draw('opened_mirror', 'pfet_01v8', 2, 1, ratio=2).drawing.write(sys.argv[4])\n"
     )
-    ring, array = tmp_path / "opened.gds", tmp_path / "opened_array.gds"
-    subprocess.run([sys.executable, "-c", script, str(ring), str(array)], cwd=copy, check=True)
-    result = subprocess.run([sys.executable, "-m", "letra.layout_check", str(ring), str(array)],
+    paths = [tmp_path / f"{name}.gds" for name in ("opened", "opened_array", "opened_pair", "opened_mirror")]
+    subprocess.run([sys.executable, "-c", script, *map(str, paths)], cwd=copy, check=True)
+    result = subprocess.run([sys.executable, "-m", "letra.layout_check", *map(str, paths)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
+    ring, array, pair, mirror = paths
     assert f"FAIL {ring}: opened: open tap ring" in result.stdout
     assert f"FAIL {array}: opened_array: open tap ring at" in result.stdout
-    assert "layout_check: 2 of 2 file(s) failed" in result.stdout
+    assert f"FAIL {pair}: opened_pair: open tap ring at" in result.stdout
+    assert f"FAIL {mirror}: opened_mirror: open tap ring at" in result.stdout
+    assert "layout_check: 4 of 4 file(s) failed" in result.stdout
 
 
 def test_no_bridge_patch_leaves_the_body_taps_loose(tmp_path):
