@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/ldo.toml
 BUILT := build/.built
 LDO_SOURCES := $(wildcard ldo/*.sch ldo/*.sym) ldo/xschemrc ldo/sizes.toml ldo/write_ladder.py
-SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py benches/pair_deck.py benches/mim_deck.py benches/mirror_deck.py pyproject.toml $(LDO_SOURCES)
+SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) benches/mos_deck.py benches/pair_deck.py benches/mim_deck.py benches/mirror_deck.py benches/ladder_deck.py pyproject.toml $(LDO_SOURCES)
 LDO_PORTS := VIN GND VOUT VSENSE VREF EN SEL TRIM0 TRIM1 TRIM2 TRIM3
 LDO_NETLISTS := build/ldo/letra_ldo.spice build/ldo/sizes.spice build/ldo/letra_ldo_sized.spice
 
@@ -40,6 +40,7 @@ $(BUILT): $(VENV)/.done $(SOURCES) $(LDO_NETLISTS)
 	$(PY) benches/pair_deck.py --out build/benches/pair.sp
 	$(PY) benches/mim_deck.py --out build/benches/mim.sp
 	$(PY) benches/mirror_deck.py --out build/benches/mirror.sp
+	$(PY) benches/ladder_deck.py --out build/benches/ladder.sp
 	@touch $@
 
 build: $(BUILT)
@@ -71,6 +72,7 @@ benches: venv
 	$(PY) benches/pair_deck.py
 	$(PY) benches/mim_deck.py
 	$(PY) benches/mirror_deck.py
+	$(PY) benches/ladder_deck.py
 
 check-layout: $(BUILT)
 	$(PY) -m letra.layout_check build/gds/letra_ring_*.gds

@@ -3,7 +3,7 @@ Design review
 
 These tables hold every fault found in the LETRA plan, with its fix and the test or run that covers it.
 No limit was eased for any of them.
-The project is at the first step of its order of work (MOS finger arrays and guard rings), so for the regulator and the SRAM the fixes exist only as rules in the plan, in ``doc/ldo.rst`` and in ``doc/sram.rst``.
+The project has drawn its primitives and the regulator's schematic (the first three steps of its order of work), so for the regulator's layout and for the SRAM the fixes exist only as rules in the plan, in ``doc/ldo.rst`` and in ``doc/sram.rst``.
 Each such row names the key on ``signoff/pending`` that holds it until the part is built.
 
 First review of the plan
@@ -443,3 +443,56 @@ The regulator's benches and ``signoff/ldo.toml`` answer findings 5 and 7 with th
      - blocks acceptance
      - One run of each bench was timed on the schematic, 27.5 core-minutes for the 90 runs the rows ask for, in ``doc/ldo_benches.rst``. The ladder bench changes its logic sources with ``alter`` rather than reloading the circuit, which took it from 29.6 to 10.0 s. ``.ci/run`` is timed on this machine and under ``taskset -c 0,1``.
      - ``doc/ldo_benches.rst``; the timed CI runs named in the closing note of this step.
+
+The third step of the order of work drew the pair, the mirror, the MiM array, the resistor ladder and the pnp, and taught the layout check to name what it checks.
+These rows come from building and signing off those cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 57
+     - The layout check judged rings, dummies and joins, but could not tell a pair or a mirror from two unrelated devices in one ring, so a pair cell that lost its common source still passed, and nothing said which structure had been checked.
+     - blocks the layout check of the pairs and mirrors
+     - The gates of one ring form a structure, whose real fingers are sorted into devices by gate net and diffusion nets and named array, pair or mirror. One line per structure is printed with its verdict, and ``--expect`` fails a cell without the named kind.
+     - ``tests/test_layout_structures.py``; ``make check-layout``.
+   * - 58
+     - A structure outside every closed ring printed its verdict as pass, because only its dummies were judged there. Found by the four-side gap test.
+     - minor (the file still failed on the open ring)
+     - A structure outside every closed ring always fails in ring mode.
+     - ``test_gap_of_one_spacing_in_each_side_fails``.
+   * - 59
+     - A dummy at a row end that lost its tie was counted as a third device, so the pair was renamed and the report hid the real fault.
+     - minor
+     - The ends of each row are left out of the devices, because the dummy rule judges them.
+     - ``test_pair_missing_an_end_dummy_fails``.
+   * - 60
+     - The stacked cascode mirror needs two gate-source drops at its input, 1.65 to 1.79 V for nfet_g5v0d10v5 at 3/8 and 2.0 to 2.27 V for the PMOS devices, which leaves no headroom under the 1.8 V of the primitives' corners.
+     - blocks the mirror bench
+     - The mirror is a self-cascode with every gate on IN, so its input needs one drop (0.80 to 1.14 V in the listed cells). Its output resistance is lower, and M1 of the NMOS cell works in triode. No row measures output resistance.
+     - ``benches/mirror.sp`` (ratio_error_pct); ``doc/mirror.rst``.
+   * - 61
+     - Small MiM units miss the 5 % wiring row, because the top-plate straps and the exit through the dummy column do not shrink with the unit (2 by 2 units of 2 um read 5.5 % at tt and 6.8 % at ff, one unit of 1 um 34 %).
+     - blocks mim_wiring for cells in the first range
+     - The listed small cell uses 3 um units. The range is narrowed to what meets the row at every corner, and its corners are listed.
+     - ``tests/test_mim_array.py``; the mim bench on the listed corners.
+   * - 62
+     - The mim bench drives TOP with BOT grounded, so the bottom plate's capacitance to the substrate (1.9 % of the 4 by 4 array, 7.4 % of the 2 by 2) is not in the figure.
+     - minor
+     - BOT must go to the stiffer node of a circuit, which ``doc/mim.rst`` says. Read at BOT the small cell would miss the row.
+     - ``doc/mim.rst``.
+   * - 63
+     - The pnp's rings carry more contacts than the kit's layouts to which RB and RC were fitted, so the model card's base and collector resistances are likely high for our cells.
+     - minor (the bandgap is not designed yet)
+     - None now. The wiring is extracted as capacitance only, because the card's RE, RB and RC already hold the contacts.
+     - ``doc/pnp.rst``.
+   * - 64
+     - A misspelt parameter in a cell list ended the build in a Python traceback.
+     - minor
+     - ``letra.build`` names the list, the cell and the parameter, and an unknown generator too.
+     - ``test_bad_cell_entry_names_its_list_and_cell``.

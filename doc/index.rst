@@ -9,6 +9,7 @@ LETRA design notes
    mirror
    pnp
    mim
+   res_ladder
    ldo
    ldo_sizing
    ldo_benches

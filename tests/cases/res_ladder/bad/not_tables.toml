@@ -1,0 +1,1 @@
+cell = "letra_ladder_small"

@@ -1,0 +1,7 @@
+[[cell]]
+name = "letra_ladder_outside"
+generator = "res_ladder"
+w = 0.35
+l = 1
+count = 16
+taps = [4, 16]

@@ -1,0 +1,15 @@
+[[cell]]
+name = "letra_ladder_same"
+generator = "res_ladder"
+w = 0.35
+l = 1
+count = 16
+taps = [4]
+
+[[cell]]
+name = "letra_ladder_same"
+generator = "res_ladder"
+w = 0.35
+l = 1
+count = 16
+taps = [8]
