@@ -39,7 +39,8 @@ make test
 
 `make` creates a virtual environment in `.venv` from `$PYTHON_EXE` with its site packages (that Python provides klayout), installs numpy and pytest, builds every layout and netlist from source into `build/`, and runs `signoff run` on every configuration.
 The regulator's schematic is netlisted from `ldo/*.sch` with xschem in batch mode (`make netlist`, which needs HOME to be a folder, as xschem keeps its settings in `~/.xschem`). Its sizes come from `python -m letra.sizing --write`, which rewrites `ldo/sizes.toml`, after which `make schematics` types out the ladder and multiplexer again. The sizing code needs only numpy. `signoff/ldo.toml` runs the regulator's benches in `ldo/benches/` on that schematic until its layout exists.
-`make test` does the same set-up and build, runs pytest, and then the same sign-off.
+The primitives' benches in `benches/` (`mos`, `pair`, `mirror`, `mim`, `ladder`) are written from the cell lists in `letra/library/` by their `*_deck.py` scripts (`make benches`), and the sign-off checks that the committed decks equal the ones just built.
+`make test` does the same set-up and build, runs pytest, the layout check (`make check-layout`) and the originality check, the same sign-off, and `make characterise`, which prints a fixed-seed Monte Carlo of the extracted pairs' offset and mirrors' ratio against the kit's mismatch coefficients by hand.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 GDS files, extracted netlists and waveforms stay in `build/` and are never committed.
