@@ -80,6 +80,7 @@ check-layout: $(BUILT)
 	$(PY) -m letra.layout_check --expect pair build/gds/letra_pair_*.gds
 	$(PY) -m letra.layout_check --expect mirror build/gds/letra_mirror_*.gds
 	$(PY) -m letra.layout_check --no-ring build/gds/letra_mos_*.gds
+	$(PY) -m letra.layout_check --passive build/gds/letra_mim_*.gds build/gds/letra_ladder_*.gds build/gds/letra_pnp_*.gds
 
 check-original: $(BUILT)
 	$(PY) -m letra.original build/gds/*.gds

@@ -216,4 +216,5 @@ The gates that one ring holds are taken as one structure.
 Their real fingers are sorted into devices by the net of the gate and the nets of the diffusion on either side, so the check can tell an array (one device), a mirror (two or more devices on one gate net) and a pair (two devices on their own gates that share one diffusion net) without reading cell names.
 It prints one line for every structure with its verdict, for example ``pair: 2 device(s) of 8 + 8 finger(s) and 8 dummy finger(s) in 2 row(s) inside the tap ring at ...: pass``.
 The pairs are checked with ``--expect pair`` and the mirrors with ``--expect mirror``, which fail a cell that holds no such structure.
+The MiM arrays, the ladders and the pnps are checked with ``--passive``, which fails any MOS gate in them and requires every tap to be a closed, contacted ring.
 ``make check-original`` runs ``letra.original``, which compares our cells with the kit's sky130_fd_pr and sky130_fd_sc_hd cells to show that none was copied, because signoff runs its own originality check only for cell libraries.

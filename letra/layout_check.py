@@ -42,6 +42,10 @@ pair is two devices on their own gate nets that share one diffusion net. One
 line is printed for every structure with its verdict. --expect pair (or mirror,
 or array) fails a cell that holds no structure of that kind.
 
+Cells of capacitors, resistors and bipolars are checked with --passive: they
+must hold no MOS gate, and every tap in them must be a closed ring, contacted
+and closed on li and met1, with the inner taps of its type joined to it.
+
 Run it on the ringed arrays, the pairs, the mirrors and the ring cells. Bare
 MOS arrays carry no ring by design, so pass --no-ring for them, which keeps the
 dummy rule and drops the ring rules (a cell with no gate then fails, because
@@ -386,6 +390,21 @@ class Structure:
                 f"dummy finger(s) in {self.rows} row(s)")
 
 
+def passive_cell(shapes, notes):
+    """A cell of capacitors, resistors or bipolars: no MOS gate, and every tap a closed, contacted ring."""
+    if shapes.gates:
+        first = min(shapes.gates, key=lambda gate: (gate.bbox().left, gate.bbox().bottom))
+        return [f"holds {len(shapes.gates)} MOS gate(s) (poly over diff), the first at {shapes.where(first)}, "
+                f"which --passive refuses"]
+    problems = []
+    for tap in shapes.layers["tap"].each():
+        if tap.holes():
+            problems += check_ring(shapes, tap, holes(tap), "its opening")
+        else:
+            problems.append(f"open tap ring: the tap at {shapes.span(tap.bbox())} closes no ring")
+    return problems + check_bridges(shapes, notes)
+
+
 def check_cell(layout, cell, ring=True, notes=None, structures=None):
     """Problems of one cell; with the ring rule on, one line for every closed ring goes to notes, and one
     line for every structure of gates, with its verdict, goes to structures as (kind, line)."""
@@ -429,9 +448,12 @@ def check_cell(layout, cell, ring=True, notes=None, structures=None):
     return problems + check_bridges(shapes, notes)
 
 
-def check_file(path, ring=True, notes=None, expect=None, structures=None):
+def check_file(path, ring=True, notes=None, expect=None, structures=None, passive=False):
     """Problems found in every top cell of one GDS, each naming the file and the cell; ring lines go to
-    notes and structure lines to structures. With expect, a cell that holds no structure of that kind fails."""
+    notes and structure lines to structures. With expect, a cell that holds no structure of that kind fails.
+    With passive, a cell must hold no MOS gate, and its taps are judged as rings only."""
+    if passive and (expect is not None or not ring):
+        raise ValueError("passive cells are checked with neither an expected structure nor --no-ring")
     if notes is None:
         notes = []
     if structures is None:
@@ -449,7 +471,11 @@ def check_file(path, ring=True, notes=None, expect=None, structures=None):
             problems.append(f"{path}: {top.name}: the cell is empty")
             continue
         lines, found = [], []
-        problems += [f"{path}: {top.name}: {problem}" for problem in check_cell(layout, top, ring, lines, found)]
+        if passive:
+            cell_problems = passive_cell(CellShapes(layout, top), lines)
+        else:
+            cell_problems = check_cell(layout, top, ring, lines, found)
+        problems += [f"{path}: {top.name}: {problem}" for problem in cell_problems]
         notes += [f"{path}: {top.name}: {line}" for line in lines]
         structures += [f"{path}: {top.name}: {line}" for _, line in found]
         if expect is not None and expect not in [kind for kind, _ in found]:
@@ -464,12 +490,17 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+", help="GDS files to check")
     parser.add_argument("--no-ring", action="store_true", help="check the end dummies only")
     parser.add_argument("--expect", choices=Structure.KINDS, help="fail a cell that holds no structure of this kind")
+    parser.add_argument("--passive", action="store_true",
+                        help="cells of capacitors, resistors or bipolars: no MOS gate, every tap a closed ring")
     args = parser.parse_args(argv)
+    if args.passive and (args.expect or args.no_ring):
+        parser.error("--passive takes neither --expect nor --no-ring")
 
     failed = 0
     for path in args.gds:
         notes, structures = [], []
-        problems = check_file(path, ring=not args.no_ring, notes=notes, expect=args.expect, structures=structures)
+        problems = check_file(path, ring=not args.no_ring, notes=notes, expect=args.expect, structures=structures,
+                              passive=args.passive)
         for line in structures:
             print(f"structure {line}")
         for note in notes:

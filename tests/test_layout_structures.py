@@ -174,3 +174,55 @@ def test_command_prints_each_structure_with_its_verdict(tmp_path, capsys):
     assert len(lines) == 2
     assert lines[0].startswith(f"structure {paths[0]}: pair_good: pair:") and lines[0].endswith(": pass")
     assert lines[1].startswith(f"structure {paths[1]}: pair_gap: pair:") and lines[1].endswith(": FAIL")
+
+
+# passive cells
+
+def passive(drawing, tmp_path):
+    notes = []
+    found = layout_check.check_file(write(drawing, tmp_path), notes=notes, passive=True)
+    return found, notes
+
+
+def test_pnp_passes_as_a_passive_cell(tmp_path):
+    from letra.cells import pnp
+    found, notes = passive(pnp.draw("pnp_small", 0.68).drawing, tmp_path)
+    assert found == []
+    assert [note.split(": ")[-1] for note in notes] == ["pass", "pass"]
+
+
+@pytest.mark.parametrize("layer, expected", [("tap", "open tap ring"), ("met1", "open met1 ring")])
+def test_passive_cell_with_an_opened_ring_fails(tmp_path, layer, expected):
+    drawing = Drawing("opened_passive")
+    placed = guard_ring.ring(drawing, "ptap", 0, 0, 4, 3, clearance=0)
+    cut(drawing, layer, side_gap(placed, "left", rule("difftap.3")))
+    found, _ = passive(drawing, tmp_path)
+    assert any(expected in problem for problem in found), found
+
+
+def test_passive_cell_with_a_gate_fails(tmp_path):
+    drawing, _ = two_arrays("gated", join="S")
+    found, _ = passive(drawing, tmp_path)
+    assert len(found) == 1 and "holds 8 MOS gate(s)" in found[0] and "--passive refuses" in found[0]
+
+
+def test_passive_cell_without_taps_passes(tmp_path):
+    drawing = Drawing("plate")
+    drawing.rect("met3", 0, 0, 5, 5)
+    assert passive(drawing, tmp_path) == ([], [])
+
+
+def test_passive_takes_no_expectation(tmp_path, capsys):
+    path = write(guard_ring.draw("ring_passive", "ptap", 3, 3).drawing, tmp_path)
+    with pytest.raises(ValueError, match="passive cells"):
+        layout_check.check_file(path, expect="pair", passive=True)
+    with pytest.raises(SystemExit):
+        layout_check.main(["--passive", "--no-ring", str(path)])
+
+
+def test_passive_cell_with_a_loose_tap_fails(tmp_path):
+    drawing = Drawing("loose_tap")
+    drawing.rect("tap", 0, 0, 1, 1)
+    drawing.rect("psdm", -0.2, -0.2, 1.2, 1.2)
+    found, _ = passive(drawing, tmp_path)
+    assert len(found) == 1 and found[0].endswith("open tap ring: the tap at (0.000, 0.000) to (1.000, 1.000) um closes no ring")
