@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import mirror_deck  # noqa: E402
-from letra import corners  # noqa: E402
+from letra import corners, devices  # noqa: E402
 from letra.cells import cascode_mirror  # noqa: E402
 
 SAMPLES = 30
@@ -55,13 +55,18 @@ def sensitivities(point):
 
 
 def hand_sigma(cell, point, avt):
-    """sigma of the ratio error in percent from the threshold mismatch of all four devices."""
+    """sigma of the ratio error in percent from the threshold mismatch of all four devices.
+
+    avt is the kit's coefficient, which the nfet_01v8 model scales by the finger size.
+    """
     bottom, top = sensitivities(point)
     fingers, ratio = cell["fingers"], cell["ratio"]
     mirror = cell["w"] * cell["l"] * fingers
     cascode = cell["cascode_w"] * cell["cascode_l"] * fingers
-    variance = (bottom * avt) ** 2 * (1 / mirror + 1 / (ratio * mirror))
-    variance += (top * avt) ** 2 * (1 / cascode + 1 / (ratio * cascode))
+    bottom_avt = avt * devices.mismatch_scale(cell["device"], cell["w"], cell["l"])
+    top_avt = avt * devices.mismatch_scale(cell["device"], cell["cascode_w"], cell["cascode_l"])
+    variance = (bottom * bottom_avt) ** 2 * (1 / mirror + 1 / (ratio * mirror))
+    variance += (top * top_avt) ** 2 * (1 / cascode + 1 / (ratio * cascode))
     return 100 * math.sqrt(variance)
 
 
@@ -69,6 +74,7 @@ def plain_sigma(cell, point, avt):
     """(gm/Id) A_VT sqrt(1/(W1 L1) + 1/(W2 L2)) of the bottom devices alone, in percent."""
     mirror = cell["w"] * cell["l"] * cell["fingers"]
     gm_id = point["m1"]["gm"] / point["m1"]["id"]
+    avt *= devices.mismatch_scale(cell["device"], cell["w"], cell["l"])
     return 100 * gm_id * avt * math.sqrt(1 / mirror + 1 / (cell["ratio"] * mirror))
 
 

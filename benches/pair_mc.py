@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import pair_deck  # noqa: E402
-from letra import corners  # noqa: E402
+from letra import corners, devices  # noqa: E402
 from letra.files import replace_text  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
@@ -58,16 +58,9 @@ def coefficient(device, models=None):
     return float(found.group(1))
 
 
-def size_factor(device, w, l):
-    """The kit scales the nfet_01v8 threshold, its mismatch included, by the finger size (models_fet.spice)."""
-    if device != "nfet_01v8":
-        return 1.0
-    return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
-
-
 def hand_sigma(cell, models=None):
     """Pelgrom sigma of the input offset in V: sqrt(2) A_VT / sqrt(W L) of one device of total width W."""
-    avt = coefficient(cell["device"], models) * size_factor(cell["device"], cell["w"], cell["l"])
+    avt = coefficient(cell["device"], models) * devices.mismatch_scale(cell["device"], cell["w"], cell["l"])
     return math.sqrt(2) * avt / math.sqrt(cell["fingers"] * cell["w"] * cell["l"])
 
 

@@ -37,7 +37,7 @@ Range
 
 The cell list keys are ``w`` and ``l`` (one unit's capm, in um on the 5 nm grid), ``columns`` and ``rows`` (active units, without the dummy ring).
 The generator draws every size in this range clean in the kit's KLayout deck and in Magic's full rules, and refuses any other size before drawing, naming capm.1 or the accepted range of mim_array.
-A misspelt or missing key is refused too.
+A misspelt or missing key is refused too, and so is a cell that leaves out ``rows``, because the default of one row is outside the range.
 
 .. list-table::
    :header-rows: 1
@@ -46,14 +46,55 @@ A misspelt or missing key is refused too.
      - Least
      - Greatest
    * - w, l
-     - 1.0 um (capm.1)
+     - 3 um
      - 30 um
-   * - columns, rows
+   * - columns
      - 1
      - 12
+   * - rows
+     - 2
+     - 12
+
+The upper limits bound the size of one cell and its extraction time.
+The lower limits come from the mim_wiring row and not from the rules, which would allow 1 um units (capm.1).
+The straps, the trunk and the stub do not shrink with the unit, so small arrays carry more wiring for their capacitance, and the figure is highest at ff, -40 C, where the kit's units are smallest.
+A single row is the worst case, because each strap then feeds only one unit from the trunk.
+Rows are therefore limited to two or more, and a single row of units is drawn as a single column instead, which holds the same units with less wiring.
+The sweep below was run with ``signoff run --only pex,spec`` on a scratch configuration of these sizes with the mim bench (parasitics rc).
+
+.. list-table:: wiring_pct of small arrays at ff, -40 C
+   :header-rows: 1
+
+   * - Units
+     - wiring_pct
+     - In the range
+   * - 1 x 2 of 3 um
+     - 4.617 %
+     - yes, the highest figure in the range
+   * - 1 x 12 of 3 um
+     - 4.557 %
+     - yes
+   * - 2 x 12 of 3 um
+     - 3.994 %
+     - yes
+   * - 1 x 2 of 2.8 um
+     - 5.112 %
+     - no
+   * - 2 x 2 of 2 um
+     - 6.767 %
+     - no
+   * - 2 x 1 of 3 um
+     - 6.883 %
+     - no
+   * - 12 x 1 of 3 um
+     - 5.454 %
+     - no
+   * - 1 x 1 of 5 um
+     - 4.352 %
+     - no (single row)
 
 The cell measures (columns + 2) w + (columns + 1) 0.84 + 1.6 um across and (rows + 2) l + (rows + 1) 0.84 + 1 um high, with the origin at its lower-left corner.
-The two listed cells are:
+The listed cells are:
 
 .. list-table::
    :header-rows: 1
@@ -70,13 +111,34 @@ The two listed cells are:
      - 2 x 2 of 3 x 3 um
      - 16.12 x 15.52
      - 79.4 fF
+   * - letra_mim_least
+     - 1 x 2 of 3 x 3 um
+     - 12.28 x 15.52
+     - 39.7 fF
+   * - letra_mim_largest
+     - 12 x 12 of 30 x 30 um
+     - 432.52 x 431.92
+     - 261.8 pF
+   * - letra_mim_wide
+     - 12 x 2 of 30 x 3 um
+     - 432.52 x 15.52
+     - 4.559 pF
+   * - letra_mim_tall
+     - 1 x 12 of 3 x 30 um
+     - 12.28 x 431.92
+     - 2.279 pF
+   * - letra_mim_odd
+     - 5 x 3 of 7.335 x 3.005 um
+     - 57.985 x 19.385
+     - 708.5 fF
 
-The first is sized like the regulator's compensation capacitor, and the second is the smallest square 2 x 2 array that meets the mim_wiring row.
-Both pass DRC, LVS and extraction with ``parasitics = "rc"``.
-
-Smaller units are drawn clean but carry too much wiring for the row, because the straps and the trunk through the dummy column do not shrink with the unit.
-By hand from the capacitors that ``signoff extract`` wrote (parasitics c) against the units, a 2 x 2 array of 2 um units holds 5.5 % at tt and 6.8 % at ff, and a single 1 um unit holds 34 % at tt.
-Units of 3 um or more are advised.
+The first is sized like the regulator's compensation capacitor, and the second is a small square array.
+The other five are the corners of the range.
+letra_mim_least holds the most wiring of any size in the range and letra_mim_largest is the largest cell.
+letra_mim_wide and letra_mim_tall put the long and the short unit side against the most and the fewest units.
+letra_mim_odd has units on odd 5 nm steps and odd counts, so that the trunk sits off the middle.
+Every listed cell passes DRC, LVS and extraction with ``parasitics = "rc"``.
+The capacitances are those of the kit's units at tt, which the mim bench prints for its reference.
 
 Bench
 -----
@@ -99,7 +161,7 @@ Because the sheet runs under the dummies as well, it is far larger.
 The extraction gives 64.1 fF (1.9 % of the units) on letra_mim_4x4_10 and 5.9 fF (7.4 %) on letra_mim_2x2_3.
 BOT should therefore go to the stiffer of the two nodes it joins.
 
-.. list-table:: wiring_pct, ``signoff run`` with ``--only drc,lvs,pex,spec`` on a configuration that includes the primitives' limits and lists the two cells and the mim bench (parasitics rc)
+.. list-table:: wiring_pct, ``signoff run --only drc,lvs,pex,spec`` on a scratch configuration that includes the primitives' limits and lists every cell above with the mim bench generated from the cell list (parasitics rc)
    :header-rows: 1
 
    * - Cell
@@ -114,6 +176,26 @@ BOT should therefore go to the stiffer of the two nodes it joins.
      - 3.119 %
      - 2.636 %
      - 3.725 %
+   * - letra_mim_least
+     - 3.865 %
+     - 3.266 %
+     - 4.617 %
+   * - letra_mim_largest
+     - 0.146 %
+     - 0.074 %
+     - 0.219 %
+   * - letra_mim_wide
+     - 1.700 %
+     - 1.475 %
+     - 1.975 %
+   * - letra_mim_tall
+     - 2.733 %
+     - 2.372 %
+     - 3.176 %
+   * - letra_mim_odd
+     - 1.855 %
+     - 1.595 %
+     - 2.177 %
 
 With ``parasitics = "c"`` the figures are the same to six digits, because the series resistance is negligible at 1 MHz.
 The extracted wiring does not change with the corner, while the units do, so ff with its low capacitor corner reads highest.

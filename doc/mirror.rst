@@ -9,10 +9,10 @@ M3 and M4 carry the same current density at the same gate voltage, so they hold 
 We did not use the stacked cascode with M1 and M3 each diode-connected, because its input needs two gate-source drops and the primitives are judged at VDD = 1.8 V.
 For a 3/8 um nfet_g5v0d10v5 at 0.3 uA per square the device tables of ``letra.devices`` give VGS = 0.83 V at tt, 27 C and 0.89 V at ff, -40 C (VDS 1 V, no body effect), so two of them take 1.65 to 1.79 V before M3's body effect, and pfet_g5v0d10v5 of the same size takes 2.27 V at tt.
 That leaves no headroom for the source that feeds IN.
-The self-cascode input of the listed cells sits 0.80 to 1.14 V from S at tt, ss and ff (Bench below).
+The self-cascode input of the listed cells sits 0.53 to 1.25 V from S at tt, ss and ff (Bench below).
 Its price is output resistance, because M1 and M2 work at a small VDS, in triode or just past its edge, so the cascodes raise the output resistance less than in the stacked form.
-With cascodes of the reference's size, as in the NMOS cell, M1 and M2 are in triode (gds about twice gm) and each side acts as one device of twice the length.
-Cascodes of a larger W/L push M1 and M2 into saturation, and the PMOS cell's, at four times the reference's W/L, leave M1 a gds of 0.025 gm.
+With cascodes of the reference's size, as in the 3/8 um NMOS cell, M1 and M2 are in triode (gds about twice gm) and each side acts as one device of twice the length.
+Cascodes of a larger W/L push M1 and M2 into saturation, and those of the 2/1 um PMOS cell, at four times the reference's W/L, leave M1 a gds of 0.025 gm.
 Both ratios are from the operating points that the Monte Carlo script prints, at tt, 27 C.
 
 Layout
@@ -20,13 +20,21 @@ Layout
 
 Each row has three pieces, output half, reference, output half (M2a M1 M2b below, M4a M3 M4b above), so the reference sits on the centroid of the output in both rows.
 Every piece is a mos_array row of its own (``letra.cells.mos_array.place``) with a dummy finger at both ends, tap strips above and below, and S, G, B and D spines, so both ends of every row are dummies.
-The nets run on 0.5 um met2 tracks in three channels, reached by met1 stubs that continue the pieces' spines.
-S is below the bottom row, ``mid_ref``, ``mid_out`` and a second IN track are between the rows, and OUT and IN are above the top row.
+The nets run on 1 um met2 tracks in three channels, reached by met1 stubs that continue the pieces' spines.
+S is below the bottom row on a 4 um track, ``mid_ref``, ``mid_out`` and a second IN track are between the rows, and OUT and IN are above the top row.
 Each inner node has one track for either row, joined by a met1 jumper at the end of the channel (``mid_ref`` on the left, ``mid_out`` on the right), and a met1 riser outside the top row joins the two IN tracks.
+The stubs from the bottom row reach the lower three tracks of the middle channel and those from the top row the upper two, so no stub crosses between the two ``mid_out`` tracks.
+That gap is filled with met2, which makes ``mid_out`` one 2.3 um strip, so each output half reaches its cascode across its own width.
+``mid_ref`` is also joined beside the reference, where M1's drain stub continues up to the upper ``mid_ref`` track.
+When the cascode row is narrower and M4b's source stub is in the way, M3's source stub continues down to the lower track instead.
 One ring of the body type (``letra.cells.guard_ring.around``) closes round everything, and every piece's B spine is joined to it on met1 by ``letra.cells.ringed_array.join_body``.
 
+The wide tracks and the two joins are there for the ratio error.
+The mirror's whole current runs along S to its label in the middle, and each half of M2 carries ratio / 2 times the reference current over ratio / 2 times its length, so a drop there does not cancel between the reference and the output.
+In a scratch run of an earlier layout, with both inner nodes joined only at the channel ends and 0.5 um tracks, 10/8 um nfet_01v8 at ratio 8 with 8 fingers read 3.995 % at tt, 27 C, mostly from the output halves' current running to the right end of the channel and back.
+
 Because every piece carries its own dummies and spines, the cell is larger than an interleaved row would be.
-The 3/8 um NMOS cell below is 94 um wide for three fingers per row.
+The 3/8 um NMOS cell below is 95.9 um wide for three fingers per row.
 
 .. list-table::
    :header-rows: 1
@@ -67,41 +75,124 @@ Anything outside the table is refused with an error that names the kit rule or t
    * - nfet_01v8, pfet_01v8
      - 0.42 (difftap.2) to 10
      - 0.15 (poly.1a) to 8
-     - 1 to 8
-     - 1 to 8
+     - 1 to 4
+     - 1 to 4
    * - nfet_g5v0d10v5, pfet_g5v0d10v5
      - 0.42 (difftap.2) to 10
      - 0.5 (poly.1b) to 8
-     - 1 to 8
-     - 1 to 8
+     - 1 to 4
+     - 1 to 4
 
-Two cells are listed in ``letra/library/cascode_mirror.toml``.
+Ratio and fingers stop at 4 because of the mirror_error row.
+The bench feeds 0.3 uA per square of M1, so the widest and shortest fingers carry the most current, and the wiring drop along an output half grows with both its fingers and its current.
+In scratch runs of ``signoff run --only pex,spec`` on the present layout (parasitics rc), 10/0.15 um nfet_01v8 reads 0.690 % at ff, -40 C at ratio 4 with 4 fingers, 1.250 % at ratio 4 with 8 fingers and 1.136 % at ratio 8 with 2 fingers.
+
+The cells in ``letra/library/cascode_mirror.toml`` are two sized for the regulator and four corners of the range for each device.
+The corners are the least finger at ratio 2 with one reference finger (``_least``), 10/8 um at ratio 4 with four (``_largest``), 10 um at the least l with the same counts (``_short``), which carries the most current in the bench, and sizes on odd 5 nm steps under smaller cascodes (``_odd``).
+Among the ``_odd`` cells nfet_01v8 has the least ratio (1), pfet_01v8 and nfet_g5v0d10v5 an odd ratio (3), and pfet_g5v0d10v5 an odd number of fingers (3).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Device
      - Reference
      - Cascode
      - Ratio
      - Area (um2)
    * - letra_mirror_nfet_g5v0d10v5
-     - nfet_g5v0d10v5
      - 1 finger of 3/8 um
      - 3/8 um
      - 2
-     - 1807.6
+     - 2507.9
    * - letra_mirror_pfet_01v8
-     - pfet_01v8
      - 1 finger of 2/1 um
      - 2/0.25 um
      - 4
-     - 571.6
+     - 844.15
+   * - letra_mirror_nfet_01v8_least
+     - 1 finger of 0.42/0.15 um
+     - 0.42/0.15 um
+     - 2
+     - 527.75
+   * - letra_mirror_nfet_01v8_largest
+     - 4 fingers of 10/8 um
+     - 10/8 um
+     - 4
+     - 9364.2
+   * - letra_mirror_nfet_01v8_short
+     - 4 fingers of 10/0.15 um
+     - 10/0.15 um
+     - 4
+     - 1279.8
+   * - letra_mirror_nfet_01v8_odd
+     - 2 fingers of 1.235/0.185 um
+     - 0.875/0.155 um
+     - 1
+     - 559.94
+   * - letra_mirror_pfet_01v8_least
+     - 1 finger of 0.42/0.15 um
+     - 0.42/0.15 um
+     - 2
+     - 536.1
+   * - letra_mirror_pfet_01v8_largest
+     - 4 fingers of 10/8 um
+     - 10/8 um
+     - 4
+     - 9437.1
+   * - letra_mirror_pfet_01v8_short
+     - 4 fingers of 10/0.15 um
+     - 10/0.15 um
+     - 4
+     - 1293.6
+   * - letra_mirror_pfet_01v8_odd
+     - 2 fingers of 1.235/0.185 um
+     - 0.875/0.155 um
+     - 3
+     - 610.78
+   * - letra_mirror_nfet_g5v0d10v5_least
+     - 1 finger of 0.42/0.5 um
+     - 0.42/0.5 um
+     - 2
+     - 609.75
+   * - letra_mirror_nfet_g5v0d10v5_largest
+     - 4 fingers of 10/8 um
+     - 10/8 um
+     - 4
+     - 9501.1
+   * - letra_mirror_nfet_g5v0d10v5_short
+     - 4 fingers of 10/0.5 um
+     - 10/0.5 um
+     - 4
+     - 1673.8
+   * - letra_mirror_nfet_g5v0d10v5_odd
+     - 4 fingers of 1.235/0.535 um
+     - 0.875/0.505 um
+     - 3
+     - 875.54
+   * - letra_mirror_pfet_g5v0d10v5_least
+     - 1 finger of 0.42/0.5 um
+     - 0.42/0.5 um
+     - 2
+     - 639.47
+   * - letra_mirror_pfet_g5v0d10v5_largest
+     - 4 fingers of 10/8 um
+     - 10/8 um
+     - 4
+     - 9717
+   * - letra_mirror_pfet_g5v0d10v5_short
+     - 4 fingers of 10/0.5 um
+     - 10/0.5 um
+     - 4
+     - 1722
+   * - letra_mirror_pfet_g5v0d10v5_odd
+     - 3 fingers of 1.235/0.535 um
+     - 0.875/0.505 um
+     - 2
+     - 784.47
 
-Both pass DRC, LVS and extraction with parasitics "rc" in ``signoff run`` (``--only drc,lvs,pex``) and ``python -m letra.layout_check``.
-Five corners of the range for each of the four devices and ten random sizes passed the same DRC, LVS and layout check in scratch runs of ``signoff run --only drc,lvs``.
-The corners are the least w and l at ratio 2 with one finger, w 10 and l 8 at ratio 8 with eight fingers, sizes on odd 5 nm steps, the least l at ratio 8 with eight fingers under 10 um cascodes, and a 0.42/8 um reference under 10 um cascodes of the least l.
+Every listed cell passes DRC, LVS and extraction with parasitics "rc" in ``signoff run`` (``--only drc,lvs,pex,spec``) and ``python -m letra.layout_check --expect mirror``.
+Twenty-four more sizes passed the same scratch run, the layout check and the mirror_error row (0.398 % at most, at ff).
+They are 14 random sizes with random cascodes, the least w at l 8 under 10 um cascodes of the least l and the reverse for each device, both at ratio 4 with 4 fingers, and two small cells whose cascode is a little narrower or shorter than the reference, which take the second of the ``mid_ref`` joins.
 
 Bench
 -----
@@ -119,31 +210,126 @@ Currents are signed so that a mirror wired the wrong way round reads about 200 %
 The reference current is 0.3 uA per square of the reference, 112.5 nA for the NMOS cell and 600 nA for the PMOS cell, which puts M1 in moderate inversion (gm/Id of M1 7.8 to 12.8 /V for the NMOS cell and 11.8 to 17.6 /V for the PMOS cell over tt, ss and ff, from the operating points that the Monte Carlo script prints in its log).
 Row mirror_error of the primitives' specification holds the figure to 1 % at tt, ss and ff.
 
-The figures below are from ``signoff run`` with both cells and the mirror bench, parasitics "rc", ``--only drc,lvs,pex,spec``.
+The figures below are from ``signoff run --only drc,lvs,pex,spec`` on a scratch configuration that includes the primitives' limits and lists every cell above with the mirror bench generated from the cell list (parasitics "rc").
+V(IN) is given from S at tt, 27 C (from VDD for PMOS).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - letra_mirror_nfet_g5v0d10v5 (%)
+   * - Cell
+     - Reference current
+     - tt, 27 C (%)
+     - ss, 125 C (%)
+     - ff, -40 C (%)
      - V(IN) (V)
-     - letra_mirror_pfet_01v8 (%)
-     - V(IN) from VDD (V)
-   * - tt, 27 C
-     - 0.0039
+   * - letra_mirror_nfet_g5v0d10v5
+     - 112.5 nA
+     - 0.0002
+     - 0.0002
+     - 0.0003
      - 0.887
-     - 0.0112
+   * - letra_mirror_pfet_01v8
+     - 600 nA
+     - 0.0049
+     - 0.0099
+     - 0.0051
      - 1.043
-   * - ss, 125 C
-     - 0.0030
-     - 0.797
-     - 0.0153
-     - 0.898
-   * - ff, -40 C
-     - 0.0048
-     - 0.941
-     - 0.0124
-     - 1.135
+   * - letra_mirror_nfet_01v8_least
+     - 840 nA
+     - 0.0003
+     - 0.0003
+     - 0.0004
+     - 0.762
+   * - letra_mirror_nfet_01v8_largest
+     - 1.5 uA
+     - 0.0447
+     - 0.0370
+     - 0.0530
+     - 0.578
+   * - letra_mirror_nfet_01v8_short
+     - 80 uA
+     - 0.6291
+     - 0.6148
+     - 0.6902
+     - 0.710
+   * - letra_mirror_nfet_01v8_odd
+     - 4.005 uA
+     - 0.1609
+     - 0.1557
+     - 0.1242
+     - 0.741
+   * - letra_mirror_pfet_01v8_least
+     - 840 nA
+     - 0.0002
+     - 0.0002
+     - 0.0002
+     - 0.835
+   * - letra_mirror_pfet_01v8_largest
+     - 1.5 uA
+     - 0.0334
+     - 0.0293
+     - 0.0397
+     - 1.158
+   * - letra_mirror_pfet_01v8_short
+     - 80 uA
+     - 0.5716
+     - 0.5302
+     - 0.6200
+     - 0.878
+   * - letra_mirror_pfet_01v8_odd
+     - 4.005 uA
+     - 0.4472
+     - 0.3839
+     - 0.5269
+     - 0.882
+   * - letra_mirror_nfet_g5v0d10v5_least
+     - 252 nA
+     - 0.0001
+     - 0.0001
+     - 0.0001
+     - 0.825
+   * - letra_mirror_nfet_g5v0d10v5_largest
+     - 1.5 uA
+     - 0.0362
+     - 0.0293
+     - 0.0449
+     - 0.880
+   * - letra_mirror_nfet_g5v0d10v5_short
+     - 24 uA
+     - 0.2114
+     - 0.1725
+     - 0.2534
+     - 0.867
+   * - letra_mirror_nfet_g5v0d10v5_odd
+     - 2.77 uA
+     - 0.0364
+     - 0.0299
+     - 0.0431
+     - 0.879
+   * - letra_mirror_pfet_g5v0d10v5_least
+     - 252 nA
+     - 0.0001
+     - 0.0001
+     - 0.0001
+     - 0.992
+   * - letra_mirror_pfet_g5v0d10v5_largest
+     - 1.5 uA
+     - 0.0291
+     - 0.0245
+     - 0.0337
+     - 1.205
+   * - letra_mirror_pfet_g5v0d10v5_short
+     - 24 uA
+     - 0.2134
+     - 0.1810
+     - 0.2422
+     - 1.090
+   * - letra_mirror_pfet_g5v0d10v5_odd
+     - 2.078 uA
+     - 0.0008
+     - 0.0006
+     - 0.0009
+     - 1.035
 
 The error is all in the extracted wiring, because the two halves are biased alike.
 ``tests/test_mirror_bench.py`` runs the generated deck on stand-in netlists of kit devices in ``tests/cases/mirror/``.
@@ -168,7 +354,8 @@ The script therefore weights each device by its share from an operating point wi
 For a saturated M1 this is the formula above.
 The script fails when the sample sigma is outside 1/1.5 to 1.5 of the hand figure or when a sample is missing or not a number.
 
-Command ``.venv/bin/python benches/mirror_mc.py --config <configuration of the two cells> --corner C --temp T``, 30 samples, seed 1:
+The figures below are for the two cells sized for the regulator, on the netlists that the scratch run above extracted.
+Command ``.venv/bin/python benches/mirror_mc.py --cells <list of the two cells> --netlist CELL=PATH ... --corner C --temp T``, 30 samples, seed 1:
 
 .. list-table::
    :header-rows: 1
@@ -180,36 +367,41 @@ Command ``.venv/bin/python benches/mirror_mc.py --config <configuration of the t
      - Ratio
    * - tt, 27 C
      - letra_mirror_nfet_g5v0d10v5
-     - 2.24
+     - 1.95
      - 1.90
-     - 1.174
+     - 1.024
    * - tt, 27 C
      - letra_mirror_pfet_01v8
-     - 6.22
+     - 5.57
      - 6.60
-     - 0.943
+     - 0.844
    * - ss, 125 C
      - letra_mirror_nfet_g5v0d10v5
-     - 1.74
+     - 1.52
      - 1.47
-     - 1.179
+     - 1.028
    * - ss, 125 C
      - letra_mirror_pfet_01v8
-     - 5.04
+     - 4.52
      - 5.34
-     - 0.945
+     - 0.846
    * - ff, -40 C
      - letra_mirror_nfet_g5v0d10v5
-     - 2.81
+     - 2.45
      - 2.39
-     - 1.176
+     - 1.025
    * - ff, -40 C
      - letra_mirror_pfet_01v8
-     - 7.56
+     - 6.78
      - 8.05
-     - 0.939
+     - 0.842
 
 The three corners reuse one seed, so the ratios move together, and the sample sigma of 30 samples is itself uncertain by about 13 % (one sigma).
-With ``--samples 300`` at tt, 27 C the ratios are 0.989 (NMOS) and 1.007 (PMOS), against 0.907 and 0.990 with the formula of the bottom devices alone, so the weighting matters for the NMOS cell, whose M1 is in triode.
-A run of both cells takes about 4 s with the netlists given, 8 s with the extraction and 39 s with 300 samples.
-The pfet_01v8 cell mismatches by 6 % (one sigma) at tt, because its reference is only 2 um2 of gate, so a user that needs a better ratio takes more fingers or a longer l.
+The samples move when the layout or the list of cells in the run changes, while the hand figure does not (the two cells read 1.97 % and 6.79 % at tt in the run of all 18 cells below).
+With ``--samples 300`` at tt, 27 C the ratios are 0.995 (NMOS) and 0.986 (PMOS), against 0.912 and 0.969 with the formula of the bottom devices alone, so the weighting matters for the NMOS cell, whose M1 is in triode.
+A run of both cells took 4.9 s with the netlists given and 65 s with 300 samples.
+The pfet_01v8 cell mismatches by 6.5 % (one sigma, 300 samples) at tt, because its reference is only 2 um2 of gate, so a user that needs a better ratio takes more fingers or a longer l.
+
+The same command on all 18 listed cells at tt, 27 C (``--cells letra/library/cascode_mirror.toml``, 165 s) passes 15 of them.
+letra_mirror_nfet_01v8_least, letra_mirror_nfet_01v8_short and letra_mirror_nfet_01v8_odd read 4.16, 1.56 and 2.59 times the hand figure and fail.
+The kit's nfet_01v8 subcircuit multiplies its threshold shift by (0.008 · 8 / l + 0.992)(0.035 · 7 / w + 0.965)(0.001 · 56 / (w l) + 0.999), which is 4.15 at 0.42/0.15 um, and the hand figure leaves that factor out.

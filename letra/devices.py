@@ -64,6 +64,17 @@ class Mim:
     perimeter: float
 
 
+def mismatch_scale(device, w, l):
+    """Factor on the threshold mismatch of one finger of w by l um.
+
+    The kit scales the nfet_01v8 threshold shift, its mismatch included, by the finger size
+    (delvto of the nfet_01v8 model in models_fet.spice); the other devices take none.
+    """
+    if device.removeprefix("sky130_fd_pr__") != "nfet_01v8":
+        return 1.0
+    return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+
+
 def short(device):
     return device[len(PREFIX):] if device.startswith(PREFIX) else device
 

@@ -67,9 +67,9 @@ def test_listed_size(entry, tmp_path):
     assert write_and_check(built, tmp_path) == 0
 
 
-def test_library_holds_both_polarities_and_oxides():
+def test_library_holds_every_device_type():
     devices = {entry["device"] for entry in listed()}
-    assert devices == {"nfet_g5v0d10v5", "pfet_01v8"}
+    assert devices == set(cascode_mirror.DEVICES)
 
 
 def on_grid(low, high, generator):
@@ -82,7 +82,8 @@ def random_sizes(count, seed):
     while len(sizes) < count:
         device = generator.choice(cascode_mirror.DEVICES)
         facts = mos_array.DEVICES[device]
-        ratio, fingers = generator.randint(1, 8), generator.randint(1, 4)
+        ratio = generator.randint(1, cascode_mirror.RANGE["ratio"])
+        fingers = generator.randint(1, cascode_mirror.RANGE["fingers"])
         if ratio * fingers % 2:
             continue
         sizes.append((device, on_grid(facts.min_w, 10, generator), on_grid(facts.min_l, 4, generator),
@@ -99,10 +100,12 @@ def test_random_size_draws(size):
 
 
 def corners_of_the_range():
+    ratio, fingers = cascode_mirror.RANGE["ratio"], cascode_mirror.RANGE["fingers"]
     sizes = []
     for device in cascode_mirror.DEVICES:
         facts = mos_array.DEVICES[device]
-        sizes += [(device, facts.min_w, facts.min_l, 2, 1), (device, 10, 8, 8, 8)]
+        sizes += [(device, facts.min_w, facts.min_l, 2, 1), (device, 10, 8, ratio, fingers),
+                  (device, 10, facts.min_l, ratio, fingers)]
     return sizes
 
 
@@ -132,9 +135,10 @@ def test_box_grows_with_size(change):
     (dict(device="pfet_g5v0d10v5", w=2, l=1, cascode_l=0.4), r"cascode device: l 0\.4 um .* \(poly\.1b\)"),
     (dict(device="nfet_01v8", w=10.005, l=1), r"w 10\.005 um .* over 10 um \(the accepted range of mos_array\)"),
     (dict(device="nfet_01v8", w=2, l=8.005), r"l 8\.005 um .* over 8 um"),
-    (dict(device="nfet_01v8", w=2, l=1, ratio=9), r"ratio 9 is outside 1 to 8 \(the accepted range of cascode_mirror\)"),
-    (dict(device="nfet_01v8", w=2, l=1, ratio=0), r"ratio 0 is outside 1 to 8"),
-    (dict(device="nfet_01v8", w=2, l=1, fingers=10), r"fingers 10 is outside 1 to 8"),
+    (dict(device="nfet_01v8", w=2, l=1, ratio=5, fingers=2),
+     r"ratio 5 is outside 1 to 4 \(the accepted range of cascode_mirror\)"),
+    (dict(device="nfet_01v8", w=2, l=1, ratio=0), r"ratio 0 is outside 1 to 4"),
+    (dict(device="nfet_01v8", w=2, l=1, fingers=5), r"fingers 5 is outside 1 to 4"),
     (dict(device="nfet_01v8", w=2, l=1, ratio=3, fingers=1), r"ratio 3 times fingers 1 is odd"),
     (dict(device="nfet_05v0_nvt", w=1, l=0.9), r"unknown device type 'nfet_05v0_nvt'"),
     (dict(device="nfet_01v8", w="2", l=1), r"w '2' is not a length in um"),
@@ -175,3 +179,21 @@ def test_reference_sits_on_the_centroid_of_the_output(ratio, fingers):
         output = xs[1:1 + half] + xs[-1 - half:-1]
         reference = xs[half + 3:half + 3 + fingers]
         assert sum(output) / len(output) == pytest.approx(sum(reference) / len(reference), abs=1)
+
+
+@pytest.mark.parametrize("cascode_w", [None, 1.5], ids=["same", "narrower"])
+def test_mid_out_tracks_are_one_strip(cascode_w):
+    built = cascode_mirror.draw("letra_mirror_strip", "nfet_01v8", 2, 1, 4, fingers=2, cascode_w=cascode_w)
+    height = round((2 * cascode_mirror.TRACK + cascode_mirror.TRACK_SPACE) / rules.DBU)
+    width = built.drawing.bbox().width() / rules.DBU
+    strips = [polygon.bbox() for polygon in built.drawing.region("met2").merged().each()
+              if polygon.bbox().height() == height and polygon.bbox().width() > width / 2]
+    assert len(strips) == 1
+
+
+def test_s_track_is_the_wide_one():
+    built = cascode_mirror.draw("letra_mirror_s", "nfet_01v8", 2, 1, 2)
+    (metal, point), = port_spots(built.drawing)["S"]
+    probe = kdb.Region(kdb.Box(point, point).enlarged(1, 1))
+    (track,) = [polygon.bbox() for polygon in built.drawing.region(metal).merged().interacting(probe).each()]
+    assert track.height() == round(cascode_mirror.S_TRACK / rules.DBU)

@@ -124,11 +124,11 @@ def random_sizes(count, seed):
 
 
 CORNERS = [
-    (1, 1, 1, 1),
+    (3, 3, 1, 2),
     (30, 30, 12, 12),
-    (1, 30, 12, 1),
-    (30, 1, 1, 12),
-    (1.005, 2.345, 3, 5),
+    (3, 30, 12, 2),
+    (30, 3, 1, 12),
+    (3.005, 7.345, 3, 5),
 ]
 
 
@@ -138,11 +138,15 @@ def test_sizes_in_the_range_draw(tmp_path, w, l, columns, rows):
 
 
 @pytest.mark.parametrize("params, rule", [
-    (dict(w=0.995, l=5), "capm.1"),
-    (dict(w=5, l=0.995), "capm.1"),
-    (dict(w=30.005, l=5), "accepted range"),
-    (dict(w=5, l=30.005), "accepted range"),
-    (dict(w=5, l=5, columns=0), "accepted range"),
+    (dict(w=0.995, l=5, rows=2), "capm.1"),
+    (dict(w=5, l=0.995, rows=2), "capm.1"),
+    (dict(w=2.995, l=5, rows=2), r"unit w 2\.995 um is under 3 um \(the accepted range"),
+    (dict(w=5, l=2.995, rows=2), r"unit l 2\.995 um is under 3 um \(the accepted range"),
+    (dict(w=30.005, l=5, rows=2), "accepted range"),
+    (dict(w=5, l=30.005, rows=2), "accepted range"),
+    (dict(w=5, l=5, columns=0, rows=2), "accepted range"),
+    (dict(w=5, l=5, columns=12, rows=1), r"rows 1 is outside 2 to 12 \(the accepted range"),
+    (dict(w=5, l=5), r"rows 1 is outside 2 to 12"),
     (dict(w=5, l=5, rows=13), "accepted range"),
     (dict(w=5.001, l=5), "grid"),
     (dict(w="5", l=5), "not a length"),
@@ -158,7 +162,7 @@ def test_size_outside_the_range_is_refused_naming_the_rule(params, rule):
 
 
 def test_range_ends_pass():
-    mim_array.check_size(R["capm.1"], R["capm.1"], 1, 1)
+    mim_array.check_size(3, 3, 1, 2)
     mim_array.check_size(30, 30, 12, 12)
 
 

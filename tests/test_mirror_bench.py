@@ -155,12 +155,20 @@ SATURATED = {"m1": dict(id=1e-6, gm=15e-6, gds=0.0, gmbs=3e-6), "m3": dict(id=1e
 
 
 def test_hand_figure_of_saturated_bottom_devices_is_the_plain_formula():
-    cell = dict(w=3.0, l=8.0, fingers=1, ratio=2, cascode_w=3.0, cascode_l=2.0)
+    cell = dict(device="nfet_g5v0d10v5", w=3.0, l=8.0, fingers=1, ratio=2, cascode_w=3.0, cascode_l=2.0)
     avt = 8.2e-3
     # 15 /V x 8.2 mV um x sqrt(1/24 + 1/48) um^-1 = 3.07 %
     plain = 100 * 15 * avt * math.sqrt(1 / 24 + 1 / 48)
     assert mirror_mc.hand_sigma(cell, SATURATED, avt) == pytest.approx(plain, rel=1e-9)
     assert mirror_mc.plain_sigma(cell, SATURATED, avt) == pytest.approx(3.07, abs=0.01)
+
+
+def test_hand_figure_takes_the_nfet_01v8_size_factor():
+    # the kit's factor at 0.42 / 0.15 um is 1.4747 * 1.5333 * 1.8879 = 4.15
+    cell = dict(device="nfet_01v8", w=0.42, l=0.15, fingers=1, ratio=2, cascode_w=0.42, cascode_l=0.15)
+    plain = dict(cell, device="nfet_g5v0d10v5")
+    ratio = mirror_mc.hand_sigma(cell, SATURATED, 5e-3) / mirror_mc.hand_sigma(plain, SATURATED, 5e-3)
+    assert ratio == pytest.approx(4.15, abs=0.01)
 
 
 def test_bottom_device_in_triode_hands_sensitivity_to_the_cascode():

@@ -14,18 +14,25 @@ from letra.rules import check_kit, rule, snap
 
 PORTS = ("IN", "OUT", "S", "B")
 
-# Beyond the kit's minima every limit is ours, and every size inside them is drawn clean.
+# Beyond the kit's minima every limit is ours, and every size inside them is drawn clean. Ratio and
+# fingers stop at 4 to keep the extracted ratio error under 1 %. At 0.3 uA per square of M1 the drop
+# along an output half grows with its fingers and its current. In signoff run with pex and spec
+# (parasitics rc) 10/0.15 um nfet_01v8 at ff, -40 C reads 0.69 % at ratio 4 with 4 fingers, 1.25 %
+# at ratio 4 with 8 and 1.14 % at ratio 8 with 2.
 RANGE = {
     "w": mos_array.RANGE["w"],
     "l": mos_array.RANGE["l"],
-    "ratio": 8,
-    "fingers": 8,
+    "ratio": 4,
+    "fingers": 4,
 }
 RANGE_NAME = "the accepted range of cascode_mirror"
 DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
-# met2 track width, space between tracks and from a track to the pieces, and the piece gap in a row
-TRACK = 0.5
+# met2 track width, space between tracks and from a track to the pieces, and the piece gap in a row.
+# The S track is wider, because all of the mirror's current runs along it to the label in the middle,
+# past M1 and out to both halves of M2, and each mV of difference there moves the ratio.
+TRACK = 1.0
+S_TRACK = 4.0
 TRACK_SPACE = 0.3
 CLEARANCE = 0.4
 PIECE_GAP = 0.5
@@ -107,8 +114,29 @@ def _stub(drawing, spine, track, from_top):
     return stub
 
 
-def _track(drawing, y, left, right):
-    return drawing.rect("met2", left, y, right, y + TRACK)
+def _track(drawing, y, left, right, width=TRACK):
+    return drawing.rect("met2", left, y, right, y + width)
+
+
+def _reach(spine, y, from_top):
+    """The met1 that a stub from spine to the track at y will take."""
+    if from_top:
+        return kdb.DBox(spine.left, y, spine.right, spine.bottom)
+    return kdb.DBox(spine.left, spine.top, spine.right, y + TRACK)
+
+
+def _clear(box, plan, own):
+    """True when box keeps m1.2 from every stub of the plan outside the tracks in own."""
+    space = rule("m1.2") - 1e-6
+    for key, (y, below, above, _) in plan.items():
+        if key in own:
+            continue
+        others = [_reach(spine, y, False) for spine in below] + [_reach(spine, y, True) for spine in above]
+        for other in others:
+            if (other.left < box.right + space and box.left < other.right + space
+                    and other.bottom < box.top + space and box.bottom < other.top + space):
+                return False
+    return True
 
 
 def draw(name, device, w, l, ratio, fingers=1, cascode_w=None, cascode_l=None, kit="sky130A"):
@@ -125,7 +153,7 @@ def draw(name, device, w, l, ratio, fingers=1, cascode_w=None, cascode_l=None, k
     cascode_height = _measure(device, cascode_w, cascode_l, fingers).height()
     pitch = TRACK + TRACK_SPACE
     s_track = 0.0
-    bottom_row = snap(s_track + TRACK + CLEARANCE)
+    bottom_row = snap(s_track + S_TRACK + CLEARANCE)
     middle = snap(bottom_row + mirror_height + CLEARANCE)
     in_low, ref_low, out_low, out_high, ref_high = (snap(middle + k * pitch) for k in range(5))
     top_row = snap(ref_high + TRACK + CLEARANCE)
@@ -161,12 +189,24 @@ def draw(name, device, w, l, ratio, fingers=1, cascode_w=None, cascode_l=None, k
         "OUT": (out_track, [piece.spine("D") for piece in cascode_outputs], [], []),
         "IN": (in_track, [piece.spine("G") for piece in cascode] + [cascode_reference.spine("D")], [], [riser]),
     }
+
+    # Join mid_ref beside M1 and M3 as well, by taking M1's drain stub on up to ref_high or else
+    # M3's source stub down to ref_low, whichever keeps clear of the mid_out stubs. Through the end
+    # jumper alone the reference current runs out past M2a and back.
+    link = reference.spine("D")
+    if _clear(_reach(link, ref_high, False), plan, ("ref_low", "ref_high")):
+        plan["ref_high"][1].append(link)
+    else:
+        link = cascode_reference.spine("S")
+        if _clear(_reach(link, ref_low, True), plan, ("ref_low", "ref_high")):
+            plan["ref_low"][2].append(link)
+
     tracks = {}
     for key, (y, below, above, reach) in plan.items():
         spines = below + above
         left = min([box.left for box in spines] + reach)
         right = max([box.right for box in spines] + reach)
-        tracks[key] = _track(drawing, y, left, right)
+        tracks[key] = _track(drawing, y, left, right, S_TRACK if key == "S" else TRACK)
         for spine in below:
             _stub(drawing, spine, tracks[key], from_top=False)
         for spine in above:
@@ -178,6 +218,12 @@ def draw(name, device, w, l, ratio, fingers=1, cascode_w=None, cascode_l=None, k
             _via(drawing, kdb.DBox(jumper.left, tracks[key].bottom, jumper.right, tracks[key].top),
                  rule("via.5a"), rule("via.5a"))
     in_bus, out_bus, s_label = tracks["IN"], tracks["OUT"], tracks["S"]
+
+    # The two mid_out tracks are adjacent and no stub crosses between them, so the gap is filled
+    # and mid_out becomes one strip. Each output half then reaches its cascode across its own width,
+    # where through the end jumper alone M2a's current runs to the right end and back.
+    low, high = tracks["out_low"], tracks["out_high"]
+    drawing.rect("met2", min(low.left, high.left), low.bottom, max(low.right, high.right), high.top)
 
     # ring, then every piece's body taps joined to it on met1
     placed_ring = guard_ring.around(drawing, drawing.bbox(), tap, thick=facts.thick)

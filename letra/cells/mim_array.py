@@ -10,13 +10,16 @@ from letra.rules import GRID, check_kit, rule, snap
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 PORTS = ("TOP", "BOT")
 
-# Accepted range. Units start at capm.1; the upper limits are ours and bound the size of one cell
-# (the regulator's compensation capacitor is the largest user) and its extraction time.
+# Accepted range. The upper limits bound the size of one cell (the regulator's compensation
+# capacitor is the largest user) and its extraction time. The lower limits keep the wiring under 5 %
+# of the units at ff, -40 C in signoff run with pex and spec (parasitics rc). One column of two rows
+# reads 4.62 % with 3 um units and 5.11 % with 2.8 um units. A single row feeds only one unit per
+# column from the trunk and reads 6.88 % as 2 x 1 units of 3 um, so it is drawn as a column instead.
 RANGE = {
-    "w": (rule("capm.1"), 30.0),
-    "l": (rule("capm.1"), 30.0),
+    "w": (3.0, 30.0),
+    "l": (3.0, 30.0),
     "columns": (1, 12),
-    "rows": (1, 12),
+    "rows": (2, 12),
 }
 RANGE_NAME = "the accepted range of mim_array"
 
@@ -62,8 +65,10 @@ def check_size(w, l, columns, rows):
     l = _length("l", l)
     for name, value in (("w", w), ("l", l)):
         least, most = RANGE[name]
+        if value < rule("capm.1") - 1e-9:
+            raise DrawError(f"unit {name} {value:g} um is under {rule('capm.1'):g} um (capm.1)")
         if value < least - 1e-9:
-            raise DrawError(f"unit {name} {value:g} um is under {least:g} um (capm.1)")
+            raise DrawError(f"unit {name} {value:g} um is under {least:g} um ({RANGE_NAME})")
         if value > most + 1e-9:
             raise DrawError(f"unit {name} {value:g} um is over {most:g} um ({RANGE_NAME})")
     counts = []
