@@ -1,9 +1,10 @@
-"""Series ladders of res_high_po units in a serpentine of rows, with a dummy unit at both ends of every row and taps on met1."""
+"""Series ladders of res_high_po units in a serpentine of rows, with a dummy unit at both ends of every row, taps on met1 and a ptap ring."""
 
 import math
 
 import klayout.db as kdb
 
+from letra.cells import guard_ring
 from letra.layout import Built, Drawing, DrawError, cut_row, half_down
 from letra.rules import GRID, check_kit, rule, snap
 
@@ -18,13 +19,17 @@ HEAD_OVERLAP = 0.08
 HEAD = snap(rule("rpm.head") - HEAD_OVERLAP)
 
 # The shortest body is set by P+poly.1a on what Magic leaves of it between the two contacts.
-# The longest body, the count and the row length are ours: they bound one cell's size and
-# extraction time.
+# The longest body, the count, the row length and the side are ours: they bound one cell's size
+# and extraction time. Magic's resistance extraction of the body ring grows much faster than
+# the ring's length. A ring alone around a 5 um wide opening took 3.7 s at 500 um tall and
+# 17.3 s at 1000 um, and a ladder 2264 um tall had not finished after 12 minutes, so no side
+# of the cell may pass 500 um.
 RANGE = {
     "w": tuple(WIDTHS),
     "l": (snap(rule("P+poly.1a") + 2 * HEAD_OVERLAP), 20.0),
     "count": (1, 2000),
     "row": (1, 255),
+    "side": 500.0,
 }
 RANGE_NAME = "the accepted range of res_ladder"
 L_RULE = "P+poly.1a, Magic's xhrpoly width, on the body less 0.08 um at each end"
@@ -43,6 +48,15 @@ SLOT_SPACE = 0.52
 # Units and rows are kept poly.9 apart, which the kit's own device generator keeps between
 # parallel resistors too, although Magic alone allows poly.2.
 SPACE = rule("poly.9")
+
+# The ptap ring keeps poly.9 from every unit's poly, heads included, because Magic reads the
+# heads as resistor contact (xpc) and checks poly.9 from them to any diffusion. Neither the
+# kit's KLayout deck nor Magic's rules space a tap from rpm or npc, and rpm.6 is for nsdm only.
+RING_CLEARANCE = rule("poly.9")
+RING_WIDTH = guard_ring.default_width()
+
+# cell edge to the array's poly: the ring's psdm beyond the tap, the tap and the clearance
+OUTSIDE = snap(RING_CLEARANCE + RING_WIDTH + rule("nsdm.enclosure"))
 
 
 def _length(name, value):
@@ -101,11 +115,22 @@ def check_size(w, l, count, taps=(), row=None):
         if row < LEAST_ROW[w]:
             raise DrawError(f"row {row} is under {LEAST_ROW[w]}, the least row of w {w:g} um that keeps the "
                             f"tap ratios (ladder_ratio) clear of the turns between rows")
+
+    width, height = outline(w, l, count, row)
+    if max(width, height) > RANGE["side"] + 1e-9:
+        raise DrawError(f"the cell would be {width:g} x {height:g} um, and no side may pass {RANGE['side']:g} um "
+                        f"({RANGE_NAME}, which bounds the extraction of the body ring)")
     return w, l, count, taps, row
 
 
 def unit_height(l):
     return snap(l + 2 * HEAD)
+
+
+def outline(w, l, count, row):
+    """Width and height of the cell in um, ring included."""
+    ladder = _Ladder(w, l, count, row)
+    return ladder.width(), ladder.full_height()
 
 
 def default_row(w, l, count):
@@ -123,13 +148,13 @@ def default_row(w, l, count):
 
 
 class _Ladder:
-    """Where every unit goes, in um with the rpm's corner at (0, 0)."""
+    """Where every unit goes, in um with the corner of the ring's psdm at (0, 0)."""
 
     def __init__(self, w, l, count, row):
         self.w, self.l, self.count, self.row = w, l, count, row
         self.rows = -(-count // row)
         self.height = unit_height(l)
-        self.margin = rule("rpm.3")
+        self.margin = OUTSIDE
 
     def x(self, column):
         return snap(self.margin + column * (self.w + SPACE))
@@ -199,7 +224,7 @@ def _join(drawing, first, second):
 
 
 def draw(name, w=None, l=None, count=None, taps=(), row=None, kit="sky130A", **unknown):
-    """A ladder of count units from BOT to TOP, tap k labelled T<k> on the met1 of the node after unit k."""
+    """A ladder of count units from BOT to TOP, tap k labelled T<k> on the met1 of the node after unit k, bodies on B."""
     check_kit(kit)
     if not isinstance(name, str) or not name:
         raise DrawError(f"cell name {name!r} is not a name")
@@ -233,16 +258,23 @@ def draw(name, w=None, l=None, count=None, taps=(), row=None, kit="sky130A", **u
             bridges[node] = _join(drawing, top if upper else bottom, side)
             dummies.append(node)
 
-    # implants and marker over the whole array
+    # marker over the whole array
     poly = drawing.region("poly").bbox()
     dbu = drawing.layout.dbu
     left, bottom, right, top = poly.left * dbu, poly.bottom * dbu, poly.right * dbu, poly.top * dbu
-    for layer, grow in (("rpm", rule("rpm.3")), ("psdm", rule("rpm.4")), ("npc", rule("rpm.5"))):
+    for layer, grow in (("rpm", rule("rpm.3")), ("npc", rule("rpm.5"))):
         drawing.rect(layer, left - grow, bottom - grow, right + grow, top + grow)
+
+    # body tap ring, and psdm over its whole opening: psdm drawn only rpm.4 around the array
+    # would stand closer than psdm.1 to the ring's own psdm
+    ring = guard_ring.ring(drawing, "ptap", left, bottom, right, top, width=RING_WIDTH, clearance=RING_CLEARANCE)
+    drawing.rect("psdm", ring.inner.left, ring.inner.bottom, ring.inner.right, ring.inner.top)
+    body = ring.met1[0]
+    drawing.label("met1", "B", body.center().x, body.center().y)
 
     # BOT and TOP sit in the middle of their dummy's bridge, so the end units see half a join
     # of met1 at their outer heads as the inner units do at both heads.
-    ports = ["BOT", "TOP"] + [f"T{tap}" for tap in taps]
+    ports = ["BOT", "TOP"] + [f"T{tap}" for tap in taps] + ["B"]
     nodes[0], nodes[count] = bridges[0], bridges[count]
     for port, node in [("BOT", 0), ("TOP", count)] + [(f"T{tap}", tap) for tap in taps]:
         center = nodes[node].center()
@@ -258,11 +290,12 @@ def draw(name, w=None, l=None, count=None, taps=(), row=None, kit="sky130A", **u
     lines = [
         f"* {name}: {count} {model} units of l {l:g} um from BOT to TOP, {row} to a row in {ladder.rows} row(s),",
         "* tap k after unit k from BOT, and a dummy at each end of every row with both ends on the node beside it.",
+        "* Every body is on B, the ptap ring around the array.",
         "* Generated by letra.cells.res_ladder.",
         f".subckt {name} {' '.join(ports)}",
     ]
-    lines += [f"XR{unit} {net(unit)} {net(unit - 1)} sub {model} l={l:g}" for unit in range(1, count + 1)]
-    lines += [f"XD{index} {net(node)} {net(node)} sub {model} l={l:g}" for index, node in enumerate(dummies, 1)]
+    lines += [f"XR{unit} {net(unit)} {net(unit - 1)} B {model} l={l:g}" for unit in range(1, count + 1)]
+    lines += [f"XD{index} {net(node)} {net(node)} B {model} l={l:g}" for index, node in enumerate(dummies, 1)]
     lines += [".ends", ""]
     note = f"{count} units in {ladder.rows} row(s) of {row}, {snap(ladder.width()):g} x {snap(ladder.full_height()):g} um"
     return Built(drawing, "\n".join(lines), ports, notes=[note])
