@@ -496,3 +496,38 @@ These rows come from building and signing off those cells.
      - minor
      - ``letra.build`` names the list, the cell and the parameter, and an unknown generator too.
      - ``test_bad_cell_entry_names_its_list_and_cell``.
+   * - 65
+     - The ladder's BOT and TOP labels sat on the end units' heads, so the end units saw less wiring than the inner ones. One row of w 5.73 um units read 1651 ppm.
+     - blocks ladder_ratio for wide units
+     - BOT and TOP are labelled in the middle of the met1 link to each end unit's dummy, so every unit sees the same wiring. The same row reads under 0.001 ppm.
+     - The ladder bench on ``letra_ladder_wide``.
+   * - 66
+     - A turn between two rows of the ladder is not the same resistance as a join inside a row, so short rows of wide units put taps out by 545 ppm (w 2.85 um, rows of 1) to 1342 ppm (w 5.73 um, rows of 3).
+     - blocks ladder_ratio for wide units
+     - The generator refuses rows shorter than 9 units at w 5.73 um and 3 units at w 2.85 um, with an error that names ladder_ratio. The worst figure left in the range was 454 ppm at ff in the ladder helper's sweep.
+     - ``tests/test_res_ladder.py``; ``letra_ladder_wide`` at 314 ppm at ff.
+   * - 67
+     - The ladder's resistor bodies were an inner net, which Magic extracted as untied substrate, so the cell could not tie its bodies in a block.
+     - blocks the ladder's use in the regulator
+     - A closed ptap ring around the ladder carries port B, and every unit's body is on B. signoff's LVS does not compare resistor bodies, so this rests on the extracted netlists, where every one of the 1167 resistors of the listed cells has its body on B.
+     - ``tests/test_res_ladder.py``; LVS of the listed ladders with B as a port.
+   * - 68
+     - Magic's resistance extraction slows sharply with the length of a contacted ring. A ladder 2264 um tall had not finished in 12 minutes.
+     - blocks CI for large ladders
+     - The ladder's outline is limited to 500 um on any side. The regulator's ladder is 62 um square.
+     - ``tests/test_res_ladder.py``.
+   * - 69
+     - The regulator's schematic names the generic sky130_fd_pr__res_high_po with W and L, where Magic extracts the drawn units as sky130_fd_pr__res_high_po_0p35.
+     - blocks the regulator's LVS
+     - Not changed yet, because the figures of the schematic's sign-off would move. The schematic is to name the width's own device when the regulator's layout is drawn.
+     - ``letra:ldo:resistor_devices``.
+   * - 70
+     - The Monte Carlo hand figure of the mirrors left out the factor by which the kit scales the nfet_01v8 threshold mismatch with the finger size (4.15 at 0.42 by 0.15 um), so three thin-oxide NMOS corner mirrors read 1.6 to 4.2 times the hand figure.
+     - minor (characterisation only)
+     - Both Monte Carlo scripts take the factor from ``letra.devices.mismatch_scale``. Every mirror is then within 0.81 to 1.28 of its hand figure.
+     - ``test_hand_figure_takes_the_nfet_01v8_size_factor``; ``make characterise``.
+   * - 71
+     - The output halves of the mirror returned their current along the whole channel and back, which put 10/8 um at ratio 8 and 8 fingers 4.0 % off its ratio at tt.
+     - blocks mirror_error at the top of the first range
+     - The mid tracks are filled into one strip, S is 4 um wide, and ratio and fingers stop at 4. The worst listed corner reads 0.69 % at ff. The cells are larger (the NMOS cell from 1808 to 2508 um2).
+     - The mirror bench on the 18 listed mirrors.
