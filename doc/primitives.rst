@@ -3,7 +3,7 @@ Primitive cells
 
 The primitives are drawn by our own generators in ``letra/cells/`` with klayout.db, and every build writes the GDS and the cell's SPICE schematic from the same sizes.
 The cells that are signed off are listed by name in ``letra/library/*.toml`` and in ``signoff/primitives.toml``.
-``make build`` writes them to ``build/gds/`` and ``build/spice/``, and ``signoff run signoff/primitives.toml`` takes every one through Magic DRC, LVS against its own schematic, extraction and the ``mos`` bench.
+``make build`` writes them to ``build/gds/`` and ``build/spice/``, and ``signoff run signoff/primitives.toml`` takes every one through Magic DRC, LVS against its own schematic, extraction and the bench of its family (``mos``, ``pair``, ``mirror``, ``mim`` or ``ladder``).
 
 MOS finger arrays
 -----------------
@@ -193,6 +193,14 @@ For each of them ``review/wiring_attempts.py`` draws four attempts (the chooser 
 The attempts were run at commit f3a56d0. Each gives its straps whole, so the later change to contacts given by hand does not touch them.
 
 .. include:: wiring_attempts.rst
+
+Pairs, mirrors, capacitors, ladders and the pnp
+-----------------------------------------------
+
+The other five generators have notes of their own, with their layouts, ports, ranges and figures: ``doc/pair.rst`` (common-centroid pairs), ``doc/mirror.rst`` (self-cascode mirrors), ``doc/mim.rst`` (MiM capacitor arrays), ``doc/res_ladder.rst`` (poly resistor ladders) and ``doc/pnp.rst``.
+Each lists its range corners in ``signoff/primitives.toml`` beside the sizes that the regulator uses, such as the error amplifier's input pair and its 750-unit feedback ladder.
+The pairs and mirrors sit in a closed guard ring of their body type like the ringed arrays, and ``make check-layout`` names each as a pair or a mirror.
+``make characterise`` prints a fixed-seed Monte Carlo of 30 samples at tt of every listed pair's offset and every listed mirror's ratio, each against the kit's mismatch coefficient by hand, and fails where the two differ by more than a factor of 1.5.
 
 Random sizes
 ------------
