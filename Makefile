@@ -10,7 +10,7 @@ SOURCES := $(shell find letra -name '*.py') $(wildcard letra/library/*.toml) ben
 LDO_PORTS := VIN GND VOUT VSENSE VREF EN SEL TRIM0 TRIM1 TRIM2 TRIM3
 LDO_NETLISTS := build/ldo/letra_ldo.spice build/ldo/sizes.spice build/ldo/letra_ldo_sized.spice
 
-.PHONY: all venv build netlist schematics benches check-layout check-original signoff characterise wiring-loss test clean FORCE
+.PHONY: all venv build netlist schematics benches check-layout check-original signoff characterise characterise-all wiring-loss test clean FORCE
 
 all: signoff
 
@@ -91,11 +91,17 @@ signoff: $(BUILT)
 		signoff run $$config || exit 1; \
 	done
 
-# fixed-seed Monte Carlo of the extracted pairs' offset and mirrors' ratio, each against the
-# kit's mismatch coefficients by hand; either script fails outside a factor of 1.5
+# fixed-seed Monte Carlo of the extracted pairs' offset and mirrors' ratio at the blocks' sizes,
+# each against the kit's mismatch coefficients by hand; either script fails outside a factor of 1.5
 characterise: $(BUILT)
 	$(PY) benches/pair_mc.py --extract signoff/primitives.toml
 	$(PY) benches/mirror_mc.py --config signoff/primitives.toml
+
+# the same for the corners of the generators' ranges too, which takes about 25 minutes, so CI
+# runs only the sizes of the blocks
+characterise-all: $(BUILT)
+	$(PY) benches/pair_mc.py --extract signoff/primitives.toml --cells letra/library/diff_pair.toml letra/library/diff_pair_corners.toml
+	$(PY) benches/mirror_mc.py --config signoff/primitives.toml --cells letra/library/cascode_mirror.toml letra/library/cascode_mirror_corners.toml
 
 # doc/wiring_loss.rst and doc/wiring_loss.png from the logs of the last full primitives sign-off
 wiring-loss: venv

@@ -170,7 +170,7 @@ def deck(cells, sources):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", nargs="+", default=["letra/library/cascode_mirror.toml"],
+    parser.add_argument("--cells", nargs="+", default=["letra/library/cascode_mirror.toml", "letra/library/cascode_mirror_corners.toml"],
                         help="cell lists, relative to the project's root")
     parser.add_argument("--out", default="benches/mirror.sp")
     args = parser.parse_args(argv)

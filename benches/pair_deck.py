@@ -31,11 +31,14 @@ DENSITY = {
 
 # Common-mode input in V. NMOS drains sit HEADROOM below {vdd}, PMOS drains HEADROOM above ground,
 # and the PMOS body is tied to the tail as in the error amplifier.
+# The common mode is set so that the tail node stays 0.25 V or more from its rail at 1.8 V for every
+# w and l of the range at tt, ss and ff, which leaves room for a real tail device. Long PMOS need the
+# most: at 0.6 V a pfet_01v8 of l 4 um put its tail at 1.797 V at ff, -40 C.
 COMMON_MODE = {
-    "nfet_01v8": 1.0,
-    "pfet_01v8": 0.6,
-    "nfet_g5v0d10v5": 1.2,
-    "pfet_g5v0d10v5": 0.6,
+    "nfet_01v8": 1.1,
+    "pfet_01v8": 0.3,
+    "nfet_g5v0d10v5": 1.3,
+    "pfet_g5v0d10v5": 0.4,
     "nfet_05v0_nvt": 0.8,
 }
 HEADROOM = 0.3
@@ -194,7 +197,7 @@ def deck(cells, sources):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", nargs="+", default=["letra/library/diff_pair.toml"],
+    parser.add_argument("--cells", nargs="+", default=["letra/library/diff_pair.toml", "letra/library/diff_pair_corners.toml"],
                         help="cell lists, relative to the project's root")
     parser.add_argument("--out", default="benches/pair.sp")
     args = parser.parse_args(argv)

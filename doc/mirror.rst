@@ -87,7 +87,7 @@ Ratio and fingers stop at 4 because of the mirror_error row.
 The bench feeds 0.3 uA per square of M1, so the widest and shortest fingers carry the most current, and the wiring drop along an output half grows with both its fingers and its current.
 In scratch runs of ``signoff run --only pex,spec`` on the present layout (parasitics rc), 10/0.15 um nfet_01v8 reads 0.690 % at ff, -40 C at ratio 4 with 4 fingers, 1.250 % at ratio 4 with 8 fingers and 1.136 % at ratio 8 with 2 fingers.
 
-The cells in ``letra/library/cascode_mirror.toml`` are two sized for the regulator and four corners of the range for each device.
+The two cells in ``letra/library/cascode_mirror.toml`` are sized for the regulator, and ``letra/library/cascode_mirror_corners.toml`` holds four corners of the range for each device.
 The corners are the least finger at ratio 2 with one reference finger (``_least``), 10/8 um at ratio 4 with four (``_largest``), 10 um at the least l with the same counts (``_short``), which carries the most current in the bench, and sizes on odd 5 nm steps under smaller cascodes (``_odd``).
 Among the ``_odd`` cells nfet_01v8 has the least ratio (1), pfet_01v8 and nfet_g5v0d10v5 an odd ratio (3), and pfet_g5v0d10v5 an odd number of fingers (3).
 
@@ -402,6 +402,6 @@ With ``--samples 300`` at tt, 27 C the ratios are 0.995 (NMOS) and 0.986 (PMOS),
 A run of both cells took 4.9 s with the netlists given and 65 s with 300 samples.
 The pfet_01v8 cell mismatches by 6.5 % (one sigma, 300 samples) at tt, because its reference is only 2 um2 of gate, so a user that needs a better ratio takes more fingers or a longer l.
 
-The same command on all 18 listed cells at tt, 27 C (``--cells letra/library/cascode_mirror.toml``, 165 s) passes 15 of them.
-letra_mirror_nfet_01v8_least, letra_mirror_nfet_01v8_short and letra_mirror_nfet_01v8_odd read 4.16, 1.56 and 2.59 times the hand figure and fail.
-The kit's nfet_01v8 subcircuit multiplies its threshold shift by (0.008 · 8 / l + 0.992)(0.035 · 7 / w + 0.965)(0.001 · 56 / (w l) + 0.999), which is 4.15 at 0.42/0.15 um, and the hand figure leaves that factor out.
+The kit's nfet_01v8 subcircuit multiplies its threshold shift by (0.008 · 8 / l + 0.992)(0.035 · 7 / w + 0.965)(0.001 · 56 / (w l) + 0.999), which is 4.15 at 0.42/0.15 um, and the hand figure takes that factor for the bottom and the cascode devices (``letra.devices.mismatch_scale``).
+Without it, letra_mirror_nfet_01v8_least, letra_mirror_nfet_01v8_short and letra_mirror_nfet_01v8_odd read 4.16, 1.56 and 2.59 times the hand figure.
+``make characterise-all`` runs the script on all 18 cells (``benches/mirror_mc.py --config signoff/primitives.toml`` with both lists, 204 s at tt, 27 C), and every cell then lies within 0.81 to 1.28 of its hand figure (letra_mirror_pfet_01v8_largest at 1.284, letra_mirror_pfet_g5v0d10v5_short at 0.809). ``make characterise`` in CI runs the two cells of the regulator.

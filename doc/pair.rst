@@ -65,6 +65,11 @@ Each array then holds fingers / (2 x rows) fingers in each of its rows, and the 
 A size outside this range fails with an error that names the rule or the range.
 A draw of 35 sizes, the corners of the range for each device and 15 at random, passed Magic and KLayout DRC, LVS and ``python -m letra.layout_check`` with no error.
 
+The cell list holds the two pairs that the designs use and three corners of the range for each device, so that sign-off draws the range on every run.
+``_least`` is the kit's least finger with 2 fingers in one row, ``_largest`` the widest and longest finger with 32 fingers in 4 rows, and ``_most`` puts its 32 fingers in 1 row (16 in each array) at the highest W/L, on odd grid values (w 9.995 um, l 5 nm over the least).
+nfet_05v0_nvt is modelled at 11 sizes only, so its ``_largest`` takes the longest finger (1 / 25) with 8 fingers in 4 rows and its ``_most`` is 10 / 0.9.
+At 32 fingers the extracted 25 um gates of that cell took 29 s of ngspice at tt when run alone, against 11 s at 8, which is why the count is kept to 8.
+
 .. list-table::
    :header-rows: 1
 
@@ -83,13 +88,38 @@ A draw of 35 sizes, the corners of the range for each device and 15 at random, p
      - 2 / 0.5
      - 4
      - small thin-oxide pair
+   * - letra_pair_nfet_01v8_least, _largest, _most
+     - nfet_01v8
+     - 0.42 / 0.15, 10 / 8, 9.995 / 0.155
+     - 2, 32 in 4 rows, 32
+     - corners of the range
+   * - letra_pair_pfet_01v8_least, _largest, _most
+     - pfet_01v8
+     - 0.42 / 0.15, 10 / 8, 9.995 / 0.155
+     - 2, 32 in 4 rows, 32
+     - corners of the range
+   * - letra_pair_nfet_g5v0d10v5_least, _largest, _most
+     - nfet_g5v0d10v5
+     - 0.42 / 0.5, 10 / 8, 9.995 / 0.505
+     - 2, 32 in 4 rows, 32
+     - corners of the range
+   * - letra_pair_pfet_g5v0d10v5_least, _largest, _most
+     - pfet_g5v0d10v5
+     - 0.42 / 0.5, 10 / 8, 9.995 / 0.505
+     - 2, 32 in 4 rows, 32
+     - corners of the range
+   * - letra_pair_nfet_05v0_nvt_least, _largest, _most
+     - nfet_05v0_nvt
+     - 0.42 / 0.9, 1 / 25, 10 / 0.9
+     - 2, 8 in 4 rows, 32
+     - corners of the range
 
-Both pass DRC, LVS and extraction with resistance (``signoff run ... --only drc,lvs,pex`` with ``parasitics = "rc"``) and ``python -m letra.layout_check --expect pair``.
+Every listed cell passes DRC, LVS and extraction with resistance (``signoff run ... --only drc,lvs,pex,spec`` with ``parasitics = "rc"``) and ``python -m letra.layout_check --expect pair``.
 
 Offset bench
 ------------
 
-``benches/pair.sp`` is generated from ``letra/library/diff_pair.toml`` by ``.venv/bin/python benches/pair_deck.py`` (``--cells`` and ``--out`` as for the mos bench) and committed.
+``benches/pair.sp`` is generated from ``letra/library/diff_pair.toml`` (the regulator's sizes) and ``letra/library/diff_pair_corners.toml`` (the range corners) by ``.venv/bin/python benches/pair_deck.py`` (``--cells`` and ``--out`` as for the mos bench) and committed.
 Every pair runs on an ideal tail current, with both drains held at one voltage by ideal sources and GB at a fixed common mode.
 The tail puts both devices at a drain current per square where gm/ID is about 0.6 of its weak-inversion value, which is moderate inversion.
 
@@ -103,12 +133,12 @@ The tail puts both devices at a drain current per square where gm/ID is about 0.
      - Body
    * - nfet_01v8
      - 1100
-     - 1.0
+     - 1.1
      - VDD - 0.3
      - ground
    * - nfet_g5v0d10v5
      - 500
-     - 1.2
+     - 1.3
      - VDD - 0.3
      - ground
    * - nfet_05v0_nvt
@@ -118,41 +148,131 @@ The tail puts both devices at a drain current per square where gm/ID is about 0.
      - ground
    * - pfet_01v8
      - 300
-     - 0.6
+     - 0.3
      - 0.3
      - tail
    * - pfet_g5v0d10v5
      - 100
-     - 0.6
+     - 0.4
      - 0.3
      - tail
 
-The pfet_g5v0d10v5 pair thus runs at 2 uA per side, as in the error amplifier, and its tail node stays at 1.71 V or less at VDD 1.8 V over the three corners.
+The pfet_g5v0d10v5 pair thus runs at 2 uA per side, as in the error amplifier.
+The common modes keep the tail node at least 0.25 V away from its rail at VDD 1.8 V for every size of the range at tt, ss and ff, which leaves room for a real tail device.
+Long PMOS devices set them, because they need the largest gate-source voltage.
+With the PMOS inputs at 0.6 V, a pfet_01v8 of w 10 um and l 4 um put its tail node at 1.797 V at ff, -40 C, and a pfet_g5v0d10v5 of 10 / 8 at 1.731 V.
+In the error amplifier the inputs sit at VREF, 0.6 V, and the tail hangs from VIN, 2.1 V or more, so it has more room than the bench.
+An ngspice sweep of one kit device of each type over w from 0.42 to 10 um and l from the least to 8 um (the 11 modelled sizes for nfet_05v0_nvt) found the tail node no nearer than 0.268 V to its rail at the three corners (nfet_g5v0d10v5, 1 / 8, ff).
+``tests/test_pair_bench.py`` runs the sizes that came nearest at each corner and checks the 0.25 V.
+
 The control block takes the difference of the drain currents at zero input and at 1 mV, sets GA - GB to where the line through them crosses zero, and corrects it once more with the same slope.
 It prints the magnitude of that input difference as ``offset_uv``, one value per cell.
 Row pair_offset of ``signoff/primitives.limits.toml`` holds it to 100 uV at tt 27 C, ss 125 C and ff -40 C.
 
 ``tests/test_pair_bench.py`` runs the deck on stand-ins in ``tests/cases/pair/``, built from kit devices with one known resistor.
-An extra 50 ohm in the source of an nfet_01v8 device reads 1059.6 uV against I R (1 + gmbs/gm) = 1054 uV by hand, 200 ohm in a pfet_g5v0d10v5 source 536.8 uV against 534.8 uV, 2 kohm in a drain 226.7 uV against gds I R / gm = 227.7 uV, and the symmetric stand-in reads 0.
-On the extracted pfet_g5v0d10v5 pair, 100 ohm more in the source path of one finger moves the figure by 1.0 uV, so the bench resolves well below the limit.
+An extra 50 ohm in the source of an nfet_01v8 device reads 1053.1 uV against I R (1 + gmbs/gm) = 1047 uV by hand, 200 ohm in a pfet_g5v0d10v5 source 537.0 uV against 534.9 uV, 2 kohm in a drain 232.0 uV against gds I R / gm = 233.1 uV, and the symmetric stand-in reads 0 (tt, 27 C).
+On the extracted letra_pair_pfet_g5v0d10v5, 100 ohm more in the source of one of the 8 fingers of A reads 4.2 uV at tt, 27 C, against 1.2e-05 uV without it, so the bench resolves well below the limit.
 
-Offsets of the extracted cells, from ``signoff run`` with ``--only drc,lvs,pex,spec`` on a configuration that includes ``signoff/primitives.limits.toml`` and lists both cells and the pair bench (4 s for the whole run):
+Offsets of the extracted cells, from ``signoff run CONFIG --only drc,lvs,pex,spec`` on a configuration that includes ``signoff/primitives.limits.toml`` and lists every cell of both lists and the pair bench:
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Tail (uA)
      - tt, 27 C (uV)
      - ss, 125 C (uV)
      - ff, -40 C (uV)
    * - letra_pair_pfet_g5v0d10v5
-     - 1.0e-5
-     - 1.2e-5
-     - 1.1e-5
+     - 4
+     - 1.2e-05
+     - 1.2e-05
+     - 1.2e-05
    * - letra_pair_nfet_01v8
-     - 1.5e-4
-     - 2.1e-4
-     - 2.6e-4
+     - 35.2
+     - 2.2e-04
+     - 1.2e-04
+     - 2.1e-04
+   * - letra_pair_nfet_01v8_least
+     - 12.32
+     - 8.1e-05
+     - 9.9e-05
+     - 0
+   * - letra_pair_nfet_01v8_largest
+     - 88
+     - 4.3e-06
+     - 4.8e-06
+     - 2.5e-06
+   * - letra_pair_nfet_01v8_most
+     - 4540
+     - 0.041
+     - 0.017
+     - 0.055
+   * - letra_pair_pfet_01v8_least
+     - 3.36
+     - 2.6e-04
+     - 4.0e-10
+     - 7.2e-05
+   * - letra_pair_pfet_01v8_largest
+     - 24
+     - 7.4e-06
+     - 5.2e-06
+     - 6.5e-06
+   * - letra_pair_pfet_01v8_most
+     - 1238
+     - 0.019
+     - 0.0075
+     - 0.048
+   * - letra_pair_nfet_g5v0d10v5_least
+     - 1.68
+     - 0
+     - 7.2e-04
+     - 4.7e-10
+   * - letra_pair_nfet_g5v0d10v5_largest
+     - 40
+     - 3.0e-05
+     - 3.9e-05
+     - 2.7e-05
+   * - letra_pair_nfet_g5v0d10v5_most
+     - 633.3
+     - 5.0e-04
+     - 4.4e-04
+     - 5.5e-04
+   * - letra_pair_pfet_g5v0d10v5_least
+     - 0.336
+     - 0.0013
+     - 0
+     - 0.0021
+   * - letra_pair_pfet_g5v0d10v5_largest
+     - 8
+     - 3.5e-06
+     - 1.0e-05
+     - 1.7e-06
+   * - letra_pair_pfet_g5v0d10v5_most
+     - 126.7
+     - 2.1e-05
+     - 2.1e-05
+     - 1.9e-05
+   * - letra_pair_nfet_05v0_nvt_least
+     - 1.867
+     - 7.6e-04
+     - 0
+     - 5.9e-04
+   * - letra_pair_nfet_05v0_nvt_largest
+     - 0.64
+     - 0.0013
+     - 0.0017
+     - 0.0021
+   * - letra_pair_nfet_05v0_nvt_most
+     - 711.1
+     - 2.6e-04
+     - 9.1e-05
+     - 4.9e-04
+
+The largest figure is 0.055 uV (letra_pair_nfet_01v8_most at ff, 4.5 mA in the tail).
+In that run the tail node ranged from 0.269 V (letra_pair_nfet_01v8_least, ss) to 1.531 V (letra_pair_pfet_g5v0d10v5_largest, ff).
+The spec check took 103 s for the three corners, and ngspice alone takes 53 s and 826 MB for one corner of the deck on one thread.
+The ``_largest`` cells carry most of the extracted resistors (about 38,000 in each of the four of l 8 um and 61,000 in letra_pair_nfet_05v0_nvt_largest, against 760 to 5,200 in the others). Run alone at tt, each of the four took 5 to 6 s and the nfet_05v0_nvt cell 11 s.
 
 The figures are at the numerical floor of the simulation, because the extracted source wiring is symmetric.
 signoff takes a figure this far under the limit for one printed in the wrong unit, so the bench is listed with ``as_printed = ["offset_uv"]``.
@@ -167,22 +287,84 @@ For every cell it prints the sample sigma of the offset, the Pelgrom figure sqrt
 A_VT is the threshold mismatch coefficient of the kit's ``models_global.spice`` (12 mV um for pfet_g5v0d10v5, 3.356 mV um for nfet_01v8), times the kit's size factor for nfet_01v8, which scales its mismatch with the finger's w and l (1.285 at 2 / 0.5).
 The kit models no current-factor mismatch for these devices, so the threshold term is the whole offset.
 
-Results of ``.venv/bin/python benches/pair_mc.py`` (30 samples, seed 1, 4.8 s) and of the same with ``--samples 100 --seed 3`` (15 s):
+Results of ``.venv/bin/python benches/pair_mc.py`` on every listed cell (30 samples, seed 1, with ``--netlists`` from the extraction of the offset run above):
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Hand sigma (uV)
-     - 30 samples: sigma (uV), ratio
-     - 100 samples: sigma (uV), ratio
+     - Sigma (uV)
+     - Ratio
    * - letra_pair_pfet_g5v0d10v5
      - 1897
-     - 1645, 0.867
-     - 1822, 0.960
+     - 1543
+     - 0.813
    * - letra_pair_nfet_01v8
      - 3049
-     - 3016, 0.989
-     - 3531, 1.158
+     - 2771
+     - 0.909
+   * - letra_pair_nfet_01v8_least
+     - 55446
+     - 56494
+     - 1.019
+   * - letra_pair_nfet_01v8_largest
+     - 93
+     - 87
+     - 0.936
+   * - letra_pair_nfet_01v8_most
+     - 970
+     - 1144
+     - 1.179
+   * - letra_pair_pfet_01v8_least
+     - 23331
+     - 20315
+     - 0.871
+   * - letra_pair_pfet_01v8_largest
+     - 164
+     - 151
+     - 0.923
+   * - letra_pair_pfet_01v8_most
+     - 1176
+     - 1295
+     - 1.101
+   * - letra_pair_nfet_g5v0d10v5_least
+     - 17894
+     - 19276
+     - 1.077
+   * - letra_pair_nfet_g5v0d10v5_largest
+     - 229
+     - 186
+     - 0.810
+   * - letra_pair_nfet_g5v0d10v5_most
+     - 912
+     - 874
+     - 0.958
+   * - letra_pair_pfet_g5v0d10v5_least
+     - 26186
+     - 32120
+     - 1.227
+   * - letra_pair_pfet_g5v0d10v5_largest
+     - 335
+     - 320
+     - 0.954
+   * - letra_pair_pfet_g5v0d10v5_most
+     - 1335
+     - 1564
+     - 1.171
+   * - letra_pair_nfet_05v0_nvt_least
+     - 9759
+     - 9046
+     - 0.927
+   * - letra_pair_nfet_05v0_nvt_largest
+     - 600
+     - 714
+     - 1.191
+   * - letra_pair_nfet_05v0_nvt_most
+     - 500
+     - 411
+     - 0.822
 
+That run took 1216 s, most of it in the five ``_largest`` cells, which alone took 994 s in a run of their own, so ``make characterise`` in CI runs only the two pairs of ``letra/library/diff_pair.toml`` and ``make characterise-all`` runs both lists.
+On the two design pairs, ``--samples 100 --seed 3`` gives 1822 uV (ratio 0.960) for letra_pair_pfet_g5v0d10v5 and 3535 uV (1.159) for letra_pair_nfet_01v8 in 14 s.
 With 30 samples the sigma itself has a spread of about 13 %, which the bound of 1.5 allows for.

@@ -11,12 +11,12 @@ from letra.layout import DrawError
 from letra.rules import GRID
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ROOT / "letra" / "library" / "cascode_mirror.toml"
+LIBRARY = [ROOT / "letra" / "library" / name for name in ("cascode_mirror.toml", "cascode_mirror_corners.toml")]
 PORTS = ["IN", "OUT", "S", "B"]
 
 
 def listed():
-    return tomllib.loads(LIBRARY.read_text())["cell"]
+    return [cell for path in LIBRARY for cell in tomllib.loads(path.read_text())["cell"]]
 
 
 def port_spots(drawing):

@@ -11,7 +11,7 @@ from letra.cells import diff_pair, mos_array
 from letra.layout import DrawError
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ROOT / "letra" / "library" / "diff_pair.toml"
+LIBRARY = [ROOT / "letra" / "library" / name for name in ("diff_pair.toml", "diff_pair_corners.toml")]
 
 METALS = ("met1", "via", "met2", "via2", "met3")
 LABELS = {"met1": (68, 5), "met3": (70, 5)}
@@ -19,7 +19,7 @@ LABELS = {"met1": (68, 5), "met3": (70, 5)}
 
 def library():
     return [{key: value for key, value in entry.items() if key != "generator"}
-            for entry in tomllib.loads(LIBRARY.read_text())["cell"]]
+            for path in LIBRARY for entry in tomllib.loads(path.read_text())["cell"]]
 
 
 def labels(drawing):

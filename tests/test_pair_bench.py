@@ -117,6 +117,54 @@ def test_tail_splits_evenly(standin):
         assert result["point"]["id"] == pytest.approx(pair_deck.tail(cells[name]) / 2, rel=1e-3), name
 
 
+# Bias at the sizes whose tail node comes nearest its rail, found by a sweep of one kit device
+# over w and l at tt, ss and ff (w, l in um)
+NEAREST_RAIL = {
+    "nfet_01v8": [(0.42, 0.15), (1.0, 0.25)],
+    "pfet_01v8": [(10.0, 4.0), (10.0, 8.0)],
+    "nfet_g5v0d10v5": [(1.0, 4.0), (1.0, 8.0)],
+    "pfet_g5v0d10v5": [(10.0, 8.0)],
+    "nfet_05v0_nvt": [(1.0, 25.0)],
+}
+TAIL_ROOM = 0.25
+
+
+def kit_pair(name, device, w, l):
+    model = pair_deck.PREFIX + device
+    return [f".subckt {name} DA DB GA GB S B",
+            f"XA DA GA S B {model} w={w:g} l={l:g}",
+            f"XB DB GB S B {model} w={w:g} l={l:g}",
+            ".ends"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_tail_node_leaves_room_for_a_tail_device(tmp_path, corner):
+    data = tomllib.loads(LIMITS.read_text())
+    (spec,) = [entry for entry in data["corner"] if entry["name"] == corner]
+    cells, models = [], []
+    for device, sizes in NEAREST_RAIL.items():
+        for w, l in sizes:
+            name = f"kit_{device}_{len(cells)}"
+            cells.append(dict(name=name, device=device, w=w, l=l, fingers=1, rows=1))
+            models += kit_pair(name, device, w, l)
+
+    lines = pair_deck.deck(cells, ["kit devices"]).splitlines()
+    head = [lines[0], corners.header(corner, spec["temp"]), f".param vdd={spec['vdd']}"]
+    (tmp_path / "run.sp").write_text("\n".join(head + models + lines[1:]) + "\n")
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output
+
+    found = dict(re.findall(r"^(kit_\w+): tail \S+ A, source (\S+) V", output, re.MULTILINE))
+    assert sorted(found) == sorted(cell["name"] for cell in cells), output
+    for cell in cells:
+        source = float(found[cell["name"]])
+        room = source if cell["device"].startswith("n") else spec["vdd"] - source
+        assert room >= TAIL_ROOM, (cell, corner, source)
+
+
 # Deck structure
 
 def test_deck_wiring_of_both_polarities():
@@ -141,8 +189,9 @@ def test_tail_of_the_error_amplifier_pair():
 
 
 def test_committed_deck_is_generated_from_the_library():
-    cells = pair_deck.read_cells([LIBRARY_LIST])
-    assert (ROOT / "benches" / "pair.sp").read_text() == pair_deck.deck(cells, ["letra/library/diff_pair.toml"])
+    lists = ["letra/library/diff_pair.toml", "letra/library/diff_pair_corners.toml"]
+    cells = pair_deck.read_cells([ROOT / path for path in lists])
+    assert (ROOT / "benches" / "pair.sp").read_text() == pair_deck.deck(cells, lists)
 
 
 # Bad cell lists
