@@ -200,7 +200,7 @@ Pairs, mirrors, capacitors, ladders and the pnp
 The other five generators have notes of their own, with their layouts, ports, ranges and figures: ``doc/pair.rst`` (common-centroid pairs), ``doc/mirror.rst`` (self-cascode mirrors), ``doc/mim.rst`` (MiM capacitor arrays), ``doc/res_ladder.rst`` (poly resistor ladders) and ``doc/pnp.rst``.
 Each lists its range corners in ``signoff/primitives.toml`` beside the sizes that the regulator uses, such as the error amplifier's input pair and its 750-unit feedback ladder.
 The pairs and mirrors sit in a closed guard ring of their body type like the ringed arrays, and ``make check-layout`` names each as a pair or a mirror.
-``make characterise`` prints a fixed-seed Monte Carlo of 30 samples at tt of every listed pair's offset and every listed mirror's ratio, each against the kit's mismatch coefficient by hand, and fails where the two differ by more than a factor of 1.5.
+``make characterise`` prints a fixed-seed Monte Carlo of 30 samples at tt of the offset of the pairs in ``letra/library/diff_pair.toml`` and the ratio of the mirrors in ``letra/library/cascode_mirror.toml``, each against the kit's mismatch coefficient by hand, and fails where the two differ by more than a factor of 1.5. ``make characterise-all`` does the same for the range corners too.
 
 Random sizes
 ------------
@@ -222,6 +222,8 @@ Checks of our own
 It finds gates, taps and rings in the drawn layers and requires every gate to sit inside a closed tap ring (except in the bare arrays), the outermost gate at each end of every row to be a dummy tied to a tap of its body type, and every tap inside a ring to be joined to that ring.
 The gates that one ring holds are taken as one structure.
 Their real fingers are sorted into devices by the net of the gate and the nets of the diffusion on either side, so the check can tell an array (one device), a mirror (two or more devices on one gate net) and a pair (two devices on their own gates that share one diffusion net) without reading cell names.
+A pair must be two equal devices on one centroid, and the devices of a mirror that share a gate net and a row must share their x centroid.
+Where arrays are placed side by side in one row, each run of diffusion between the spines needs its own dummies at both ends.
 It prints one line for every structure with its verdict, for example ``pair: 2 device(s) of 8 + 8 finger(s) and 8 dummy finger(s) in 2 row(s) inside the tap ring at ...: pass``.
 The pairs are checked with ``--expect pair`` and the mirrors with ``--expect mirror``, which fail a cell that holds no such structure.
 The MiM arrays, the ladders and the pnps are checked with ``--passive``, which fails any MOS gate in them and requires every tap to be a closed, contacted ring.

@@ -38,8 +38,14 @@ The gates held by one ring (or, with --no-ring, all gates of a cell) form one
 structure. Its real fingers are sorted into devices by their gate net and the
 nets of the diffusion on either side, and the structure is named from them: an
 array is one device, a mirror has two or more devices on one gate net, and a
-pair is two devices on their own gate nets that share one diffusion net. One
-line is printed for every structure with its verdict. --expect pair (or mirror,
+pair is two devices on their own gate nets that share one diffusion net. A
+pair must have equal devices on one centroid, and the devices of a mirror on
+one gate net in one row band must share their x centroid. One line is printed
+for every structure with its verdict.
+
+Arrays placed side by side form one row with several runs of diffusion, split
+where the islands lie more than 1 um apart, and every run needs a dummy at both
+of its ends. --expect pair (or mirror,
 or array) fails a cell that holds no structure of that kind.
 
 Cells of capacitors, resistors and bipolars are checked with --passive: they
@@ -55,6 +61,15 @@ CONDUCTORS = ("sd", "tap", "poly", "li", "met1", "met2", "met3")
 CUTS = (("licon", ("sd", "tap", "poly"), "li"), ("mcon", ("li",), "met1"),
         ("via", ("met1",), "met2"), ("via2", ("met2",), "met3"))
 READ = ("diff", "tap", "nsdm", "psdm", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")
+
+
+# Diffusion islands in one row further apart than this (um) are separate runs, and each run needs
+# a dummy at both ends. Inside an array the islands sit one diffusion spacing apart (0.27 to 0.3 um),
+# and arrays placed side by side have their spines between them (over 2 um).
+RUN_GAP = 1.0
+
+# Devices whose gate centroids lie closer than this (um) share a centroid.
+CENTROID = 0.01
 
 
 class LayoutError(ValueError):
@@ -260,25 +275,43 @@ def rows_of(gates):
     return rows
 
 
+def runs_of(shapes, gates):
+    """The gates of one row split where their diffusion islands lie more than RUN_GAP apart."""
+    line = sorted(gates, key=lambda g: g.bbox().center().x)
+    gap = round(RUN_GAP / shapes.dbu)
+    runs, reach = [], None
+    for gate in line:
+        island = shapes.layers["diff"].interacting(gate).bbox()
+        if reach is None or island.left - reach > gap:
+            runs.append([])
+            reach = island.right
+        runs[-1].append(gate)
+        reach = max(reach, island.right)
+    return runs
+
+
 def check_dummies(shapes, gates):
     problems = []
     for row in rows_of(gates):
-        line = sorted(row["gates"], key=lambda g: g.bbox().center().x)
-        name = f"row at y {shapes.um(row['bottom'])} to {shapes.um(row['top'])} um"
-        if len(line) < 3:
-            problems.append(f"{name} has {len(line)} gate(s), too few for a finger between two dummies")
-            continue
-        for side, gate in (("left", line[0]), ("right", line[-1])):
-            kind = shapes.implant(gate)
-            if kind is None:
-                problems.append(f"{name}: the gate at {shapes.where(gate)} at its {side} end is covered by "
-                                f"neither nsdm nor psdm, so its body tap can't be told")
+        runs = runs_of(shapes, row["gates"])
+        for line in runs:
+            name = f"row at y {shapes.um(row['bottom'])} to {shapes.um(row['top'])} um"
+            if len(runs) > 1:
+                name += (f", run at x {shapes.um(line[0].bbox().left)} to {shapes.um(line[-1].bbox().right)} um")
+            if len(line) < 3:
+                problems.append(f"{name} has {len(line)} gate(s), too few for a finger between two dummies")
                 continue
-            body = "ptap" if kind == "n" else "ntap"
-            loose = loose_terminals(shapes, gate, body)
-            if loose:
-                problems.append(f"{name} has no dummy at its {side} end: the gate at {shapes.where(gate)} "
-                                f"has {' and '.join(loose)} loose from every {body}")
+            for side, gate in (("left", line[0]), ("right", line[-1])):
+                kind = shapes.implant(gate)
+                if kind is None:
+                    problems.append(f"{name}: the gate at {shapes.where(gate)} at its {side} end is covered by "
+                                    f"neither nsdm nor psdm, so its body tap can't be told")
+                    continue
+                body = "ptap" if kind == "n" else "ntap"
+                loose = loose_terminals(shapes, gate, body)
+                if loose:
+                    problems.append(f"{name} has no dummy at its {side} end: the gate at {shapes.where(gate)} "
+                                    f"has {' and '.join(loose)} loose from every {body}")
     return problems
 
 
@@ -349,14 +382,15 @@ class Structure:
     def __init__(self, shapes, gates):
         rows = rows_of(gates)
         self.rows = len(rows)
-        # the end of a row is a dummy's place, which check_dummies judges, so a loose one there
+        self.dbu = shapes.dbu
+        # the end of a run is a dummy's place, which check_dummies judges, so a loose one there
         # is left out rather than taken for a device of its own
         ends = set()
         for row in rows:
-            line = sorted(row["gates"], key=lambda g: g.bbox().center().x)
-            ends.update(id(gate) for gate in (line[0], line[-1]))
+            for line in runs_of(shapes, row["gates"]):
+                ends.update(id(gate) for gate in (line[0], line[-1]))
         self.dummies = 0
-        devices = {}
+        devices, sums = {}, {}
         for gate in gates:
             if is_dummy(shapes, gate):
                 self.dummies += 1
@@ -367,8 +401,39 @@ class Structure:
                               for piece in shapes.layers["sd"].interacting(gate).each())
             key = (shapes.net_at("poly", gate.bbox().center()), sides)
             devices[key] = devices.get(key, 0) + 1
+            center = gate.bbox().center()
+            x, y = sums.get(key, (0, 0))
+            sums[key] = (x + center.x, y + center.y)
         self.devices = devices
+        self.centroids = {key: (sums[key][0] / count * self.dbu, sums[key][1] / count * self.dbu)
+                          for key, count in devices.items()}
         self.kind = self._kind()
+
+    def matching(self):
+        """Where the devices of a pair or a mirror fail to share a centroid or a finger count.
+
+        A pair's two devices must have equal fingers and one centroid. The devices of a mirror on
+        one gate net that lie in one row band (equal y centroids) must share their x centroid, so a
+        reference stacked under its cascode is allowed.
+        """
+        found = []
+        if self.kind == "pair":
+            (first, second) = self.devices
+            if self.devices[first] != self.devices[second]:
+                found.append(f"pair of unequal devices ({self.devices[first]} and {self.devices[second]} fingers)")
+            (x1, y1), (x2, y2) = self.centroids[first], self.centroids[second]
+            if max(abs(x1 - x2), abs(y1 - y2)) > CENTROID:
+                found.append(f"pair without a common centroid: its devices centre at ({x1:.3f}, {y1:.3f}) and "
+                             f"({x2:.3f}, {y2:.3f}) um")
+        elif self.kind == "mirror":
+            bands = {}
+            for key, (x, y) in self.centroids.items():
+                bands.setdefault((key[0], round(y / CENTROID)), []).append(x)
+            for (_, band), xs in sorted(bands.items()):
+                if max(xs) - min(xs) > CENTROID:
+                    found.append(f"mirror devices on one gate net at y {band * CENTROID:.3f} um centre at x "
+                                 f"{', '.join(f'{x:.3f}' for x in sorted(xs))} um, not on one centroid")
+        return found
 
     def _kind(self):
         keys = list(self.devices)
@@ -424,6 +489,7 @@ def check_cell(layout, cell, ring=True, notes=None, structures=None):
 
     def judge(gates, found, where, failed=False):
         structure = Structure(shapes, gates)
+        found = found + structure.matching()
         verdict = "FAIL" if found or failed else "pass"
         structures.append((structure.kind, f"{structure.describe()} {where}: {verdict}"))
         return found

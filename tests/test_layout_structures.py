@@ -2,7 +2,7 @@ import klayout.db as kdb
 import pytest
 
 from letra import layout_check
-from letra.cells import guard_ring, mos_array, ringed_array
+from letra.cells import cascode_mirror, diff_pair, guard_ring, mos_array, ringed_array
 from letra.layout import Drawing
 from letra.rules import rule, snap
 
@@ -31,6 +31,21 @@ def two_arrays(name, join=None, fingers=(2, 2), device="nfet_01v8"):
     for array in (first, second):
         ringed_array.join_body(drawing, array.ports["B"], placed)
     return drawing, placed
+
+
+class Ring:
+    """Inner and outer edges of the one closed tap ring of a drawing."""
+
+    def __init__(self, drawing):
+        dbu = drawing.layout.dbu
+        (ring,) = [polygon for polygon in drawing.region("tap").merged().each() if polygon.holes()]
+        self.inner = kdb.Polygon(list(ring.each_point_hole(0))).bbox().to_dtype(dbu)
+        self.tap_outer = ring.bbox().to_dtype(dbu)
+
+
+def real_pair(name):
+    drawing = diff_pair.draw(name, "nfet_01v8", 2, 0.5, fingers=4).drawing
+    return drawing, Ring(drawing)
 
 
 def write(drawing, tmp_path):
@@ -67,27 +82,42 @@ def cut(drawing, layer, box):
 
 # naming
 
-def test_pair_is_named_and_meets_its_expectation(tmp_path):
-    drawing, _ = two_arrays("pair", join="S")
+def test_drawn_pair_is_named_and_meets_its_expectation(tmp_path):
+    drawing, _ = real_pair("pair")
     found, structures = run(drawing, tmp_path, expect="pair")
     assert found == []
     assert len(structures) == 1
-    assert ": pair: 2 device(s) of 2 + 2 finger(s) and 4 dummy finger(s) in 1 row(s) inside the tap ring" in structures[0]
+    assert ": pair: 2 device(s) of 4 + 4 finger(s) and 8 dummy finger(s) in 2 row(s) inside the tap ring" in structures[0]
     assert structures[0].endswith(": pass")
 
 
-def test_mirror_is_named(tmp_path):
-    drawing, _ = two_arrays("mirror", join="G")
+def test_drawn_mirror_is_named(tmp_path):
+    drawing = cascode_mirror.draw("mirror", "nfet_01v8", 1, 0.5, ratio=2).drawing
     found, structures = run(drawing, tmp_path, expect="mirror")
     assert found == []
+    assert ": mirror: 4 device(s)" in structures[0] and structures[0].endswith(": pass")
+
+
+def test_pair_side_by_side_has_no_common_centroid(tmp_path):
+    drawing, _ = two_arrays("apart_pair", join="S")
+    found, structures = run(drawing, tmp_path, expect="pair")
+    assert ": pair: 2 device(s) of 2 + 2 finger(s)" in structures[0] and structures[0].endswith(": FAIL")
+    assert len(found) == 1 and "pair without a common centroid: its devices centre at" in found[0]
+
+
+def test_mirror_side_by_side_has_no_common_centroid(tmp_path):
+    drawing, _ = two_arrays("apart_mirror", join="G")
+    found, structures = run(drawing, tmp_path, expect="mirror")
     assert ": mirror: 2 device(s)" in structures[0]
+    assert len(found) == 1 and "not on one centroid" in found[0]
 
 
 @pytest.mark.parametrize("fingers", [(2, 4), (4, 2)])
-def test_finger_counts_are_listed_largest_first_in_either_order(tmp_path, fingers):
+def test_unequal_pair_fails_in_either_order(tmp_path, fingers):
     drawing, _ = two_arrays("uneven", join="S", fingers=fingers)
-    _, structures = run(drawing, tmp_path)
+    found, structures = run(drawing, tmp_path)
     assert "of 4 + 2 finger(s)" in structures[0]
+    assert any("pair of unequal devices" in problem for problem in found)
 
 
 def test_two_unrelated_devices_are_no_pair(tmp_path):
@@ -105,7 +135,7 @@ def test_array_is_no_pair(tmp_path):
 
 
 def test_unknown_expectation_is_refused(tmp_path):
-    drawing, _ = two_arrays("pair_unknown", join="S")
+    drawing, _ = real_pair("pair_unknown")
     with pytest.raises(ValueError, match="unknown structure 'pairs'"):
         layout_check.check_file(write(drawing, tmp_path), expect="pairs")
 
@@ -118,7 +148,7 @@ GAPS = {"tap": ("difftap.3", "open tap ring"), "li": ("li.3", "open li ring"), "
 @pytest.mark.parametrize("layer", list(GAPS))
 @pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
 def test_gap_of_one_spacing_in_each_side_fails(tmp_path, side, layer):
-    drawing, placed = two_arrays(f"gap_{side}_{layer}", join="S")
+    drawing, placed = real_pair(f"gap_{side}_{layer}")
     spacing, expected = GAPS[layer]
     cut(drawing, layer, side_gap(placed, side, rule(spacing)))
     found, structures = run(drawing, tmp_path, expect="pair")
@@ -135,7 +165,7 @@ def end_gate(drawing, last=False):
 
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_pair_missing_an_end_dummy_fails(tmp_path, side):
-    drawing, _ = two_arrays(f"loose_{side}", join="S")
+    drawing, _ = real_pair(f"loose_{side}")
     gate = end_gate(drawing, last=side == "right")
     pad = drawing.region("poly").merged().interacting(gate) - drawing.region("diff")
     licons = drawing.region("licon").merged()
@@ -165,8 +195,8 @@ def test_bad_files_fail_with_an_expectation(tmp_path, capsys):
 
 
 def test_command_prints_each_structure_with_its_verdict(tmp_path, capsys):
-    good, _ = two_arrays("pair_good", join="S")
-    bad, placed = two_arrays("pair_gap", join="S")
+    good, _ = real_pair("pair_good")
+    bad, placed = real_pair("pair_gap")
     cut(bad, "met1", side_gap(placed, "top", rule("m1.2")))
     paths = [write(good, tmp_path), write(bad, tmp_path)]
     assert layout_check.main(["--expect", "pair", *map(str, paths)]) == 1
@@ -226,3 +256,25 @@ def test_passive_cell_with_a_loose_tap_fails(tmp_path):
     drawing.rect("psdm", -0.2, -0.2, 1.2, 1.2)
     found, _ = passive(drawing, tmp_path)
     assert len(found) == 1 and found[0].endswith("open tap ring: the tap at (0.000, 0.000) to (1.000, 1.000) um closes no ring")
+
+
+@pytest.mark.parametrize("drawn", ["pair", "mirror"])
+def test_inner_dummy_of_a_run_is_judged(tmp_path, drawn):
+    if drawn == "pair":
+        drawing, _ = real_pair("inner_pair")
+    else:
+        drawing = cascode_mirror.draw("inner_mirror", "nfet_01v8", 1, 0.5, ratio=2).drawing
+    gates = (drawing.region("poly") & drawing.region("diff")).merged()
+    bottom = min(gate.bbox().bottom for gate in gates.each())
+    row = sorted((gate for gate in gates.each() if gate.bbox().bottom == bottom), key=lambda gate: gate.bbox().left)
+    islands = [drawing.region("diff").merged().interacting(kdb.Region(gate)).bbox() for gate in row]
+    widest = max(range(len(row) - 1), key=lambda k: islands[k + 1].left - islands[k].right)
+    gate = kdb.Region(row[widest])
+    pad = drawing.region("poly").merged().interacting(gate) - drawing.region("diff")
+    licons = drawing.region("licon").merged()
+    index = drawing.layer_index("licon")
+    drawing.top.shapes(index).clear()
+    drawing.top.shapes(index).insert(licons.not_interacting(pad))
+    found, structures = run(drawing, tmp_path)
+    assert len(found) == 1 and ", run at x" in found[0] and "has no dummy at its right end" in found[0]
+    assert structures[0].endswith(": FAIL")
