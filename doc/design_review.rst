@@ -474,7 +474,7 @@ These rows come from building and signing off those cells.
    * - 60
      - The stacked cascode mirror needs two gate-source drops at its input, 1.65 to 1.79 V for nfet_g5v0d10v5 at 3/8 and 2.0 to 2.27 V for the PMOS devices, which leaves no headroom under the 1.8 V of the primitives' corners.
      - blocks the mirror bench
-     - The mirror is a self-cascode with every gate on IN, so its input needs one drop (0.80 to 1.14 V in the listed cells). Its output resistance is lower, and M1 of the NMOS cell works in triode. No row measures output resistance.
+     - The mirror is a self-cascode with every gate on IN, so its input needs one drop (0.80 to 1.14 V in the two cells first listed, 0.53 to 1.25 V over all listed mirrors). Its output resistance is lower, and M1 of the NMOS cell works in triode. No row measures output resistance.
      - ``benches/mirror.sp`` (ratio_error_pct); ``doc/mirror.rst``.
    * - 61
      - Small MiM units miss the 5 % wiring row, because the top-plate straps and the exit through the dummy column do not shrink with the unit (2 by 2 units of 2 um read 5.5 % at tt and 6.8 % at ff, one unit of 1 um 34 %).
@@ -531,3 +531,43 @@ These rows come from building and signing off those cells.
      - blocks mirror_error at the top of the first range
      - The mid tracks are filled into one strip, S is 4 um wide, and ratio and fingers stop at 4. The worst listed corner reads 0.69 % at ff. The cells are larger (the NMOS cell from 1808 to 2508 um2).
      - The mirror bench on the 18 listed mirrors.
+   * - 72
+     - The pair bench's common modes put the tail node within 3 mV of its rail for pfet_01v8 at 10/4 um (1.797 V at ff, -40 C) and at 0.189 V for nfet_01v8 at 0.42/0.15 um (ss), which an ideal tail hides but no real tail device could give.
+     - minor (the offset row still passed)
+     - The common modes are 1.1 V (nfet_01v8), 1.3 V (nfet_g5v0d10v5), 0.3 V (pfet_01v8) and 0.4 V (pfet_g5v0d10v5), which keeps the tail node at least 0.268 V from its rail over the whole range at all three corners.
+     - ``test_tail_node_leaves_room_for_a_tail_device``.
+   * - 73
+     - The Monte Carlo of all 17 listed pairs took 1216 s, most of it in the five ``_largest`` quads with about 38,000 extracted resistors each, which would take a fifth of CI's hour on two cores.
+     - blocks the CI time budget
+     - The range corners are kept in lists of their own (``diff_pair_corners.toml``, ``cascode_mirror_corners.toml``). ``make characterise`` in CI runs the blocks' sizes, and ``make characterise-all`` runs every listed cell, with its figures in ``doc/pair.rst`` and ``doc/mirror.rst``.
+     - ``make characterise`` in ``make test``; ``make characterise-all`` outside CI.
+   * - 74
+     - No mirror of the regulator's schematic can be drawn by the mirror generator. The error amplifier's load is 1:1 with one 3/8 um finger (an odd ratio times fingers), and the current amplifier's gain mirrors (20, 14 and 6) are over its ratio of 4. The listed NMOS mirror is 3/8 at ratio 2, and the listed PMOS mirror is thin oxide, which the regulator never uses at VIN up to 3.3 V.
+     - blocks use in the regulator
+     - None in this step. The regulator's mirrors are simple mirrors, which its layout will draw from ringed finger arrays, and the cascode mirror serves the bias and later blocks. The list's comment no longer claims the regulator's sizes.
+     - ``letra:cell:regulator_mirrors``.
+   * - 75
+     - The self-cascode as the error amplifier's load lifts D1 from 1.11 to 1.20 V to 1.25 to 1.36 V at VIN 2.1 V, which leaves the input pair 0.18 V of VSD at ss, 125 C against a Vdsat of 0.10 V, and raises the systematic input offset from 0.3 to 0.6 mV to 1.3 to 3.4 mV (up to 10 mV at VOUT in the 1.8 V setting), for output conductance of 17 to 22 nS instead of 28 to 33 nS. Probed by the review helper on the schematic with ideal tail and load.
+     - would cut the trim window's short side if used
+     - The error amplifier keeps its simple load. A cascoded load would need cascodes of about four times the W/L and the same self-cascode for Mcs.
+     - ``doc/mirror.rst``; the error amplifier's schematic (``ldo/letra_ldo_ea.sch``).
+   * - 76
+     - The mirror generator accepted a cascode far weaker than its mirror device, and the bench's ideal source then drove IN beyond the supply (2.91 V for 10/0.15 um nfet_01v8 under 0.42/8 um cascodes, 4.48 V below VDD for the pfet_01v8 twin) while the ratio still read right.
+     - blocks use at those sizes
+     - The generator refuses a cascode W/L under half the mirror device's, with an error naming the range.
+     - ``test_cascode_just_under_half_the_mirror_strength_is_refused``, ``test_reverse_cascode_is_refused``.
+   * - 77
+     - The layout check named a pair whose halves sat side by side (centroids 17.4 um apart) a passing pair, and judged only the two outer ends of a row made of several arrays, so an inner dummy could go missing unseen.
+     - minor (the layout check was fooled, the offset of such a pair is still small)
+     - A pair must be two equal devices on one centroid, mirror devices on one gate net in one row must share their x centroid, and each run of diffusion (islands under 1 um apart) needs its own end dummies. A ring contacted by a single licon and mcon still passes as contacted.
+     - ``test_pair_side_by_side_has_no_common_centroid``, ``test_mirror_side_by_side_has_no_common_centroid``, ``test_unequal_pair_fails_in_either_order``, ``test_inner_dummy_of_a_run_is_judged``.
+   * - 78
+     - The ladder cell's tap ports are named by node (T243 to T258, T361 to T391) with BOT, TOP and B, where the regulator's ladder schematic names them by trim code (T18_0 is node 258) with VSENSE and GND. Wired by code order the trim sense would turn round, which only the regulator's LVS would show.
+     - minor (caught at the regulator's LVS)
+     - None in this step. The regulator's layout must map the taps by node.
+     - ``letra:ldo:resistor_devices``.
+   * - 79
+     - The listed NMOS mirror is benched at 112.5 nA, 18 times below its 2 uA use.
+     - minor
+     - None. Its error scales with current and would still be about 0.004 %.
+     - ``doc/mirror.rst``.

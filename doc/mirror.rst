@@ -87,7 +87,7 @@ Ratio and fingers stop at 4 because of the mirror_error row.
 The bench feeds 0.3 uA per square of M1, so the widest and shortest fingers carry the most current, and the wiring drop along an output half grows with both its fingers and its current.
 In scratch runs of ``signoff run --only pex,spec`` on the present layout (parasitics rc), 10/0.15 um nfet_01v8 reads 0.690 % at ff, -40 C at ratio 4 with 4 fingers, 1.250 % at ratio 4 with 8 fingers and 1.136 % at ratio 8 with 2 fingers.
 
-The two cells in ``letra/library/cascode_mirror.toml`` are sized for the regulator, and ``letra/library/cascode_mirror_corners.toml`` holds four corners of the range for each device.
+The two cells in ``letra/library/cascode_mirror.toml`` are an NMOS mirror at the finger of the error amplifier's load (3/8 um, thick oxide) and a small thin-oxide PMOS mirror, and ``letra/library/cascode_mirror_corners.toml`` holds four corners of the range for each device.
 The corners are the least finger at ratio 2 with one reference finger (``_least``), 10/8 um at ratio 4 with four (``_largest``), 10 um at the least l with the same counts (``_short``), which carries the most current in the bench, and sizes on odd 5 nm steps under smaller cascodes (``_odd``).
 Among the ``_odd`` cells nfet_01v8 has the least ratio (1), pfet_01v8 and nfet_g5v0d10v5 an odd ratio (3), and pfet_g5v0d10v5 an odd number of fingers (3).
 
@@ -191,8 +191,9 @@ Among the ``_odd`` cells nfet_01v8 has the least ratio (1), pfet_01v8 and nfet_g
      - 784.47
 
 Every listed cell passes DRC, LVS and extraction with parasitics "rc" in ``signoff run`` (``--only drc,lvs,pex,spec``) and ``python -m letra.layout_check --expect mirror``.
-Twenty-four more sizes passed the same scratch run, the layout check and the mirror_error row (0.398 % at most, at ff).
+Twenty-four more sizes passed a scratch run of the same kind, the layout check and the mirror_error row (0.398 % at most, at ff), which is not recorded in ``doc/draws.txt``.
 They are 14 random sizes with random cascodes, the least w at l 8 under 10 um cascodes of the least l and the reverse for each device, both at ratio 4 with 4 fingers, and two small cells whose cascode is a little narrower or shorter than the reference, which take the second of the ``mid_ref`` joins.
+The reverse sizes met the ratio only because the bench's ideal source drove IN far beyond the supply (2.91 V for 10/0.15 um nfet_01v8 under 0.42/8 um cascodes), so the generator now refuses a cascode whose W/L is under half the mirror device's.
 
 Bench
 -----
@@ -354,7 +355,7 @@ The script therefore weights each device by its share from an operating point wi
 For a saturated M1 this is the formula above.
 The script fails when the sample sigma is outside 1/1.5 to 1.5 of the hand figure or when a sample is missing or not a number.
 
-The figures below are for the two cells sized for the regulator, on the netlists that the scratch run above extracted.
+The figures below are for the two cells of ``letra/library/cascode_mirror.toml``, on the netlists that the scratch run above extracted.
 Command ``.venv/bin/python benches/mirror_mc.py --cells <list of the two cells> --netlist CELL=PATH ... --corner C --temp T``, 30 samples, seed 1:
 
 .. list-table::
@@ -404,4 +405,8 @@ The pfet_01v8 cell mismatches by 6.5 % (one sigma, 300 samples) at tt, because i
 
 The kit's nfet_01v8 subcircuit multiplies its threshold shift by (0.008 · 8 / l + 0.992)(0.035 · 7 / w + 0.965)(0.001 · 56 / (w l) + 0.999), which is 4.15 at 0.42/0.15 um, and the hand figure takes that factor for the bottom and the cascode devices (``letra.devices.mismatch_scale``).
 Without it, letra_mirror_nfet_01v8_least, letra_mirror_nfet_01v8_short and letra_mirror_nfet_01v8_odd read 4.16, 1.56 and 2.59 times the hand figure.
-``make characterise-all`` runs the script on all 18 cells (``benches/mirror_mc.py --config signoff/primitives.toml`` with both lists, 204 s at tt, 27 C), and every cell then lies within 0.81 to 1.28 of its hand figure (letra_mirror_pfet_01v8_largest at 1.284, letra_mirror_pfet_g5v0d10v5_short at 0.809). ``make characterise`` in CI runs the two cells of the regulator.
+``make characterise-all`` runs the script on all 18 cells (``benches/mirror_mc.py --config signoff/primitives.toml`` with both lists, 204 s at tt, 27 C), and every cell then lies within 0.81 to 1.28 of its hand figure (letra_mirror_pfet_01v8_largest at 1.284, letra_mirror_pfet_g5v0d10v5_short at 0.809). ``make characterise`` in CI runs the two cells of ``letra/library/cascode_mirror.toml``.
+
+The regulator itself uses none of these mirrors.
+Its error amplifier keeps a simple load, because the self-cascode would lift the load's drain by about 0.15 V and leave the input pair too little VSD at VIN 2.1 V (design review row 75), and its current amplifier's gains of 6 to 20 are beyond the ratio of 4.
+The NMOS cell is benched at 112.5 nA, well below the 2 uA of the error amplifier's load, and its error grows with current but would still be about 0.004 %.

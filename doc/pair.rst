@@ -63,7 +63,7 @@ Each array then holds fingers / (2 x rows) fingers in each of its rows, and the 
      - 1 to 4
 
 A size outside this range fails with an error that names the rule or the range.
-A draw of 35 sizes, the corners of the range for each device and 15 at random, passed Magic and KLayout DRC, LVS and ``python -m letra.layout_check`` with no error.
+A draw of 35 sizes, the corners of the range for each device and 15 at random, passed Magic and KLayout DRC, LVS and ``python -m letra.layout_check`` with no error in a scratch configuration, which is not recorded in ``doc/draws.txt``.
 
 The cell list holds the two pairs that the designs use and three corners of the range for each device, so that sign-off draws the range on every run.
 ``_least`` is the kit's least finger with 2 fingers in one row, ``_largest`` the widest and longest finger with 32 fingers in 4 rows, and ``_most`` puts its 32 fingers in 1 row (16 in each array) at the highest W/L, on odd grid values (w 9.995 um, l 5 nm over the least).

@@ -40,7 +40,7 @@ The kit models the pnp_05v5 at two emitter sizes only, each as its own subcircui
 The cell list key ``emitter`` is the emitter side in um, and the generator accepts exactly these two values.
 Any other value is refused with an error that lists the modelled sides, and a missing emitter or one that is not a number is refused by name.
 The generator places no array of devices.
-For a bandgap's 1 to 8 pair, place() can be called once for each device at its own centre.
+A bandgap's 1 to 8 group would call place() once for each device, but no such group has been drawn or signed off yet, and each device's PNPID marker and nwell spacing to its neighbours are untested.
 
 .. list-table::
    :header-rows: 1

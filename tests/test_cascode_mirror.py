@@ -86,8 +86,11 @@ def random_sizes(count, seed):
         fingers = generator.randint(1, cascode_mirror.RANGE["fingers"])
         if ratio * fingers % 2:
             continue
-        sizes.append((device, on_grid(facts.min_w, 10, generator), on_grid(facts.min_l, 4, generator),
-                      ratio, fingers, on_grid(facts.min_w, 10, generator), on_grid(facts.min_l, 4, generator)))
+        size = (device, on_grid(facts.min_w, 10, generator), on_grid(facts.min_l, 4, generator),
+                ratio, fingers, on_grid(facts.min_w, 10, generator), on_grid(facts.min_l, 4, generator))
+        if size[5] / size[6] < cascode_mirror.CASCODE_SHARE * size[1] / size[2]:
+            continue
+        sizes.append(size)
     return sizes
 
 
@@ -118,7 +121,7 @@ def test_range_corner_draws(size, tmp_path):
         assert write_and_check(built, tmp_path) == 0
 
 
-@pytest.mark.parametrize("change", [dict(w=4), dict(l=2), dict(ratio=4), dict(fingers=2), dict(cascode_l=3)],
+@pytest.mark.parametrize("change", [dict(w=4), dict(l=2), dict(ratio=4), dict(fingers=2), dict(cascode_w=4)],
                          ids=str)
 def test_box_grows_with_size(change):
     base = dict(device="nfet_01v8", w=2, l=1, ratio=2, fingers=1)
@@ -197,3 +200,19 @@ def test_s_track_is_the_wide_one():
     probe = kdb.Region(kdb.Box(point, point).enlarged(1, 1))
     (track,) = [polygon.bbox() for polygon in built.drawing.region(metal).merged().interacting(probe).each()]
     assert track.height() == round(cascode_mirror.S_TRACK / rules.DBU)
+
+
+@pytest.mark.parametrize("cascode_l, refused", [(0.3, False), (0.305, True)])
+def test_cascode_just_under_half_the_mirror_strength_is_refused(cascode_l, refused):
+    # 10/0.15 nfet_01v8 is W/L 66.7, so a 10 um cascode may be 0.3 um long at most
+    args = ("letra_mirror_share", "nfet_01v8", 10, 0.15, 2)
+    if refused:
+        with pytest.raises(DrawError, match=r"cascode W/L 10/0\.305 is under 0\.5 of the mirror device's 10/0\.15"):
+            cascode_mirror.draw(*args, cascode_w=10, cascode_l=cascode_l)
+    else:
+        cascode_mirror.draw(*args, cascode_w=10, cascode_l=cascode_l)
+
+
+def test_reverse_cascode_is_refused():
+    with pytest.raises(DrawError, match="lifts IN out of the supply"):
+        cascode_mirror.draw("letra_mirror_reverse", "nfet_01v8", 10, 0.15, 4, fingers=4, cascode_w=0.42, cascode_l=8)

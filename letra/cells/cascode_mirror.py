@@ -26,6 +26,11 @@ RANGE = {
     "fingers": 4,
 }
 RANGE_NAME = "the accepted range of cascode_mirror"
+
+# Cascode W/L at least this share of the mirror device's. Every gate is on IN, so a cascode much
+# weaker than its mirror device lifts IN towards the rail: 10/0.15 nfet_01v8 under 0.42/8 cascodes
+# put IN at 2.91 V, where the bench's ideal source still met the ratio.
+CASCODE_SHARE = 0.5
 DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
 # met2 track width, space between tracks and from a track to the pieces, and the piece gap in a row.
@@ -64,6 +69,10 @@ def check_params(device, w, l, ratio, fingers, cascode_w, cascode_l):
         except DrawError as error:
             raise DrawError(f"{what} device: {error}") from None
         sizes += [width, length]
+    w, l, cascode_w, cascode_l = sizes
+    if cascode_w / cascode_l < CASCODE_SHARE * w / l - 1e-9:
+        raise DrawError(f"cascode W/L {cascode_w:g}/{cascode_l:g} is under {CASCODE_SHARE:g} of the mirror "
+                        f"device's {w:g}/{l:g}, which lifts IN out of the supply ({RANGE_NAME})")
     return (device, *sizes)
 
 
