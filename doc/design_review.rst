@@ -559,8 +559,8 @@ These rows come from building and signing off those cells.
    * - 77
      - The layout check named a pair whose halves sat side by side (centroids 17.4 um apart) a passing pair, and judged only the two outer ends of a row made of several arrays, so an inner dummy could go missing unseen.
      - minor (the layout check was fooled, the offset of such a pair is still small)
-     - A pair must be two equal devices on one centroid, mirror devices on one gate net in one row must share their x centroid, and each run of diffusion (islands under 1 um apart) needs its own end dummies. A ring contacted by a single licon and mcon still passes as contacted.
-     - ``test_pair_side_by_side_has_no_common_centroid``, ``test_mirror_side_by_side_has_no_common_centroid``, ``test_unequal_pair_fails_in_either_order``, ``test_inner_dummy_of_a_run_is_judged``.
+     - A pair must be two equal devices on one centroid, mirror devices on one gate net in one row must share their x centroid, and each run of diffusion (islands under 1 um apart) needs its own end dummies. Each side of a ring, taken over its full length with the corners, must hold a licon and an mcon. The centroid rules apply where ``--expect`` names the kind, because the check's own test arrays leave their real fingers loose, which reads as pairs.
+     - ``test_pair_side_by_side_has_no_common_centroid``, ``test_mirror_side_by_side_has_no_common_centroid``, ``test_unequal_pair_fails_in_either_order``, ``test_inner_dummy_of_a_run_is_judged``, ``test_ring_side_without_contacts_fails``.
    * - 78
      - The ladder cell's tap ports are named by node (T243 to T258, T361 to T391) with BOT, TOP and B, where the regulator's ladder schematic names them by trim code (T18_0 is node 258) with VSENSE and GND. Wired by code order the trim sense would turn round, which only the regulator's LVS would show.
      - minor (caught at the regulator's LVS)

@@ -222,7 +222,7 @@ Checks of our own
 It finds gates, taps and rings in the drawn layers and requires every gate to sit inside a closed tap ring (except in the bare arrays), the outermost gate at each end of every row to be a dummy tied to a tap of its body type, and every tap inside a ring to be joined to that ring.
 The gates that one ring holds are taken as one structure.
 Their real fingers are sorted into devices by the net of the gate and the nets of the diffusion on either side, so the check can tell an array (one device), a mirror (two or more devices on one gate net) and a pair (two devices on their own gates that share one diffusion net) without reading cell names.
-A pair must be two equal devices on one centroid, and the devices of a mirror that share a gate net and a row must share their x centroid.
+With ``--expect pair`` a pair must be two equal devices on one centroid, and with ``--expect mirror`` the devices of a mirror that share a gate net and a row must share their x centroid.
 Where arrays are placed side by side in one row, each run of diffusion between the spines needs its own dummies at both ends.
 It prints one line for every structure with its verdict, for example ``pair: 2 device(s) of 8 + 8 finger(s) and 8 dummy finger(s) in 2 row(s) inside the tap ring at ...: pass``.
 The pairs are checked with ``--expect pair`` and the mirrors with ``--expect mirror``, which fail a cell that holds no such structure.

@@ -10,7 +10,7 @@ from letra.layout import read_gds
 
 USAGE = """\
 Every MOS gate (poly over diff) must sit inside a closed tap ring, and the ring
-must be contacted by licon and mcon and closed on li and met1 as well. In every
+must be closed on li and met1 as well, with a licon and an mcon on each side. In every
 row of gates the outermost gate at each end must be a dummy, which means its
 poly and the diffusion on both sides of it are joined through licon, li, mcon
 and metal to a tap of its body type (a ptap, under psdm, for a gate under
@@ -38,10 +38,10 @@ The gates held by one ring (or, with --no-ring, all gates of a cell) form one
 structure. Its real fingers are sorted into devices by their gate net and the
 nets of the diffusion on either side, and the structure is named from them: an
 array is one device, a mirror has two or more devices on one gate net, and a
-pair is two devices on their own gate nets that share one diffusion net. A
-pair must have equal devices on one centroid, and the devices of a mirror on
-one gate net in one row band must share their x centroid. One line is printed
-for every structure with its verdict.
+pair is two devices on their own gate nets that share one diffusion net. One
+line is printed for every structure with its verdict. With --expect pair, every
+pair must have equal devices on one centroid, and with --expect mirror, the
+devices of a mirror on one gate net in one row band must share their x centroid.
 
 Arrays placed side by side form one row with several runs of diffusion, split
 where the islands lie more than 1 um apart, and every run needs a dummy at both
@@ -189,7 +189,27 @@ def check_ring(shapes, tap, content, what):
 
     if not closed_around(shapes, "met1", mcons, content):
         return [f"open met1 ring on the tap ring at {where} around {what}"]
-    return []
+    return bare_sides(shapes, tap, licons, mcons, where)
+
+
+def bare_sides(shapes, tap, licons, mcons, where):
+    """Sides of a ring, each taken over its full length with the corners, that hold no licon or no mcon."""
+    if tap.holes() != 1:
+        return []
+    outer, inner = tap.bbox(), holes(tap).bbox()
+    sides = {
+        "left": kdb.Box(outer.left, outer.bottom, inner.left, outer.top),
+        "right": kdb.Box(inner.right, outer.bottom, outer.right, outer.top),
+        "bottom": kdb.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": kdb.Box(outer.left, inner.top, outer.right, outer.top),
+    }
+    found = []
+    for side, box in sides.items():
+        band = kdb.Region(box)
+        missing = [name for name, cuts in (("licon", licons), ("mcon", mcons)) if (cuts & band).is_empty()]
+        if missing:
+            found.append(f"the {side} side of the tap ring at {where} has no {' and no '.join(missing)}")
+    return found
 
 
 def ring_cell(shapes):
@@ -470,7 +490,7 @@ def passive_cell(shapes, notes):
     return problems + check_bridges(shapes, notes)
 
 
-def check_cell(layout, cell, ring=True, notes=None, structures=None):
+def check_cell(layout, cell, ring=True, notes=None, structures=None, expect=None):
     """Problems of one cell; with the ring rule on, one line for every closed ring goes to notes, and one
     line for every structure of gates, with its verdict, goes to structures as (kind, line)."""
     if notes is None:
@@ -489,7 +509,8 @@ def check_cell(layout, cell, ring=True, notes=None, structures=None):
 
     def judge(gates, found, where, failed=False):
         structure = Structure(shapes, gates)
-        found = found + structure.matching()
+        if structure.kind == expect:
+            found = found + structure.matching()
         verdict = "FAIL" if found or failed else "pass"
         structures.append((structure.kind, f"{structure.describe()} {where}: {verdict}"))
         return found
@@ -540,7 +561,7 @@ def check_file(path, ring=True, notes=None, expect=None, structures=None, passiv
         if passive:
             cell_problems = passive_cell(CellShapes(layout, top), lines)
         else:
-            cell_problems = check_cell(layout, top, ring, lines, found)
+            cell_problems = check_cell(layout, top, ring, lines, found, expect)
         problems += [f"{path}: {top.name}: {problem}" for problem in cell_problems]
         notes += [f"{path}: {top.name}: {line}" for line in lines]
         structures += [f"{path}: {top.name}: {line}" for _, line in found]

@@ -115,7 +115,7 @@ def test_mirror_side_by_side_has_no_common_centroid(tmp_path):
 @pytest.mark.parametrize("fingers", [(2, 4), (4, 2)])
 def test_unequal_pair_fails_in_either_order(tmp_path, fingers):
     drawing, _ = two_arrays("uneven", join="S", fingers=fingers)
-    found, structures = run(drawing, tmp_path)
+    found, structures = run(drawing, tmp_path, expect="pair")
     assert "of 4 + 2 finger(s)" in structures[0]
     assert any("pair of unequal devices" in problem for problem in found)
 
@@ -278,3 +278,27 @@ def test_inner_dummy_of_a_run_is_judged(tmp_path, drawn):
     found, structures = run(drawing, tmp_path)
     assert len(found) == 1 and ", run at x" in found[0] and "has no dummy at its right end" in found[0]
     assert structures[0].endswith(": FAIL")
+
+
+@pytest.mark.parametrize("side, layer", [("left", "licon"), ("top", "mcon"), ("right", "licon"), ("bottom", "mcon")])
+def test_ring_side_without_contacts_fails(tmp_path, side, layer):
+    drawing, ring = real_pair(f"bare_{side}")
+    inner, outer = ring.inner, ring.tap_outer
+    band = {
+        "left": kdb.DBox(outer.left, outer.bottom, inner.left, outer.top),
+        "right": kdb.DBox(inner.right, outer.bottom, outer.right, outer.top),
+        "bottom": kdb.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": kdb.DBox(outer.left, inner.top, outer.right, outer.top),
+    }[side]
+    kept = drawing.region(layer).not_interacting(kdb.Region(band.to_itype(drawing.layout.dbu)))
+    index = drawing.layer_index(layer)
+    drawing.top.shapes(index).clear()
+    drawing.top.shapes(index).insert(kept)
+    found, _ = run(drawing, tmp_path)
+    assert any(f"the {side} side of the tap ring at" in problem and f"has no {layer}" in problem for problem in found), found
+
+
+def test_pair_side_by_side_is_only_named_without_an_expectation(tmp_path):
+    drawing, _ = two_arrays("apart_unexpected", join="S")
+    found, structures = run(drawing, tmp_path)
+    assert found == [] and ": pair: 2 device(s)" in structures[0] and structures[0].endswith(": pass")
