@@ -97,8 +97,8 @@ characterise: $(BUILT)
 	$(PY) benches/pair_mc.py --extract signoff/primitives.toml
 	$(PY) benches/mirror_mc.py --config signoff/primitives.toml
 
-# the same for the corners of the generators' ranges too, which takes about 25 minutes, so CI
-# runs only the sizes of the blocks
+# the same for the corners of the generators' ranges too, which took 31 minutes on one core, so
+# CI runs only the sizes of the blocks
 characterise-all: $(BUILT)
 	$(PY) benches/pair_mc.py --extract signoff/primitives.toml --cells letra/library/diff_pair.toml letra/library/diff_pair_corners.toml
 	$(PY) benches/mirror_mc.py --config signoff/primitives.toml --cells letra/library/cascode_mirror.toml letra/library/cascode_mirror_corners.toml

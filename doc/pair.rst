@@ -366,5 +366,6 @@ Results of ``.venv/bin/python benches/pair_mc.py`` on every listed cell (30 samp
      - 0.822
 
 That run took 1216 s, most of it in the five ``_largest`` cells, which alone took 994 s in a run of their own, so ``make characterise`` in CI runs only the two pairs of ``letra/library/diff_pair.toml`` and ``make characterise-all`` runs both lists.
+``make characterise-all`` at commit fc06689, run alone on one core (``taskset -c 6``), gave every figure of the table again in 1677 s, and the mirrors' part of it took a further 204 s.
 On the two design pairs, ``--samples 100 --seed 3`` gives 1822 uV (ratio 0.960) for letra_pair_pfet_g5v0d10v5 and 3535 uV (1.159) for letra_pair_nfet_01v8 in 14 s.
 With 30 samples the sigma itself has a spread of about 13 %, which the bound of 1.5 allows for.
