@@ -202,6 +202,8 @@ Each lists its range corners in ``signoff/primitives.toml`` beside the sizes tha
 The pairs and mirrors sit in a closed guard ring of their body type like the ringed arrays, and ``make check-layout`` names each as a pair or a mirror.
 ``make characterise`` prints a fixed-seed Monte Carlo of 30 samples at tt of the offset of the pairs in ``letra/library/diff_pair.toml`` and the ratio of the mirrors in ``letra/library/cascode_mirror.toml``, each against the kit's mismatch coefficient by hand, and fails where the two differ by more than a factor of 1.5. ``make characterise-all`` does the same for the range corners too.
 
+In ``signoff run signoff/primitives.toml`` at commit fc06689 (after ``make build``), DRC, LVS and extraction passed on all 115 listed cells, the pair_offset, mirror_error, mim_wiring and ladder_ratio rows passed on every cell of their families at tt, ss and ff, and both faults were caught by ``make check-layout``. mos_wiring_loss stays open as below. The run took 278 s on 8 cores while other work shared the machine.
+
 Random sizes
 ------------
 
