@@ -571,3 +571,8 @@ These rows come from building and signing off those cells.
      - minor
      - None. Its error scales with current and would still be about 0.004 %.
      - ``doc/mirror.rst``.
+   * - 80
+     - The pnp note said a bandgap's 1 to 8 group could be drawn with one place() per device, but no group had been drawn, and each device's PNPID marker and the nwell spacing between neighbours were untested. One nwell over a whole group extracts as a single device.
+     - minor (the bandgap is later)
+     - A 3 by 3 group is drawn at both emitter sizes, with a separate nwell and base ring per device at nwell.2a, one collector ring and one PNPID marker round the group, and signed off. The VEB difference at equal currents agrees with NF VT ln 8 and the reverse Early term within 1.8 %.
+     - ``letra_pnp_w0p68_group`` and ``letra_pnp_w3p40_group`` in ``signoff/primitives.toml``; ``tests/test_pnp.py``.

@@ -26,8 +26,8 @@ def margin():
             + guard_ring.default_width() + rule("nsdm.enclosure"))
 
 
-def label_spots(drawing, name):
-    labels = drawing.layout.layer(*rules.layer("met1_label"))
+def label_spots(drawing, name, layer="met1"):
+    labels = drawing.layout.layer(*rules.layer(layer + "_label"))
     return [kdb.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
             for shape in drawing.top.shapes(labels).each() if shape.is_text() and shape.text.string == name]
 
@@ -77,6 +77,61 @@ def test_draws_each_modelled_size(emitter, variant):
     assert "m=" not in built.spice
 
 
+def group_pitch(emitter):
+    """Emitter to emitter in a group: one device's nwell and the nwell spacing."""
+    well = emitter + 2 * (rule("difftap.3") + guard_ring.default_width() + rule("difftap.10"))
+    return well + rule("nwell.2a")
+
+
+def port_net(drawing, name, layer):
+    spots = label_spots(drawing, name, layer)
+    assert len(spots) == 1, name
+    net = drawing.region(layer).merged().interacting(kdb.Region(spots[0]))
+    assert net.count() == 1, name
+    return net
+
+
+@pytest.mark.parametrize("emitter, variant", SIZES)
+def test_draws_group(emitter, variant):
+    built = pnp.draw("letra_pnp_test", emitter, group="3x3")
+    drawing = built.drawing
+    pitch = group_pitch(emitter)
+    half = pitch + emitter / 2 + margin()
+    assert drawing.bbox() == kdb.DBox(-half, -half, half, half)
+
+    # nine emitters, each in its own nwell, the wells one nwell spacing apart and all under the marker
+    diffs = list(drawing.region("diff").merged().each())
+    wells = drawing.region("nwell").merged()
+    assert len(diffs) == 9 and wells.count() == 9
+    for diff in diffs:
+        assert diff.area() * rules.DBU ** 2 == pytest.approx(emitter ** 2)
+        assert wells.interacting(kdb.Region(diff)).count() == 1
+    assert wells.space_check(round(rule("nwell.2a") / rules.DBU) - 1).is_empty()
+    assert (wells - drawing.region("pnp")).is_empty()
+    assert drawing.region("tap").merged().count() == 10
+
+    assert built.ports == ["C", "B", "E1", "E8"]
+    nets = {port: port_net(drawing, port, layer) for port, layer in
+            (("C", "met1"), ("B", "met1"), ("E1", "met2"), ("E8", "met2"))}
+    assert (nets["C"] & nets["B"]).is_empty() and (nets["E1"] & nets["E8"]).is_empty()
+    # the bases form one met1 net, and each emitter keeps its own met1 under the vias
+    assert drawing.region("met1").merged().count() == 2 + 9
+    middle = kdb.Region(kdb.DBox(-0.01, -0.01, 0.01, 0.01).to_itype(rules.DBU))
+    for diff in diffs:
+        unit = not (kdb.Region(diff) & middle).is_empty()
+        assert (nets["E1"] & kdb.Region(diff)).is_empty() != unit
+        assert (nets["E8"] & kdb.Region(diff)).is_empty() == unit
+        assert not (drawing.region("via") & kdb.Region(diff)).is_empty()
+
+    device = f"sky130_fd_pr__pnp_05v5_{variant}"
+    assert ".subckt letra_pnp_test C B E1 E8\n" in built.spice
+    devices = [line for line in built.spice.splitlines() if line.startswith("X")]
+    assert len(devices) == 9
+    assert sorted(line.split()[1:] for line in devices) == sorted(
+        [["C", "B", "E1", device]] + 8 * [["C", "B", "E8", device]])
+    assert "m=" not in built.spice
+
+
 def test_sizes_are_those_the_kit_models():
     text = kit_bjt_models().read_text()
     found = set(re.findall(r"^\.subckt\s+sky130_fd_pr__pnp_05v5_(\S+)", text, re.MULTILINE))
@@ -103,6 +158,12 @@ def test_missing_or_garbled_emitter(emitter, message):
         pnp.draw("letra_pnp_test", emitter)
 
 
+@pytest.mark.parametrize("group", ["2x2", "3X3", 3, True, ""])
+def test_undrawn_group(group):
+    with pytest.raises(DrawError, match=re.escape(f"group {group!r} is not drawn")):
+        pnp.draw("letra_pnp_test", 0.68, group=group)
+
+
 def test_unknown_kit():
     with pytest.raises(ValueError, match="nokit"):
         pnp.draw("letra_pnp_test", 0.68, kit="nokit")
@@ -118,6 +179,7 @@ def test_garbled_name(name):
     ("unmodelled", "emitter 1 um is not a size that the kit models"),
     ("garbled", "emitter 'wide' is not a length"),
     ("missing", "emitter is missing"),
+    ("group", "group '2x2' is not drawn"),
 ])
 def test_bad_cell_list(case, message, tmp_path, capsys):
     entries = build.read_library(CASES / case)
@@ -204,3 +266,45 @@ def test_collector_current_against_hand(tmp_path):
         # currents flow out of the collector and base into their sources
         assert collector == pytest.approx(hand, rel=0.03)
         assert 1 < beta < card["bf"]
+
+
+# Second method for the group: E1 and E8 each take 1 uA, base and collector at 0 V, and the VEB
+# difference from an ngspice operating point of the group's schematic is held against
+# NF VT (ln 8 + ln(q1(VEB1) / q1(VEB8))), with NF and VAR from the cards above. Each of the eight
+# carries an eighth of the current, where its beta is a little lower, which the 3 % allows.
+
+GROUP_CURRENT = 1e-6
+
+
+def test_group_veb_difference_against_hand(tmp_path):
+    lines = ["pnp group VEB difference at equal emitter currents", corners.header("tt", TEMP, False)]
+    for index, emitter in enumerate(CARDS):
+        built = pnp.draw(f"letra_pnp_group_{index}", emitter, group="3x3")
+        (tmp_path / f"letra_pnp_group_{index}.spice").write_text(built.spice)
+        lines += [f".include letra_pnp_group_{index}.spice",
+                  f"x{index} 0 0 unit{index} group{index} letra_pnp_group_{index}",
+                  f"iu{index} 0 unit{index} {GROUP_CURRENT}", f"ig{index} 0 group{index} {GROUP_CURRENT}"]
+    lines += [".control", "op"]
+    lines += [f"print v(unit{index}) v(group{index})" for index in range(len(CARDS))]
+    lines += [".endc", ".end"]
+    (tmp_path / "group.sp").write_text("\n".join(lines) + "\n")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", "group.sp"], cwd=tmp_path, capture_output=True, text=True)
+    except FileNotFoundError:
+        pytest.fail("ngspice is not on PATH")
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output
+
+    thermal = BOLTZMANN_OVER_Q * (TEMP + ZERO_C)
+    for index, (emitter, card) in enumerate(CARDS.items()):
+        unit = float(re.search(rf"^v\(unit{index}\) = (\S+)", output, re.MULTILINE).group(1))
+        group = float(re.search(rf"^v\(group{index}\) = (\S+)", output, re.MULTILINE).group(1))
+        charge = math.log((1 - unit / card["var"]) / (1 - group / card["var"]))
+        hand = card["emission"] * thermal * (math.log(8) - charge)
+        print(f"emitter {emitter:g} um group, {GROUP_CURRENT * 1e6:g} uA each, tt {TEMP:g} C: "
+              f"VEB1 {unit:.4f} V, VEB8 {group:.4f} V, difference {1e3 * (unit - group):.2f} mV against "
+              f"{1e3 * hand:.2f} mV by hand ({100 * ((unit - group) / hand - 1):+.2f} %), "
+              f"VT ln 8 {1e3 * thermal * math.log(8):.2f} mV")
+        assert unit - group == pytest.approx(hand, rel=0.03)
