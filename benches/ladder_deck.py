@@ -1,65 +1,29 @@
 #!/usr/bin/env python3
 """Write the ladder bench deck (benches/ladder.sp) from the cell list of the resistor ladders."""
 
-import argparse
-import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from letra.files import replace_text  # noqa: E402
+from letra import cell_list  # noqa: E402
+from letra.cell_list import CellListError as DeckError, number  # noqa: E402
 
 FIGURE = "tap_error_ppm"
 GENERATOR = "res_ladder"
 KEYS = {"name", "generator", "w", "l", "count", "taps", "row", "kit"}
-SPICE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
-
-class DeckError(ValueError):
-    pass
 
 
 def read_cells(paths):
-    cells = []
-    origin = {}
-    for path in paths:
-        try:
-            data = tomllib.loads(Path(path).read_bytes().decode())
-        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-            raise DeckError(f"{path}: {error}") from None
-        entries = data.get("cell", [])
-        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-            raise DeckError(f"{path}: 'cell' must be a list of [[cell]] tables")
-        for entry in entries:
-            cell = check_cell(entry, path)
-            if cell["name"] in origin:
-                raise DeckError(f"{path}: {cell['name']} is listed twice (also in {origin[cell['name']]})")
-            origin[cell["name"]] = path
-            cells.append(cell)
-    if not cells:
-        raise DeckError(f"no cell in {', '.join(str(path) for path in paths)}")
-    return cells
+    return cell_list.read(paths, check_cell)
 
 
 def check_cell(entry, path):
-    name = entry.get("name")
-    if not isinstance(name, str) or not SPICE_NAME.fullmatch(name):
-        raise DeckError(f"{path}: a cell has no usable name ({name!r})")
-
-    if entry.get("generator") != GENERATOR:
-        raise DeckError(f"{path}: {name} is drawn by {entry.get('generator')!r}, not by {GENERATOR}")
-
-    # A misspelt key (rows = 9) would otherwise be dropped without a word.
-    unknown = sorted(set(entry) - KEYS)
-    if unknown:
-        raise DeckError(f"{path}: {name} has unknown keys {', '.join(unknown)}")
-
-    count = entry.get("count")
-    if isinstance(count, bool) or not isinstance(count, int) or count < 2:
-        raise DeckError(f"{path}: {name} needs a whole count of at least 2 units, not {count!r}")
+    name = cell_list.name_of(entry, path)
+    cell_list.check_keys(entry, path, name, (GENERATOR,), KEYS)
+    count = cell_list.whole(entry, "count", path, name, least=2)
     taps = entry.get("taps")
     if not isinstance(taps, list) or not taps:
         raise DeckError(f"{path}: {name} needs a list of taps to measure, not {taps!r}")
@@ -70,11 +34,6 @@ def check_cell(entry, path):
         if above <= below:
             raise DeckError(f"{path}: {name} has taps out of order ({above} after {below})")
     return dict(name=name, count=count, taps=list(taps))
-
-
-def number(value):
-    return f"{value:.10g}"
-
 
 def deck(cells, sources):
     lines = [
@@ -110,23 +69,7 @@ def deck(cells, sources):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", nargs="+", default=["letra/library/res_ladder.toml"],
-                        help="cell lists, relative to the project's root")
-    parser.add_argument("--out", default="benches/ladder.sp")
-    args = parser.parse_args(argv)
-    try:
-        cells = read_cells([ROOT / path for path in args.cells])
-        replace_text(ROOT / args.out, deck(cells, args.cells))
-    except DeckError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
-        print(f"error: cannot write {args.out}: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {args.out} with {len(cells)} cells")
-    return 0
-
+    return cell_list.write_deck(argv, __doc__, ROOT, ["letra/library/res_ladder.toml"], "benches/ladder.sp", read_cells, deck)
 
 if __name__ == "__main__":
     sys.exit(main())

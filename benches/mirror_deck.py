@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
 """Write the mirror bench deck (benches/mirror.sp) from the cell list of the cascode mirrors."""
 
-import argparse
-import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from letra.files import replace_text  # noqa: E402
+from letra import cell_list  # noqa: E402
+from letra.cell_list import CellListError as DeckError, number  # noqa: E402
 
 PREFIX = "sky130_fd_pr__"
 POLARITY = {
@@ -25,78 +23,24 @@ DENSITY = 3e-7
 FIGURE = "ratio_error_pct"
 GENERATORS = ("cascode_mirror",)
 KEYS = {"name", "generator", "device", "w", "l", "ratio", "fingers", "cascode_w", "cascode_l", "kit"}
-SPICE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
-
-class DeckError(ValueError):
-    pass
 
 
 def read_cells(paths):
-    cells = []
-    origin = {}
-    for path in paths:
-        try:
-            data = tomllib.loads(Path(path).read_bytes().decode())
-        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-            raise DeckError(f"{path}: {error}") from None
-        entries = data.get("cell", [])
-        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-            raise DeckError(f"{path}: 'cell' must be a list of [[cell]] tables")
-        for entry in entries:
-            cell = check_cell(entry, path)
-            if cell["name"] in origin:
-                raise DeckError(f"{path}: {cell['name']} is listed twice (also in {origin[cell['name']]})")
-            origin[cell["name"]] = path
-            cells.append(cell)
-    if not cells:
-        raise DeckError(f"no cell in {', '.join(str(path) for path in paths)}")
-    return cells
+    return cell_list.read(paths, check_cell)
 
 
 def check_cell(entry, path):
-    name = entry.get("name")
-    if not isinstance(name, str) or not SPICE_NAME.fullmatch(name):
-        raise DeckError(f"{path}: a cell has no usable name ({name!r})")
-
-    if entry.get("generator", "cascode_mirror") not in GENERATORS:
-        raise DeckError(f"{path}: {name} is drawn by {entry['generator']!r}, not by {' or '.join(GENERATORS)}")
-
-    # A misspelt key (ratios = 4) would otherwise fall back to a default and judge the wrong ratio.
-    unknown = sorted(set(entry) - KEYS)
-    if unknown:
-        raise DeckError(f"{path}: {name} has unknown keys {', '.join(unknown)}")
-
-    device = entry.get("device")
-    if not isinstance(device, str):
-        raise DeckError(f"{path}: {name} has no device")
-    device = device.removeprefix(PREFIX)
-    if device not in POLARITY:
-        raise DeckError(f"{path}: {name} has an unknown device {entry['device']}")
-    sizes = {}
-    for key in ("w", "l"):
-        value = entry.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise DeckError(f"{path}: {name} needs a positive {key} in um, not {value!r}")
-        sizes[key] = float(value)
+    name = cell_list.name_of(entry, path)
+    cell_list.check_keys(entry, path, name, GENERATORS, KEYS, default="cascode_mirror")
+    device = cell_list.device_of(entry, path, name, POLARITY)
+    w, l = cell_list.length(entry, "w", path, name), cell_list.length(entry, "l", path, name)
     if "ratio" not in entry:
         raise DeckError(f"{path}: {name} has no ratio")
-    for key in ("ratio", "fingers"):
-        value = entry.get(key, 1)
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise DeckError(f"{path}: {name} needs a whole {key} of at least 1, not {value!r}")
-        sizes[key] = value
-    for key, default in (("cascode_w", sizes["w"]), ("cascode_l", sizes["l"])):
-        value = entry.get(key, default)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise DeckError(f"{path}: {name} needs a positive {key} in um, not {value!r}")
-        sizes[key] = float(value)
-    return dict(name=name, device=device, **sizes)
-
-
-def number(value):
-    return f"{value:.10g}"
-
+    return dict(name=name, device=device, w=w, l=l, ratio=cell_list.whole(entry, "ratio", path, name),
+                fingers=cell_list.whole(entry, "fingers", path, name, 1),
+                cascode_w=cell_list.length(entry, "cascode_w", path, name, w),
+                cascode_l=cell_list.length(entry, "cascode_l", path, name, l))
 
 def reference_current(cell):
     return DENSITY * cell["fingers"] * cell["w"] / cell["l"]
@@ -169,23 +113,7 @@ def deck(cells, sources):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", nargs="+", default=["letra/library/cascode_mirror.toml", "letra/library/cascode_mirror_corners.toml"],
-                        help="cell lists, relative to the project's root")
-    parser.add_argument("--out", default="benches/mirror.sp")
-    args = parser.parse_args(argv)
-    try:
-        cells = read_cells([ROOT / path for path in args.cells])
-        replace_text(ROOT / args.out, deck(cells, args.cells))
-    except DeckError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
-        print(f"error: cannot write {args.out}: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {args.out} with {len(cells)} cells")
-    return 0
-
+    return cell_list.write_deck(argv, __doc__, ROOT, ["letra/library/cascode_mirror.toml", "letra/library/cascode_mirror_corners.toml"], "benches/mirror.sp", read_cells, deck)
 
 if __name__ == "__main__":
     sys.exit(main())

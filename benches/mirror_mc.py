@@ -4,7 +4,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,33 +12,16 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import mirror_deck  # noqa: E402
-from letra import corners, devices  # noqa: E402
+from letra import corners, devices, mismatch  # noqa: E402
 from letra.cells import cascode_mirror  # noqa: E402
 
 SAMPLES = 30
 SEED = 1
-# sample sigma over hand figure; with 30 samples the sample sigma alone spreads by about 13 % (1 sigma)
-BAND = 1.5
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 SAMPLE_LINE = re.compile(r"^sample (\d+) (\w+) (\S+)$")
 OPERATING_LINE = re.compile(r"^operating (\w+) (m1|m3) (\S+) (\S+) (\S+) (\S+)$")
 
 
-class MonteCarloError(ValueError):
-    pass
-
-
-def mismatch_coefficient(device, path=None):
-    """A_VT in V um: the kit's sw_mm_vth0 coefficient, which models_fet divides by sqrt(w l mult)."""
-    path = Path(path) if path else corners.combined() / "continuous" / "models_global.spice"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MonteCarloError(f"{path}: cannot read the kit's mismatch coefficients: {error.strerror}") from None
-    match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*([-+0-9.eE]+)", text)
-    if not match:
-        raise MonteCarloError(f"{path}: no sw_mm_vth0 coefficient of {device}")
-    return float(match.group(1))
+MonteCarloError = mismatch.MismatchError
 
 
 def sensitivities(point):
@@ -83,13 +65,6 @@ def sample_sigma(values):
         raise MonteCarloError(f"{len(values)} sample(s) give no sigma")
     mean = sum(values) / len(values)
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-
-
-def judge(sampled, hand, band=BAND):
-    """True when the sample sigma is within a factor band of the hand figure, either way."""
-    if not (math.isfinite(sampled) and math.isfinite(hand)) or sampled <= 0 or hand <= 0:
-        return False
-    return 1 / band <= sampled / hand <= band
 
 
 def parse_samples(output, cells, samples):
@@ -175,29 +150,6 @@ def sample_deck(cells, netlists, corner, temp, samples, seed):
     return "\n".join(lines)
 
 
-def run_ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise MonteCarloError("ngspice is not on PATH") from None
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
-        raise MonteCarloError(f"ngspice failed on {deck} (log in {folder / (name + '.log')})")
-    return output
-
-
-def extract(config, name):
-    result = subprocess.run(["signoff", "extract", config, name], cwd=ROOT, capture_output=True, text=True)
-    path = ROOT / "build" / "extracted" / f"{name}.spice"
-    if result.returncode != 0 or not path.is_file():
-        raise MonteCarloError(f"signoff extract {config} {name} failed:\n{result.stdout}{result.stderr}")
-    return path
-
-
 def given_netlists(pairs):
     netlists = {}
     for pair in pairs:
@@ -239,19 +191,19 @@ def main(argv=None):
         unknown = sorted(set(netlists) - {cell["name"] for cell in cells})
         if unknown:
             raise MonteCarloError(f"--netlist names cells that are not listed: {', '.join(unknown)}")
-        for cell in cells:
-            if cell["name"] not in netlists:
-                netlists[cell["name"]] = extract(args.config, cell["name"])
+        missing = [cell["name"] for cell in cells if cell["name"] not in netlists]
+        if missing:
+            netlists.update(zip(missing, mismatch.extract(args.config, missing)))
 
         folder = ROOT / args.out
         folder.mkdir(parents=True, exist_ok=True)
         for cell in cells:
             (folder / f"{cell['name']}.schematic.spice").write_text(schematic(cell))
-        points = parse_operating(run_ngspice(folder, "operating", operating_deck(cells, args.corner, args.temp)), cells)
-        errors = parse_samples(run_ngspice(folder, "samples", sample_deck(cells, netlists, args.corner, args.temp,
+        points = parse_operating(mismatch.run_ngspice(folder, "operating", operating_deck(cells, args.corner, args.temp)), cells)
+        errors = parse_samples(mismatch.run_ngspice(folder, "samples", sample_deck(cells, netlists, args.corner, args.temp,
                                                                          args.samples, args.seed)),
                                cells, args.samples)
-        coefficients = {cell["device"]: mismatch_coefficient(cell["device"]) for cell in cells}
+        coefficients = {cell["device"]: mismatch.coefficient(cell["device"]) for cell in cells}
     except (mirror_deck.DeckError, MonteCarloError, corners.CornerError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -265,12 +217,12 @@ def main(argv=None):
         hand = hand_sigma(cell, points[name], avt)
         sampled = sample_sigma(errors[name])
         mean = sum(errors[name]) / len(errors[name])
-        ok = judge(sampled, hand)
+        _, ok = mismatch.judge(sampled, hand)
         failed += not ok
         print(f"{name}: sample sigma {sampled:.4g} %, hand {hand:.4g} % (bottom devices alone "
               f"{plain_sigma(cell, points[name], avt):.4g} %), ratio {sampled / hand:.3f}, "
               f"mean {mean:.3g} %, A_VT {1000 * avt:.4g} mV um: {'pass' if ok else 'FAIL'}")
-    print(f"mirror_mc: {failed} of {len(cells)} cell(s) outside 1/{BAND:g} to {BAND:g} of the hand figure")
+    print(f"mirror_mc: {failed} of {len(cells)} cell(s) outside 1/{mismatch.BAND:g} to {mismatch.BAND:g} of the hand figure")
     return 1 if failed else 0
 
 

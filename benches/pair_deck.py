@@ -1,22 +1,19 @@
 #!/usr/bin/env python3
 """Write the pair bench deck (benches/pair.sp) from the cell list of the common-centroid pairs."""
 
-import argparse
-import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from letra.files import replace_text  # noqa: E402
+from letra import cell_list  # noqa: E402
+from letra.cell_list import CellListError as DeckError, number  # noqa: E402
 
 PREFIX = "sky130_fd_pr__"
 FIGURE = "offset_uv"
 GENERATORS = ("diff_pair",)
 KEYS = {"name", "generator", "device", "w", "l", "fingers", "rows", "kit"}
-SPICE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 # Drain current per square (ID / (W/L), A) at which gm/ID is about 0.6 of its weak-inversion value,
 # from ngspice probes of one kit device at tt, 27 C and |VDS| 1.2 V. The pfet_g5v0d10v5 value gives
@@ -47,67 +44,18 @@ HEADROOM = 0.3
 STEP = 1e-3
 
 
-class DeckError(ValueError):
-    pass
-
 
 def read_cells(paths):
-    cells = []
-    origin = {}
-    for path in paths:
-        try:
-            data = tomllib.loads(Path(path).read_bytes().decode())
-        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-            raise DeckError(f"{path}: {error}") from None
-        entries = data.get("cell", [])
-        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-            raise DeckError(f"{path}: 'cell' must be a list of [[cell]] tables")
-        for entry in entries:
-            cell = check_cell(entry, path)
-            if cell["name"] in origin:
-                raise DeckError(f"{path}: {cell['name']} is listed twice (also in {origin[cell['name']]})")
-            origin[cell["name"]] = path
-            cells.append(cell)
-    if not cells:
-        raise DeckError(f"no cell in {', '.join(str(path) for path in paths)}")
-    return cells
+    return cell_list.read(paths, check_cell)
 
 
 def check_cell(entry, path):
-    name = entry.get("name")
-    if not isinstance(name, str) or not SPICE_NAME.fullmatch(name):
-        raise DeckError(f"{path}: a cell has no usable name ({name!r})")
-
-    # A misspelt size (finger = 8) would otherwise fall back to its default and set the wrong tail.
-    unknown = sorted(set(entry) - KEYS)
-    if unknown:
-        raise DeckError(f"{path}: {name} has unknown keys {', '.join(unknown)}")
-    if entry.get("generator", "diff_pair") not in GENERATORS:
-        raise DeckError(f"{path}: {name} is drawn by {entry['generator']!r}, not by {' or '.join(GENERATORS)}")
-
-    device = entry.get("device")
-    if not isinstance(device, str):
-        raise DeckError(f"{path}: {name} has no device")
-    device = device.removeprefix(PREFIX)
-    if device not in DENSITY:
-        raise DeckError(f"{path}: {name} has an unknown device {entry['device']}")
-    sizes = {}
-    for key in ("w", "l"):
-        value = entry.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise DeckError(f"{path}: {name} needs a positive {key} in um, not {value!r}")
-        sizes[key] = float(value)
-    for key, default in (("fingers", 2), ("rows", 1)):
-        value = entry.get(key, default)
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise DeckError(f"{path}: {name} needs a whole number of {key} of at least 1, not {value!r}")
-        sizes[key] = value
-    return dict(name=name, device=device, **sizes)
-
-
-def number(value):
-    return f"{value:.10g}"
-
+    name = cell_list.name_of(entry, path)
+    cell_list.check_keys(entry, path, name, GENERATORS, KEYS, default="diff_pair")
+    return dict(name=name, device=cell_list.device_of(entry, path, name, DENSITY),
+                w=cell_list.length(entry, "w", path, name), l=cell_list.length(entry, "l", path, name),
+                fingers=cell_list.whole(entry, "fingers", path, name, 2),
+                rows=cell_list.whole(entry, "rows", path, name, 1))
 
 def tail(cell):
     """Tail current of a pair: both devices at DENSITY."""
@@ -196,23 +144,7 @@ def deck(cells, sources):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", nargs="+", default=["letra/library/diff_pair.toml", "letra/library/diff_pair_corners.toml"],
-                        help="cell lists, relative to the project's root")
-    parser.add_argument("--out", default="benches/pair.sp")
-    args = parser.parse_args(argv)
-    try:
-        cells = read_cells([ROOT / path for path in args.cells])
-        replace_text(ROOT / args.out, deck(cells, args.cells))
-    except DeckError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
-        print(f"error: cannot write {args.out}: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {args.out} with {len(cells)} cells")
-    return 0
-
+    return cell_list.write_deck(argv, __doc__, ROOT, ["letra/library/diff_pair.toml", "letra/library/diff_pair_corners.toml"], "benches/pair.sp", read_cells, deck)
 
 if __name__ == "__main__":
     sys.exit(main())

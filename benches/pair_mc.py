@@ -5,7 +5,6 @@ import argparse
 import math
 import re
 import statistics
-import subprocess
 import sys
 import time
 import tomllib
@@ -16,51 +15,21 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import pair_deck  # noqa: E402
-from letra import corners, devices  # noqa: E402
-from letra.files import replace_text  # noqa: E402
+from letra import corners, devices, mismatch  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 CORNER = "tt"
 SAMPLES = 30
 SEED = 1
-RATIO = 1.5
 
-# Threshold mismatch coefficient of each device in the kit's models_global.spice (V um).
-# nfet_05v0_nvt takes the native coefficient.
-COEFFICIENT = {
-    "nfet_01v8": "sw_mm_vth0_sky130_fd_pr__nfet_01v8",
-    "pfet_01v8": "sw_mm_vth0_sky130_fd_pr__pfet_01v8",
-    "nfet_g5v0d10v5": "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5",
-    "pfet_g5v0d10v5": "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5",
-    "nfet_05v0_nvt": "sw_mm_vth0_sky130_fd_pr__nfet_01v8_nat",
-}
+MonteCarloError = mismatch.MismatchError
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 SAMPLE = re.compile(r"^pair_sample (\S+) (\S+)$", re.MULTILINE)
-
-
-class MonteCarloError(ValueError):
-    pass
-
-
-def coefficient(device, models=None):
-    """A_VT of a device in V um, as the kit's models_global.spice gives it."""
-    if models is None:
-        models = corners.combined() / "continuous" / "models_global.spice"
-    name = COEFFICIENT[device]
-    try:
-        text = Path(models).read_text()
-    except OSError as error:
-        raise MonteCarloError(f"{models}: {error}") from None
-    found = re.search(rf"^\+\s*{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
-    if not found:
-        raise MonteCarloError(f"{models}: no {name}")
-    return float(found.group(1))
 
 
 def hand_sigma(cell, models=None):
     """Pelgrom sigma of the input offset in V: sqrt(2) A_VT / sqrt(W L) of one device of total width W."""
-    avt = coefficient(cell["device"], models) * devices.mismatch_scale(cell["device"], cell["w"], cell["l"])
+    avt = mismatch.coefficient(cell["device"], models) * devices.mismatch_scale(cell["device"], cell["w"], cell["l"])
     return math.sqrt(2) * avt / math.sqrt(cell["fingers"] * cell["w"] * cell["l"])
 
 
@@ -109,35 +78,6 @@ def parse(output, cells, samples):
     return offsets
 
 
-def judge(sigma, hand, limit=RATIO):
-    """Ratio of the sample sigma to the hand figure, and whether it lies within 1/limit to limit."""
-    ratio = sigma / hand
-    return ratio, 1 / limit <= ratio <= limit
-
-
-def run(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    replace_text(folder / ".spiceinit", SPICEINIT)
-    replace_text(folder / "pair_mc.sp", text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "pair_mc.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise MonteCarloError("ngspice is not on PATH") from None
-    output = result.stdout + result.stderr
-    replace_text(folder / "pair_mc.log", output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
-        raise MonteCarloError(f"ngspice failed, see {folder / 'pair_mc.log'}")
-    return output
-
-
-def extract(config, cells):
-    names = [cell["name"] for cell in cells]
-    result = subprocess.run(["signoff", "extract", config, *names], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MonteCarloError(f"signoff extract {config} failed:\n{result.stdout}{result.stderr}")
-    return [ROOT / "build" / "extracted" / f"{name}.spice" for name in names]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", nargs="+", default=["letra/library/diff_pair.toml"],
@@ -156,7 +96,7 @@ def main(argv=None):
             raise MonteCarloError(f"{args.samples} samples give no sigma")
         cells = pair_deck.read_cells([ROOT / path for path in args.cells])
         if args.extract:
-            netlists = extract(args.extract, cells)
+            netlists = mismatch.extract(args.extract, [cell["name"] for cell in cells])
         elif args.netlists:
             netlists = [Path(path).resolve() for path in args.netlists]
         else:
@@ -166,7 +106,7 @@ def main(argv=None):
         missing = [str(path) for path in netlists if not path.is_file()]
         if missing:
             raise MonteCarloError(f"no extracted netlist {', '.join(missing)}")
-        output = run(ROOT / args.folder, deck(cells, netlists, args.samples, args.seed))
+        output = mismatch.run_ngspice(ROOT / args.folder, "pair_mc", deck(cells, netlists, args.samples, args.seed))
         offsets = parse(output, cells, args.samples)
     except (pair_deck.DeckError, MonteCarloError, corners.CornerError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -179,10 +119,10 @@ def main(argv=None):
         values = offsets[cell["name"]]
         sigma = statistics.stdev(values)
         hand = hand_sigma(cell)
-        ratio, ok = judge(sigma, hand)
+        ratio, ok = mismatch.judge(sigma, hand)
         failed += not ok
         print(f"{cell['name']:32} {1e6 * statistics.mean(values):9.1f} {1e6 * sigma:9.1f} {1e6 * hand:9.1f} "
-              f"{ratio:6.3f}{'' if ok else f'  outside 1/{RATIO:g} to {RATIO:g}'}")
+              f"{ratio:6.3f}{'' if ok else f'  outside 1/{mismatch.BAND:g} to {mismatch.BAND:g}'}")
     print(f"run time {time.monotonic() - start:.1f} s")
     return 1 if failed else 0
 

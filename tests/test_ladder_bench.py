@@ -141,7 +141,7 @@ def test_committed_deck_is_the_generated_one(tmp_path):
     ("not_tables", r"not_tables\.toml: 'cell' must be a list"),
     ("unknown_key", r"unknown_key\.toml: letra_ladder_misspelt has unknown keys tap"),
     ("other_generator", r"other_generator\.toml: letra_ring_ptap_small is drawn by 'guard_ring'"),
-    ("no_count", r"no_count\.toml: letra_ladder_uncounted needs a whole count"),
+    ("no_count", r"no_count\.toml: letra_ladder_uncounted needs count to be a whole number of at least 2"),
     ("no_taps", r"no_taps\.toml: letra_ladder_no_taps needs a list of taps"),
     ("taps_order", r"taps_order\.toml: letra_ladder_order has taps out of order \(8 after 12\)"),
     ("tap_repeated", r"tap_repeated\.toml: letra_ladder_repeated has taps out of order \(4 after 4\)"),

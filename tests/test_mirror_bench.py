@@ -133,7 +133,7 @@ def test_defaults_of_a_cell(tmp_path):
     ("garbled", r"garbled\.toml"),
     ("unknown_key", r"letra_mirror_misspelt has unknown keys ratios"),
     ("no_ratio", r"letra_mirror_no_ratio has no ratio"),
-    ("fractional_ratio", r"letra_mirror_half needs a whole ratio"),
+    ("fractional_ratio", r"letra_mirror_half needs ratio to be a whole number"),
     ("other_generator", r"letra_ring_ptap_small is drawn by 'guard_ring'"),
     ("unknown_device", r"letra_mirror_nvt has an unknown device nfet_05v0_nvt"),
 ])
@@ -179,15 +179,6 @@ def test_bottom_device_in_triode_hands_sensitivity_to_the_cascode():
     assert top == pytest.approx(20 * 24 / 48.01, rel=1e-9)
 
 
-@pytest.mark.parametrize("sampled, hand, ok", [
-    (1.49, 1.0, True), (1.51, 1.0, False),
-    (1.0, 1.49, True), (1.0, 1.51, False),
-    (1.0, 1.0, True), (0.0, 1.0, False), (float("nan"), 1.0, False),
-])
-def test_judge_either_side_of_the_band(sampled, hand, ok):
-    assert mirror_mc.judge(sampled, hand) is ok
-
-
 def test_sample_sigma_of_known_values():
     assert mirror_mc.sample_sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(math.sqrt(5 / 3))
     with pytest.raises(mirror_mc.MonteCarloError):
@@ -211,16 +202,6 @@ def test_parser_reads_a_whole_run():
 def test_parser_refuses_a_broken_run(case, message):
     with pytest.raises(mirror_mc.MonteCarloError, match=message):
         mirror_mc.parse_samples((CASES / case).read_text(), CELLS, 3)
-
-
-def test_mismatch_coefficient_of_the_kit_and_a_missing_device(tmp_path):
-    assert mirror_mc.mismatch_coefficient("nfet_01v8") == pytest.approx(3.356e-3)
-    models = tmp_path / "models_global.spice"
-    models.write_text("+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03\n")
-    with pytest.raises(mirror_mc.MonteCarloError, match="no sw_mm_vth0 coefficient of pfet_01v8"):
-        mirror_mc.mismatch_coefficient("pfet_01v8", models)
-    with pytest.raises(mirror_mc.MonteCarloError, match="cannot read"):
-        mirror_mc.mismatch_coefficient("pfet_01v8", tmp_path / "nothing.spice")
 
 
 def test_operating_point_parser_needs_both_devices():

@@ -296,7 +296,7 @@ def test_kit_prefix_and_defaults(tmp_path):
     ("not_tables", r"not_tables\.toml: 'cell' must be a list"),
     ("unknown_device", r"unknown_device\.toml: letra_mos_unknown has an unknown device nfet_99v9"),
     ("zero_width", r"zero_width\.toml: letra_mos_narrow needs a positive w"),
-    ("zero_fingers", r"zero_fingers\.toml: letra_mos_empty_row needs a whole number of fingers"),
+    ("zero_fingers", r"zero_fingers\.toml: letra_mos_empty_row needs fingers to be a whole number"),
     ("twice", r"twice\.toml: letra_mos_same is listed twice"),
     ("unknown_key", r"unknown_key\.toml: letra_mos_misspelt has unknown keys finger"),
     ("other_generator", r"other_generator\.toml: letra_ring_ptap_small is drawn by 'guard_ring'"),

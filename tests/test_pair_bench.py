@@ -204,7 +204,7 @@ def test_committed_deck_is_generated_from_the_library():
     ("unknown_device", r"unknown_device\.toml: letra_pair_unknown has an unknown device nfet_99v9"),
     ("other_generator", r"other_generator\.toml: letra_mos_nfet_01v8_min is drawn by 'mos_array'"),
     ("zero_width", r"zero_width\.toml: letra_pair_narrow needs a positive w"),
-    ("zero_fingers", r"zero_fingers\.toml: letra_pair_none needs a whole number of fingers"),
+    ("zero_fingers", r"zero_fingers\.toml: letra_pair_none needs fingers to be a whole number"),
     ("twice", r"twice\.toml: letra_pair_same is listed twice"),
     ("missing", r"missing\.toml"),
 ])
@@ -233,13 +233,6 @@ def test_hand_sigma_takes_the_nfet_01v8_size_factor():
     # 3.356 mV um times the kit's factor at 2 / 0.5: 1.12 * 1.0875 * 1.055
     cell = dict(name="x", device="nfet_01v8", w=2.0, l=0.5, fingers=4, rows=1)
     assert pair_mc.hand_sigma(cell) == pytest.approx(math.sqrt(2) * 3.356e-3 * 1.285 / 2, rel=1e-3)
-
-
-@pytest.mark.parametrize("ratio, ok", [(1.499, True), (1.501, False), (1 / 1.499, True), (1 / 1.501, False)])
-def test_ratio_just_inside_and_just_past_the_bound(ratio, ok):
-    found, inside = pair_mc.judge(ratio * 2e-3, 2e-3)
-    assert found == pytest.approx(ratio)
-    assert inside == ok
 
 
 CELLS = [dict(name="letra_pair_a"), dict(name="letra_pair_b")]
