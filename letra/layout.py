@@ -75,6 +75,21 @@ class Drawing:
         self.layout.write(str(path))
 
 
+def grid_length(name, value):
+    """A length parameter in um, which must lie on the manufacturing grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DrawError(f"{name} {value!r} is not a length in um")
+    if abs(value / rules.GRID - round(value / rules.GRID)) > 1e-6:
+        raise DrawError(f"{name} {value} um is off the {rules.GRID} um grid")
+    return snap(value)
+
+
+def whole_number(name, value):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise DrawError(f"{name} {value!r} is not a whole number")
+    return value
+
+
 def grid_down(value):
     return snap(math.floor(value / rules.GRID + 1e-6) * rules.GRID)
 

@@ -11,7 +11,7 @@ import klayout.db as kdb
 
 from letra.cells import guard_ring, mos_array
 from letra.cells.ringed_array import body_tap, device_facts, join_body
-from letra.layout import Built, Drawing, DrawError, cut_row
+from letra.layout import Built, DrawError, Drawing, cut_row, whole_number
 from letra.rules import DBU, check_kit, rule, snap
 
 PORTS = ("DA", "DB", "GA", "GB", "S", "B")
@@ -41,16 +41,10 @@ QUARTERS = (
 )
 
 
-def _count(name, value):
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise DrawError(f"{name} {value!r} is not a whole number")
-    return value
-
-
 def check_size(device, w, l, fingers, rows):
     """Device name without prefix, sizes, and the fingers of one row of a quarter array."""
-    fingers = _count("fingers", fingers)
-    rows = _count("rows", rows)
+    fingers = whole_number("fingers", fingers)
+    rows = whole_number("rows", rows)
     if rows < 1:
         raise DrawError(f"rows {rows} is under 1 ({RANGE_NAME})")
     if rows > RANGE["rows"]:

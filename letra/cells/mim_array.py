@@ -1,11 +1,9 @@
 """Arrays of cap_mim_m3_1 units in a ring of dummies, top plates joined on met4 and bottom plates on one met3 sheet."""
 
-import math
-
 import klayout.db as kdb
 
-from letra.layout import Built, Drawing, DrawError, cut_row
-from letra.rules import GRID, check_kit, rule, snap
+from letra.layout import Built, DrawError, Drawing, cut_row, grid_length, whole_number
+from letra.rules import check_kit, rule, snap
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 PORTS = ("TOP", "BOT")
@@ -45,24 +43,10 @@ def tab_reach():
     return snap(rule("capm.4") + rule("via3.1") + rule("m4.3"))
 
 
-def _length(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DrawError(f"{name} {value!r} is not a length in um")
-    if abs(value / GRID - round(value / GRID)) > 1e-6:
-        raise DrawError(f"{name} {value} um is off the {GRID} um grid")
-    return snap(value)
-
-
-def _count(name, value):
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise DrawError(f"{name} {value!r} is not a whole number")
-    return value
-
-
 def check_size(w, l, columns, rows):
     """The unit size and counts, checked against capm.1 and the accepted range."""
-    w = _length("w", w)
-    l = _length("l", l)
+    w = grid_length("w", w)
+    l = grid_length("l", l)
     for name, value in (("w", w), ("l", l)):
         least, most = RANGE[name]
         if value < rule("capm.1") - 1e-9:
@@ -73,7 +57,7 @@ def check_size(w, l, columns, rows):
             raise DrawError(f"unit {name} {value:g} um is over {most:g} um ({RANGE_NAME})")
     counts = []
     for name, value in (("columns", columns), ("rows", rows)):
-        value = _count(name, value)
+        value = whole_number(name, value)
         least, most = RANGE[name]
         if not least <= value <= most:
             raise DrawError(f"{name} {value} is outside {least} to {most} ({RANGE_NAME})")

@@ -1,11 +1,10 @@
 """MOS finger arrays with a dummy finger at each end of every row, their own body taps and met1/met2 straps."""
 
-import math
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from letra.layout import Built, Drawing, DrawError, cut_count, cut_row, grid_up, half_down
+from letra.layout import Built, Drawing, DrawError, cut_count, cut_row, grid_length, grid_up, half_down
 from letra.rules import GRID, check_kit, rule, snap
 
 PREFIX = "sky130_fd_pr__"
@@ -103,14 +102,6 @@ def _check_device(device):
     return device.removeprefix(PREFIX)
 
 
-def _length(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DrawError(f"{name} {value!r} is not a length in um")
-    if abs(value / GRID - round(value / GRID)) > 1e-6:
-        raise DrawError(f"{name} {value} um is off the {GRID} um grid")
-    return snap(value)
-
-
 def _count(name, value):
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise DrawError(f"{name} {value!r} is not a whole number of at least 1")
@@ -121,8 +112,8 @@ def check_size(device, w, l, fingers=1, rows=1, contact_columns=1, sd_height=Non
     """The device name without prefix and the sizes, checked against the kit's minima."""
     device = _check_device(device)
     facts = DEVICES[device]
-    w = _length("w", w)
-    l = _length("l", l)
+    w = grid_length("w", w)
+    l = grid_length("l", l)
     if w < facts.min_w - 1e-9:
         raise DrawError(f"w {w} um of {device} is under {facts.min_w} um ({facts.w_rule})")
     if l < facts.min_l - 1e-9:
@@ -136,7 +127,7 @@ def check_size(device, w, l, fingers=1, rows=1, contact_columns=1, sd_height=Non
         raise DrawError(f"{device} has no kit model at w {w} um, l {l} um; the modelled w/l are {sizes}")
 
     # The widening is split evenly above and below the gate, so it must halve onto the grid.
-    sd_height = w if sd_height is None else _length("sd_height", sd_height)
+    sd_height = w if sd_height is None else grid_length("sd_height", sd_height)
     if sd_height < w - 1e-9:
         raise DrawError(f"sd_height {sd_height} um is under w {w} um")
     if abs((sd_height - w) / (2 * GRID) - round((sd_height - w) / (2 * GRID))) > 1e-6:
@@ -157,10 +148,10 @@ def check_straps(bus=None, spine=SPINE, met3=False):
     if not isinstance(met3, bool):
         raise DrawError(f"met3 {met3!r} is not true or false")
     if bus is not None:
-        bus = _length("bus", bus)
+        bus = grid_length("bus", bus)
         if not least_bus(met3) - 1e-9 <= bus <= STRAP_RANGE["bus"] + 1e-9:
             raise DrawError(f"bus {bus} um is outside {least_bus(met3):g} to {STRAP_RANGE['bus']:g} um ({RANGE_NAME})")
-    spine = _length("spine", spine)
+    spine = grid_length("spine", spine)
     if not SPINE - 1e-9 <= spine <= STRAP_RANGE["spine"] + 1e-9:
         raise DrawError(f"spine {spine} um is outside {SPINE:g} to {STRAP_RANGE['spine']:g} um ({RANGE_NAME})")
     return bus, spine, met3
@@ -645,7 +636,7 @@ def place(drawing, device, w, l, fingers=1, rows=1, x=0, y=0, contact_columns=1,
     """Draw an array into drawing with the lower-left of everything drawn at (x, y)."""
     device, w, l, fingers, rows, contact_columns, sd_height = check_size(
         device, w, l, fingers, rows, contact_columns, sd_height)
-    x, y = _length("x", x), _length("y", y)
+    x, y = grid_length("x", x), grid_length("y", y)
     plan = _Plan(device, w, l, fingers, rows, contact_columns, sd_height, *check_straps(bus, spine, met3))
 
     grow = outer_grow(device)

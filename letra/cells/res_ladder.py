@@ -5,8 +5,8 @@ import math
 import klayout.db as kdb
 
 from letra.cells import guard_ring
-from letra.layout import Built, Drawing, DrawError, cut_row, half_down
-from letra.rules import GRID, check_kit, rule, snap
+from letra.layout import Built, DrawError, Drawing, cut_row, grid_length, half_down, whole_number
+from letra.rules import check_kit, rule, snap
 
 PREFIX = "sky130_fd_pr__res_high_po_"
 
@@ -59,41 +59,27 @@ RING_WIDTH = guard_ring.default_width()
 OUTSIDE = snap(RING_CLEARANCE + RING_WIDTH + rule("nsdm.enclosure"))
 
 
-def _length(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DrawError(f"{name} {value!r} is not a length in um")
-    if abs(value / GRID - round(value / GRID)) > 1e-6:
-        raise DrawError(f"{name} {value} um is off the {GRID} um grid")
-    return snap(value)
-
-
-def _whole(name, value):
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise DrawError(f"{name} {value!r} is not a whole number")
-    return value
-
-
 def check_size(w, l, count, taps=(), row=None):
     """The sizes, checked against the kit's widths and rules and RANGE; row None is chosen."""
-    w = _length("w", w)
+    w = grid_length("w", w)
     if w not in WIDTHS:
         raise DrawError(f"w {w:g} um of res_high_po is not a modelled width; the kit models "
                         f"{', '.join(f'{width:g}' for width in WIDTHS)} um")
-    l = _length("l", l)
+    l = grid_length("l", l)
     shortest, longest = RANGE["l"]
     if l < shortest - 1e-9:
         raise DrawError(f"l {l:g} um is under {shortest:g} um ({L_RULE})")
     if l > longest + 1e-9:
         raise DrawError(f"l {l:g} um is over {longest:g} um ({RANGE_NAME})")
 
-    count = _whole("count", count)
+    count = whole_number("count", count)
     least, most = RANGE["count"]
     if not least <= count <= most:
         raise DrawError(f"count {count} is outside {least} to {most} ({RANGE_NAME})")
 
     if isinstance(taps, (str, bytes)) or not hasattr(taps, "__iter__"):
         raise DrawError(f"taps {taps!r} is not a list of unit numbers")
-    taps = [_whole("tap", tap) for tap in taps]
+    taps = [whole_number("tap", tap) for tap in taps]
     for tap in taps:
         if not 1 <= tap <= count - 1:
             raise DrawError(f"tap {tap} is outside 1 to {count - 1}, the inner nodes of {count} units")
@@ -103,7 +89,7 @@ def check_size(w, l, count, taps=(), row=None):
 
     if row is None:
         row = default_row(w, l, count)
-    row = _whole("row", row)
+    row = whole_number("row", row)
     least, most = RANGE["row"]
     if not least <= row <= most:
         raise DrawError(f"row {row} is outside {least} to {most} ({RANGE_NAME})")
