@@ -145,6 +145,17 @@ def test_settling_of_both_edges(step):
     assert step["settle_us"] == pytest.approx(hand, abs=0.02)
 
 
+# shutdown bench on shutdown.spice
+
+def test_shutdown_current_and_gate_after_the_falling_edge():
+    # S decays from VIN with 100 us from the middle of EN's 10 ns edge at 10 us, averaged over 300 to 309 us
+    tau, edge_time = 100e-6, 10.005e-6
+    mean = 3.3 * tau / 9e-6 * (math.exp(-(300e-6 - edge_time) / tau) - math.exp(-(309e-6 - edge_time) / tau))
+    figures = run("shutdown.sp", "shutdown.spice", cload="100p")
+    assert figures["shutdown_ua"] == pytest.approx([mean, 2 * mean], rel=1e-3)
+    assert figures["pg_below_vin_mv"] == pytest.approx([10 * mean, 10 * mean], rel=1e-3)
+
+
 # ladder bench on trim.spice
 
 def test_trim_steps_follow_the_code():
