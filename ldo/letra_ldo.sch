@@ -43,6 +43,7 @@ C {devices/lab_pin.sym} 480 -630 0 0 {name=l_xea_GND lab=GND}
 C {devices/lab_pin.sym} 480 -610 0 0 {name=l_xea_PB lab=PB}
 C {devices/lab_pin.sym} 480 -590 0 0 {name=l_xea_VREF lab=VREF}
 C {devices/lab_pin.sym} 480 -570 0 0 {name=l_xea_FB lab=FB}
+C {devices/lab_pin.sym} 480 -550 0 0 {name=l_xea_ENB lab=ENB}
 C {devices/lab_pin.sym} 720 -650 0 1 {name=l_xea_PG lab=PG}
 C {letra_ldo_ca.sym} 600 -450 0 0 {name=xca}
 C {devices/lab_pin.sym} 480 -450 0 0 {name=l_xca_VIN lab=VIN}

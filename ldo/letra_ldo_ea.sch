@@ -6,7 +6,8 @@ V {}
 S {}
 E {}
 T {Error amplifier} 40 -480 0 0 0.4 0.4 {}
-T {The input pair sits in its own well, tied to TAIL.} 40 -430 0 0 0.25 0.25 {}
+T {The input pair sits in its own well, tied to TAIL.
+Moff holds V1 at GND while EN is low, so Mcs can't pull on the pass gate.} 40 -430 0 0 0.25 0.25 {}
 N 40 -340 420 -340 {lab=VIN}
 N 420 -340 420 -290 {lab=VIN}
 N 40 -260 380 -260 {lab=PB}
@@ -43,10 +44,12 @@ N 900 160 900 260 {lab=GND}
 N 40 260 240 260 {lab=GND}
 N 240 260 600 260 {lab=GND}
 N 600 260 900 260 {lab=GND}
+N 40 200 100 200 {lab=ENB}
 C {devices/iopin.sym} 40 -340 2 0 {name=p_VIN lab=VIN}
 C {devices/iopin.sym} 40 260 2 0 {name=p_GND lab=GND}
 C {devices/ipin.sym} 40 -260 0 0 {name=p_PB lab=PB}
 C {devices/ipin.sym} 40 -80 0 0 {name=p_VREF lab=VREF}
+C {devices/ipin.sym} 40 200 0 0 {name=p_ENB lab=ENB}
 C {devices/ipin.sym} 700 -80 2 0 {name=p_FB lab=FB}
 C {devices/opin.sym} 1260 0 0 0 {name=p_PG lab=PG}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -260 0 0 {name=Mtail W=\{ea_tail_w\} L=\{ea_tail_l\} nf=1 mult=\{ea_tail_m\} model=pfet_g5v0d10v5 spiceprefix=X}
@@ -68,3 +71,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -150 0 0 {name=Cm W=\{ea_cm_w\} L=\{ea_cm
 C {devices/lab_pin.sym} 1140 -100 0 0 {name=l_CMR lab=CMR}
 C {sky130_fd_pr/res_high_po.sym} 1140 -50 2 0 {name=Rc W=\{ea_rc_w\} L=\{ea_rc_l\} model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1160 -50 0 1 {name=l_rc_B lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 130 0 0 {name=Moff W=\{off_w\} L=\{off_l\} nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 130 0 0 {name=l_off_G lab=ENB}
+C {devices/lab_pin.sym} 1060 100 0 1 {name=l_off_D lab=V1}
+C {devices/lab_pin.sym} 1060 160 0 1 {name=l_off_S lab=GND}
+C {devices/lab_pin.sym} 1060 130 0 1 {name=l_off_B lab=GND}
