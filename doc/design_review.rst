@@ -576,3 +576,20 @@ These rows come from building and signing off those cells.
      - minor (the bandgap is later)
      - A 3 by 3 group is drawn at both emitter sizes, with a separate nwell and base ring per device at nwell.2a, one collector ring and one PNPID marker round the group, and signed off. The VEB difference at equal currents agrees with NF VT ln 8 and the reverse Early term within 1.8 %.
      - ``letra_pnp_w0p68_group`` and ``letra_pnp_w3p40_group`` in ``signoff/primitives.toml``; ``tests/test_pnp.py``.
+
+Rows from the regulator's shutdown and light-load issues follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 81
+     - With EN low nothing held V1, so Mcs pulled on the pass gate and letra_ldo drew up to 76.7 uA.
+     - defeats the shutdown
+     - An off switch on V1, gated by ENB.
+     - ``shutdown_current``, shutdown bench.

@@ -127,7 +127,13 @@ Enable and start-up
 -------------------
 
 When EN is low the bias and the bleeder stop, and a PMOS pulls the pass gate to VIN.
+A switch holds the first stage's output V1 at GND, so the second stage can't pull against that PMOS.
 The output then decays through the ladder alone.
+
+The shutdown bench (``ldo/benches/shutdown.sp``) drops EN from the enabled state at VIN = 3.3 V with no load and averages the VIN current from 290 to 299 us after the edge.
+Over every corner at -40, 27 and 125 C, both settings, it reads 0.04 to 0.11 uA with no load capacitor and 0.26 to 0.53 uA with 100 pF, and the pass gate is within 1.3 mV of VIN (``signoff run signoff/ldo.toml`` at commit ee5ef89).
+With 100 pF the output is still falling at that time, and the push branch, which answers a falling VSENSE, still conducts.
+The project's own row ``shutdown_current`` in ``signoff/ldo.toml`` holds it to 1 uA.
 
 At start-up the whole loop is driven to its rails.
 When EN rises with VOUT at 0 V, the tap is far below VREF, so the first stage saturates and the second stage pulls the pass gate towards GND.

@@ -1,7 +1,7 @@
 Benches of letra_ldo
 ====================
 
-The regulator's rows are measured by four plain ngspice decks in ``ldo/benches/``.
+The regulator's rows are measured by five plain ngspice decks in ``ldo/benches/``.
 ``signoff/ldo.toml`` runs them on the netlisted schematic (``build/ldo/letra_ldo_sized.spice``) at every corner and temperature that the rows ask for, and ``make signoff`` runs it in CI.
 Each deck loops over its cases inside one ngspice process and prints every figure once per case under the row's name, and no deck picks a worst case.
 VREF is an ideal 0.600 V source in every deck, and it is the only ideal element.
@@ -25,6 +25,9 @@ VREF is an ideal 0.600 V source in every deck, and it is the only ideal element.
    * - ladder
      - operating points over the 16 codes of each setting at 1 mA, the logic sources changed with ``alter``
      - step_mv (30)
+   * - shutdown
+     - transient from the enabled operating point at VIN 3.3 V, no load, EN falling at 10 us, gear integration
+     - shutdown_ua and pg_below_vin_mv, each averaged 290 to 299 us after the edge (2 cases)
 
 Line and load regulation are printed as magnitudes, because the sign-off fails a figure that meets a lone maximum only by being negative.
 On the schematic at 1.8 V, VOUT rises with VIN (+0.12 mV/V at tt, 27 C) and falls with load (-0.014 mV/mA at tt, 27 C), measured with a signed copy of the dc bench's cases.
@@ -72,12 +75,16 @@ The stand-ins are ideal circuits and are never part of a signed-off block.
    * - step_mv
      - VOUT as a known function of the code, with one wider step at 7 to 8
      - exact, which fixes the bit order and the sign
+   * - shutdown_ua, pg_below_vin_mv
+     - a current and a gate offset that decay from EN with 100 us, twice the current at 1.2 V
+     - to 0.1 %, so a window taken before the edge or a swapped setting fails
 
 Run time
 --------
 
 One run of each bench on the schematic was timed at tt, 27 C, single-threaded, with nothing else running (commit 517904b, ``letra.ldo_sim.bench``).
-The rows ask for 15 runs of dc and ladder (five corners at three temperatures) and 30 of loop and step (two load capacitors each).
+The rows ask for 15 runs of dc and ladder (five corners at three temperatures) and 30 of loop, step and shutdown (two load capacitors each).
+The shutdown bench was timed in the same way at commit ee5ef89.
 
 .. list-table::
    :header-rows: 1
@@ -103,10 +110,14 @@ The rows ask for 15 runs of dc and ladder (five corners at three temperatures) a
      - 10.0 s
      - 15
      - 2.5
+   * - shutdown
+     - 12.6 s
+     - 30
+     - 6.3
    * - total
      -
-     - 90
-     - 27.5
+     - 120
+     - 33.8
 
 The whole regulator sign-off took 335 s of wall time on 8 cores at commit 517904b.
 This replaces the plan's 30 core-minutes for the regulator's benches on the schematic. The extracted netlist and the trim bench will add to it, and are timed when they are written.
