@@ -73,6 +73,17 @@ def files(corner):
     return paths
 
 
+def spinit():
+    """The kit's ngspice start-up file, which the sign-off's runs read too (ngbehavior=hsa)."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CornerError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    if not path.is_file():
+        raise CornerError(f"{path}: no such file (PDK_ROOT={root})")
+    return path
+
+
 def header(corner, temp, mismatch=False):
     """Parameter lines, includes and temperature that open a deck at one corner.
 

@@ -89,8 +89,8 @@ def loop():
 
 
 def test_phase_margin(loop):
-    # three loads per setting, all alike for this stand-in
-    hand = [phase_margin(sel, vin, LOOP_CLOAD) for sel, vin in SETTINGS for _ in range(3)]
+    # seven loads per setting, all alike for this stand-in
+    hand = [phase_margin(sel, vin, LOOP_CLOAD) for sel, vin in SETTINGS for _ in range(7)]
     assert max(hand) - min(hand) > 25
     assert loop["pm_deg"] == pytest.approx(hand, abs=2)
 
@@ -166,6 +166,11 @@ def test_trim_steps_follow_the_code():
                   for code in range(16)]
         hand += [(after - before) * 1e3 for before, after in zip(levels, levels[1:])]
     assert run("ladder.sp", "trim.spice")["step_mv"] == pytest.approx(hand, abs=1e-3)
+
+
+def test_runs_read_the_kits_spinit_as_the_signoff_does():
+    run("ladder.sp", "trim.spice")
+    assert "Compatibility modes selected: hs a" in (ldo_sim.RUNS / "test_ldo_benches_trim" / "run.out").read_text()
 
 
 # failing runs

@@ -20,7 +20,7 @@ xdut VIN 0 VOUT VSENSE VREF EN SEL TRIM0 TRIM1 TRIM2 TRIM3 letra_ldo
 set num_threads=1
 foreach s 0 1
   foreach v 2.1 3.3
-    foreach i 0 1m 10m
+    foreach i 0 50u 100u 200u 500u 1m 10m
       alterparam sel=$s
       alterparam vin=$v
       alterparam load=$i
