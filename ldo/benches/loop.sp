@@ -16,23 +16,23 @@ xdut VIN 0 VOUT VSENSE VREF EN SEL TRIM0 TRIM1 TRIM2 TRIM3 letra_ldo
 
 * Each case takes two AC runs, a voltage and then a current injected at the probe, combined by
 * Tian's formula. The sweep starts at 1 mHz, far below every pole, so the unwrapped phase starts at 0.
+* The load and the probe's AC magnitudes change with alter, because a reset per case tripled the run time.
 .control
 set num_threads=1
 foreach s 0 1
   foreach v 2.1 3.3
+    alterparam sel=$s
+    alterparam vin=$v
+    alterparam supply=0
+    reset
     foreach i 0 50u 100u 200u 500u 1m 10m
-      alterparam sel=$s
-      alterparam vin=$v
-      alterparam load=$i
-      alterparam supply=0
-      alterparam vac=1
-      alterparam iac=0
-      reset
+      alter iload dc = $i
+      alter @vprobe[acmag] = 1
+      alter @iprobe[acmag] = 0
       ac dec 10 1e-3 1e11
       set first = $curplot
-      alterparam vac=0
-      alterparam iac=1
-      reset
+      alter @vprobe[acmag] = 0
+      alter @iprobe[acmag] = 1
       ac dec 10 1e-3 1e11
       let vx1 = {$first}.v(vout)
       let ix1 = {$first}.i(vprobe)
