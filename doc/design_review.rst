@@ -336,7 +336,7 @@ A fresh helper read ``letra/sizing.py``, ``letra/loop.py``, the sizes, the netli
    * - 40
      - At tt, 125 C, VIN 3.3 V, no load, 100 pF, 1.8 V the model gives 93.6 deg at 255 kHz and the loop probe 69.0 deg at 83 kHz. At ff, 125 C the probe gives 51.1 and 55.5 deg.
      - degrades the model's use
-     - With the new compensation the loop gain crosses one cleanly there. The model gives 58.6 and 53.7 deg against 61.7 and 57.3 deg on the schematic at 1.8 and 1.2 V, and the least margin over all 360 cases is 56.6 deg.
+     - With the new compensation the loop gain crosses one cleanly there. The model gave 58.6 and 53.7 deg against 61.7 and 57.3 deg on the schematic at 1.8 and 1.2 V, and the least margin over the 360 cases of loads 0, 1 and 10 mA was 56.6 deg at facb227, read without the kit's spinit (``doc/ldo_sizing.rst``).
      - ``test_phase_margin_agrees_with_the_loop_probe``; ``review/ldo_sweep.py``.
    * - 41
      - The report's loop table covers only tt at 27 and 125 C. The probe gives 49.0 deg at ff, -40 C, VIN 3.3 V, 1 mA, no load capacitor, 1.2 V, crossing at 73 MHz where the model reads 20 to 25 deg high.
@@ -346,7 +346,7 @@ A fresh helper read ``letra/sizing.py``, ``letra/loop.py``, the sizes, the netli
    * - 42
      - Without the gate damping network the probe gives 23.9 deg (1 mA) and 15.3 deg (10 mA) at 100 pF, so the network is needed, but its 20 pF is the largest load on the gate once row 38 is fixed.
      - degrades
-     - Kept, at 1.4 pF with 10.7 kohm, with Cf taking most of the damping.
+     - Kept, at 1.4 pF with 10.7 kohm (21.4 kohm since row 82), with Cf taking most of the damping.
      - ``review/ldo_sweep.py``.
    * - 43
      - At ff, 125 C, VIN 3.3 V, no load the current amplifier's output PMOS has 525 mV across it against 513 mV of saturation voltage.
@@ -593,3 +593,8 @@ Rows from the regulator's shutdown and light-load issues follow.
      - defeats the shutdown
      - An off switch on V1, gated by ENB.
      - ``shutdown_current``, shutdown bench.
+   * - 82
+     - The margin dipped to 44.61 deg near 0.1 mA (ff, 125 C, 100 pF, 1.2 V), where Cd still loaded the gate.
+     - blocks the phase-margin row
+     - Rd doubled to 21.4 kohm. Least margin 50.0 deg.
+     - Loop bench's light loads.

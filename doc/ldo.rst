@@ -117,9 +117,11 @@ Because VOUT goes as 1/N with the tap position N, the window is not symmetric, a
 The code for each setting is found once per part by ``letra.trim``, a successive-approximation search on ngspice operating points that keeps the nearer of the last code and its neighbour.
 
 The bleeder keeps the pass array conducting at no load, for phase margin.
-The hard case for stability is no load at VIN = 3.3 V, where the pass array runs in weak inversion and the output pole is lowest.
-We therefore put the unity-gain frequency at no load near a fifth of the output pole at 125 C, about 0.1 to 0.2 MHz, and let the current amplifier's zero recover phase at higher loads.
-The sizing code must predict at least 50 degrees there for both settings and both CL before the schematic is drawn.
+With a load capacitor the loop crosses above 1 MHz, where the pass array acts as an integrator into CL and the phase comes from the path from VSENSE to the pass gate.
+The crossing follows the pass array's gm, which grows almost in step with a light load, so the least margin is found at light loads rather than at no load.
+At ff, 125 C, 100 pF, VIN 3.3 V and the 1.2 V setting the loop crosses at 1.41 MHz with 57.7 deg at no load, at 3.64 MHz with 49.9 deg at 0.1 mA, and at 10.7 MHz with 62.8 deg at 1 mA (``ldo/benches/loop_point.sp``, commit 77c46ed).
+Cd loads the gate up to the corner of Rd and Cd, and Cf's lead only arrives above that corner, so Rd (21.4 kohm) puts it near 5 MHz, below the light-load crossings.
+The sizing code must still predict at least 50 degrees at no load for both settings and both CL.
 
 The quiescent budget is 43 uA at tt and 27 C, and about 81 uA at the fast, hot, low-resistance corner where the bias rises by up to 1.9 times.
 

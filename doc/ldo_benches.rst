@@ -17,8 +17,8 @@ VREF is an ideal 0.600 V source in every deck, and it is the only ideal element.
      - operating points at VIN 2.1 and 3.3 V, no load, 1 mA and 10 mA, both settings, and a sweep of VIN at 10 mA
      - iq_ua (4 cases), line_mv_per_v (2), load_mv_per_ma (4), dropout_mv (1)
    * - loop
-     - two AC runs a case, combined by Tian's formula from a probe between VOUT and VSENSE, from 1 mHz so that the phase unwraps from 0, and one AC run from VIN at 10 kHz
-     - pm_deg (12 cases: 0, 1 and 10 mA, both VIN, both settings), psr_db (4)
+     - two AC runs a case, combined by Tian's formula from a probe between VOUT and VSENSE, from 1 mHz so that the phase unwraps from 0, with the load and the probe changed by ``alter``, and one AC run from VIN at 10 kHz
+     - pm_deg (28 cases: 0, 0.05, 0.1, 0.2, 0.5, 1 and 10 mA, both VIN, both settings), psr_db (4)
    * - step
      - transient of 0.1 to 10 mA and back with 1 us edges, gear integration
      - undershoot_mv (4 cases), settle_us after each edge (8)
@@ -38,6 +38,7 @@ Results
 
 ``signoff run signoff/ldo.toml`` ends in SIGNOFF OPEN.
 Every binding row is met on the schematic, and each stands on ``signoff/pending`` only because the layout is not drawn yet.
+The least phase margin is 50.0 deg, at a light load (ff, 125 C, 100 pF, 1.2 V setting, VIN 3.3 V, 0.1 mA), and ``doc/ldo.rst`` explains why light loads are the hard case.
 The trimmed-VOUT row waits for the trim bench and its Monte Carlo, which belong to the trim step.
 Two stretch rows miss: PSR at 10 kHz (16.8 dB at ss, 125 C, VIN 2.1 V) and settling (14.5 us at ss, 125 C).
 The table gives each row's worst figure at the three corners of the trimmed-VOUT row, over the temperatures and load capacitors of the row.
@@ -84,7 +85,7 @@ Run time
 
 One run of each bench on the schematic was timed at tt, 27 C, single-threaded, with nothing else running (commit 517904b, ``letra.ldo_sim.bench``).
 The rows ask for 15 runs of dc and ladder (five corners at three temperatures) and 30 of loop, step and shutdown (two load capacitors each).
-The shutdown bench was timed in the same way at commit ee5ef89.
+The loop bench with its seven loads and the shutdown bench were timed in the same way at commit 77c46ed.
 
 .. list-table::
    :header-rows: 1
@@ -99,9 +100,9 @@ The shutdown bench was timed in the same way at commit ee5ef89.
      - 15
      - 4.8
    * - loop
-     - 27.1 s
+     - 27.5 s
      - 30
-     - 13.6
+     - 13.8
    * - step
      - 13.2 s
      - 30
@@ -111,15 +112,15 @@ The shutdown bench was timed in the same way at commit ee5ef89.
      - 15
      - 2.5
    * - shutdown
-     - 12.6 s
+     - 9.7 s
      - 30
-     - 6.3
+     - 4.9
    * - total
      -
      - 120
-     - 33.8
+     - 32.6
 
-The whole regulator sign-off took 335 s of wall time on 8 cores at commit 517904b.
+The whole regulator sign-off took 397 s of wall time on 8 cores at commit 77c46ed.
 This replaces the plan's 30 core-minutes for the regulator's benches on the schematic. The extracted netlist and the trim bench will add to it, and are timed when they are written.
 
 ``.ci/run`` on a fresh clone with an empty HOME took 624 s on this machine's 8 cores and 1717 s under ``taskset -c 0,1`` (commit 0abdff0), both green and within the 60 minutes of the plan.

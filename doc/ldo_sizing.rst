@@ -3,7 +3,7 @@ Hand sizing of letra_ldo
 
 The regulator's device sizes come from ``letra/sizing.py``.
 It counts the operating point by hand from the branch currents, reads every small-signal value off the probe tables in ``letra/data/devices.toml`` at that point, and writes ``ldo/sizes.toml``, from which every schematic in ``ldo/`` takes its sizes.
-``python -m letra.sizing`` prints the report, and ``doc/ldo_sizing.txt`` is that report as it was run at commit 2509d15 (``python -m letra.sizing --out doc/ldo_sizing.txt``).
+``python -m letra.sizing`` prints the report, and ``doc/ldo_sizing.txt`` is that report as it was run at commit 77c46ed (``python -m letra.sizing --out doc/ldo_sizing.txt``).
 The command exits with 1 while a requirement below is not met.
 
 Circuit
@@ -26,7 +26,7 @@ The blocks are those of the plan, with the sizes and changes below.
    * - push branch
      - Cc2 of 12 pF into a PMOS diode biased with a quarter unit, mirrored six times into an NMOS 1:1 mirror that sinks 3 uA from the pass gate. A falling VSENSE raises this sink exponentially, where the current amplifier can lower its push by no more than its bias.
    * - gate network
-     - Cf of 1.4 pF from VSENSE to the pass gate, and Rd of 10.7 kohm with Cd of 1.4 pF from the gate to VIN, which damp the current amplifier's own loop through the gate and the output.
+     - Cf of 1.4 pF from VSENSE to the pass gate, and Rd of 21.4 kohm with Cd of 1.4 pF from the gate to VIN, which damp the current amplifier's own loop through the gate and the output. Rd puts the corner of Cd near 5 MHz, below the loop's crossings at light loads with 100 pF (``doc/ldo.rst``).
    * - pass array
      - 148 fingers of W 5 um, L 0.5 um, sized for 10 mA at 300 mV with VOUT 1 % low and the gate at 0.1 V at the weakest corner (sf, 125 C).
    * - ladder
@@ -62,22 +62,24 @@ The report gives each figure at every corner and temperature it names, and its l
      - 51.9 mV (7.3 sigma) at 1.8 V, 46.5 mV (9.8 sigma) at 1.2 V
      - 4.5 sigma (finding 6)
    * - least phase margin by the model, tt at 27 and 125 C
-     - 50.4 deg
+     - 54.1 deg
      - 50 deg (finding 2)
    * - undershoot of the 0.1 to 10 mA step, 1 us edge, tt, 27 C, by the model
      - 127 to 170 mV
      - 200 mV
 
-``review/ldo_sweep.py`` runs the loop and step benches of ``ldo/benches`` on the netlist over the five corners, three temperatures and CL of 0 and 100 pF, as the sign-off does, and lists the worst cases with their labels (360 loop cases over both VIN, both settings and loads of 0, 1 and 10 mA, and 120 load steps).
-At commit facb227 (``review/ldo_sweep.py --jobs 6``) the least phase margin was 56.6 deg (ff, 27 C, VIN 3.3 V, 1.2 V, no load, 100 pF) and the largest undershoot 182 mV (sf, 125 C, VIN 2.1 V, 1.8 V, no load capacitor), against the specification's 45 deg and 200 mV.
-The same run gives the release edge's overshoot, 354 mV at worst (ss, 125 C, VIN 3.3 V), which no row judges, and the settling after the rising and falling edges, 12.8 and 14.4 us at worst (ss, 125 C, VIN 2.1 V), which miss the 10 us stretch row.
-The sign-off's own run of the same loop bench reads the least margin 1.5 deg lower (55.1 deg at sf, 27 C), a difference between its composition of the deck and ours that we have not traced.
+``review/ldo_sweep.py`` runs the loop and step benches of ``ldo/benches`` and the events of ``review/ldo_events.sp`` on the netlist over the five corners, three temperatures and CL of 0 and 100 pF, as the sign-off composes them, and lists the worst cases with their labels (840 loop cases over both VIN, both settings and loads of 0, 0.05, 0.1, 0.2, 0.5, 1 and 10 mA, 120 load steps and 60 event runs).
+Its runs read the kit's spinit, as the sign-off's do, so both give the same figures.
+The model's loop table covers only 0, 1 and 10 mA, and the least margin on the schematic lies between them, at 0.1 mA (``doc/ldo.rst``).
+
+At commit 77c46ed (``review/ldo_sweep.py --jobs 8``) the least phase margin was 50.0 deg (ff, 125 C, VIN 3.3 V, 1.2 V, 0.1 mA, 100 pF) and the largest undershoot 181.7 mV (sf, 125 C, VIN 2.1 V, 1.8 V, no load capacitor), against the specification's 45 deg and 200 mV.
+The same run gives the release edge's overshoot, 343.5 mV at worst (ss, 125 C, VIN 3.3 V), which no row judges, and the settling after the rising and falling edges, 12.8 and 14.5 us at worst (ss, 125 C, VIN 2.1 V, 100 pF), which miss the 10 us stretch row.
 
 Model against the schematic
 ---------------------------
 
-The same points were simulated on the netlisted schematic at commit fd192c1, whose netlist is unchanged since, with point decks that ``ldo/benches/op.sp``, ``ldo/benches/loop_point.sp`` and the first case of ``ldo/benches/step.sp`` have since replaced (tt unless named).
-The sizing column is the report at commit 2509d15. ``tests/test_sizing.py`` repeats the IQ points, the two 125 C loop points and the undershoot, with the tolerances in the last column.
+The same points were simulated on the netlisted schematic at commit 77c46ed with ``ldo/benches/op.sp``, ``ldo/benches/loop_point.sp`` and the first case of ``ldo/benches/step.sp`` (tt unless named), and the sizing column is the report at the same commit.
+``tests/test_sizing.py`` repeats the IQ points, the two 125 C loop points and the undershoot, with the tolerances in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -96,20 +98,20 @@ The sizing column is the report at commit 2509d15. ``tests/test_sizing.py`` repe
      - 65.7 uA
      - 15 %
    * - phase margin, 125 C, VIN 3.3 V, 1.8 V, no load, 100 pF
-     - 58.6 deg
-     - 61.7 deg
+     - 61.1 deg
+     - 62.8 deg
      - 8 deg
    * - phase margin, 125 C, VIN 3.3 V, 1.2 V, no load, 100 pF
-     - 53.7 deg
-     - 57.3 deg
+     - 56.2 deg
+     - 58.2 deg
      - 8 deg
    * - phase margin, 27 C, VIN 2.1 V, 1.8 V, no load, 100 pF
-     - 56.9 deg
-     - 64.2 deg
+     - 60.4 deg
+     - 65.3 deg
      -
    * - phase margin, 27 C, VIN 3.3 V, 1.8 V, 10 mA, no load capacitor
-     - 94.7 deg at 2.8 GHz
-     - 86.7 deg at 2.6 GHz
+     - 94.6 deg at 2.8 GHz
+     - 86.5 deg at 2.6 GHz
      -
    * - undershoot, VIN 2.1 V, no load capacitor
      - 170 mV

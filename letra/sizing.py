@@ -80,7 +80,7 @@ class Design:
     cf: float = 1.4e-12
     cd: float = 1.4e-12
     # Rd puts the corner of Cd near 5 MHz, so Cd stops loading the pass gate before the light-load
-    # crossing (2.7 to 7.3 MHz at ff, 50 to 200 uA) and the phase there recovers.
+    # crossing (2.7 to 7.8 MHz at ff, 50 to 200 uA, 100 pF) and the phase there recovers.
     rd: float = 21.4e3
     # push branch: Cc2 into a PMOS diode, so a falling VSENSE raises a sink on the pass gate
     cc2: float = 12e-12
