@@ -402,7 +402,7 @@ A second fresh helper read ``letra/sizing.py``, ``letra/loop.py``, ``letra/corne
      - Not fixed. The release event of the review list covers it, with a sink on V1 driven from CAIN or more first-stage current as the fix to try.
      - ``letra:review:release_charge``; ``review/ldo_sweep.py`` prints the overshoot.
    * - 51
-     - At EN start-up CAIN2 is driven 0.4 V above VIN and recovers at about 40 mV/us, so the push branch is off for the first 35 us, and VOUT peaks at 2.03 to 2.24 V. Nothing latches, and EN low leaves CAIN2 at 1.72 V.
+     - At EN start-up CAIN2 is driven 0.4 V above VIN and recovers at about 40 mV/us, so the push branch is off for the first 35 us, and VOUT peaks at 2.03 to 2.24 V in the helper's six start-ups, whose corners were not recorded. Nothing latches, and EN low leaves CAIN2 at 1.72 V.
      - degrades, no row
      - Not fixed. A clamp of CAIN2 while EN is low needs EN inside the current amplifier, and goes with the start-up event of the review list.
      - ``letra:review:startup_overshoot``.
