@@ -7,7 +7,7 @@ It follows the topology of the thesis A 0.18 um CMOS Internally-Compensated Low-
 
 .. note::
 
-   The regulator has its xschem schematic in ``ldo/`` and its hand sizing (``ldo_sizing``), and no benches, layout or sign-off yet.
+   The regulator has its xschem schematic in ``ldo/``, its hand sizing (``ldo_sizing``) and its benches on the schematic (``ldo_benches``), and no layout yet.
    This page describes the plan, and every number on it is a plan value until the sizing note and the benches replace it.
    The whole block stands on ``signoff/pending`` under ``ldo:*``.
 
@@ -195,6 +195,9 @@ The rule above is not in the locked specification, so it goes into ``signoff/ldo
    * - ladder
      - operating points over all 16 codes of each setting
      - step_mv
+   * - shutdown
+     - transient from the enabled state, EN falling
+     - shutdown_ua, pg_below_vin_mv
    * - trim
      - command bench calling ``letra.trim`` for one corner and sample
      - vout_error_mv
