@@ -20,9 +20,8 @@ EVENTS = ROOT / "review" / "ldo_events.sp"
 LOADS = ("0", "50u", "100u", "200u", "500u", "1m", "10m")
 CLOADS = ("0", "100p")
 # the cases in the order that the decks loop over them
-LOOP_CASES = [(sel, vin, load) for sel in (0, 1) for vin in (2.1, 3.3) for load in LOADS]
-SUPPLY_CASES = [(sel, vin) for sel in (0, 1) for vin in (2.1, 3.3)]
-STEP_CASES = [(sel, vin) for sel in (0, 1) for vin in (2.1, 3.3)]
+SETTINGS = [(sel, vin) for sel in (0, 1) for vin in (2.1, 3.3)]
+LOOP_CASES = [(sel, vin, load) for sel, vin in SETTINGS for load in LOADS]
 
 
 def counted(figures, name, count, where):
@@ -37,20 +36,20 @@ def loop(cells, corner, temp, cload):
     figures = ldo_sim.bench(BENCHES / "loop.sp", corner, temp, f"sweep_loop_{corner}_{temp}_{cload}", cells=cells,
                             params={"cload": cload}, expect=("pm_deg", "psr_db"))
     margins = counted(figures, "pm_deg", len(LOOP_CASES), where)
-    rejections = counted(figures, "psr_db", len(SUPPLY_CASES), where)
+    rejections = counted(figures, "psr_db", len(SETTINGS), where)
     return ([(value, corner, temp, cload, *case) for value, case in zip(margins, LOOP_CASES)],
-            [(value, corner, temp, cload, *case) for value, case in zip(rejections, SUPPLY_CASES)])
+            [(value, corner, temp, cload, *case) for value, case in zip(rejections, SETTINGS)])
 
 
 def step(cells, corner, temp, cload):
     where = f"step.sp at {corner} {temp} C, CL {cload}"
     figures = ldo_sim.bench(BENCHES / "step.sp", corner, temp, f"sweep_step_{corner}_{temp}_{cload}", cells=cells,
                             params={"cload": cload}, expect=("undershoot_mv", "overshoot_mv", "settle_us"))
-    undershoots = counted(figures, "undershoot_mv", len(STEP_CASES), where)
-    overshoots = counted(figures, "overshoot_mv", len(STEP_CASES), where)
-    settling = counted(figures, "settle_us", 2 * len(STEP_CASES), where)
+    undershoots = counted(figures, "undershoot_mv", len(SETTINGS), where)
+    overshoots = counted(figures, "overshoot_mv", len(SETTINGS), where)
+    settling = counted(figures, "settle_us", 2 * len(SETTINGS), where)
     return [(undershoots[index], overshoots[index], settling[2 * index], settling[2 * index + 1], corner, temp, cload,
-             *case) for index, case in enumerate(STEP_CASES)]
+             *case) for index, case in enumerate(SETTINGS)]
 
 
 def events(cells, corner, temp, cload):
