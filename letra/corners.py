@@ -13,6 +13,10 @@ CORNERS = {
 }
 TEMPS = (-40, 27, 125)
 
+# The sign-off runs ngspice in HSPICE mode, as the kit's spinit sets it, and so do our runs.
+# ng_nomodcheck: the kit's nfet_05v0_nvt at 1/25 um stops ngspice with "pdits is negative" without it.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LEVELS = ("nom", "low", "high")
 
@@ -71,17 +75,6 @@ def files(corner):
         if not path.is_file():
             raise CornerError(f"{path}: no such model file for corner {corner!r}")
     return paths
-
-
-def spinit():
-    """The kit's ngspice start-up file, which the sign-off's runs read too (ngbehavior=hsa)."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CornerError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
-    if not path.is_file():
-        raise CornerError(f"{path}: no such file (PDK_ROOT={root})")
-    return path
 
 
 def header(corner, temp, mismatch=False):

@@ -64,9 +64,8 @@ def bench(deck, corner, temp, name, cells=SIZED, vdd=2.1, params=None, expect=()
     text = "\n".join([lines[0], corners.header(corner, temp), f".param vdd={vdd}", *given, cells.read_text()]
                      + lines[1:]) + "\n"
     replace_text(folder / "run.sp", text)
-    # The sign-off runs ngspice with the kit's spinit, whose HSPICE mode moves the no-load phase margin by
-    # nearly a degree, so every run here reads it as its .spiceinit too.
-    shutil.copyfile(corners.spinit(), folder / ".spiceinit")
+    # Without the sign-off's HSPICE mode the no-load phase margin reads nearly a degree high.
+    replace_text(folder / ".spiceinit", corners.SPICEINIT)
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:

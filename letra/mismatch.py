@@ -14,9 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # sample sigma over hand figure; with 30 samples the sample sigma alone spreads by about 13 % (1 sigma)
 BAND = 1.5
 
-# ng_nomodcheck: the kit's nfet_05v0_nvt at 1/25 um stops ngspice with "pdits is negative" without it
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
 # nfet_05v0_nvt takes the kit's native coefficient
 KIT_NAMES = {"nfet_05v0_nvt": "nfet_01v8_nat"}
 
@@ -54,7 +51,7 @@ def run_ngspice(folder, name, text):
     """Run one deck in its own folder on one thread; its output is kept in NAME.log beside it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    replace_text(folder / ".spiceinit", SPICEINIT)
+    replace_text(folder / ".spiceinit", corners.SPICEINIT)
     replace_text(folder / f"{name}.sp", text)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)

@@ -78,8 +78,3 @@ def test_bad_temperature_is_named():
     with pytest.raises(corners.CornerError, match="temperature 'hot' is not a number"):
         corners.header("tt", "hot")
 
-
-def test_missing_spinit_is_named(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(corners.CornerError, match="libs.tech/ngspice/spinit: no such file"):
-        corners.spinit()
