@@ -336,7 +336,7 @@ A fresh helper read ``letra/sizing.py``, ``letra/loop.py``, the sizes, the netli
    * - 40
      - At tt, 125 C, VIN 3.3 V, no load, 100 pF, 1.8 V the model gives 93.6 deg at 255 kHz and the loop probe 69.0 deg at 83 kHz. At ff, 125 C the probe gives 51.1 and 55.5 deg.
      - degrades the model's use
-     - With the new compensation the loop gain crosses one cleanly there. The model gave 58.6 and 53.7 deg against 61.7 and 57.3 deg on the schematic at 1.8 and 1.2 V, and the least margin over the 360 cases of loads 0, 1 and 10 mA was 56.6 deg at facb227, read without the kit's spinit (``doc/ldo_sizing.rst``).
+     - With the new compensation the loop gain crosses one cleanly there. The model gave 58.6 and 53.7 deg against 61.7 and 57.3 deg on the schematic at 1.8 and 1.2 V, and the least margin over the 360 cases of loads 0, 1 and 10 mA was 56.6 deg at facb227, read without ngspice's HSPICE mode (``doc/ldo_sizing.rst``).
      - ``test_phase_margin_agrees_with_the_loop_probe``; ``review/ldo_sweep.py``.
    * - 41
      - The report's loop table covers only tt at 27 and 125 C. The probe gives 49.0 deg at ff, -40 C, VIN 3.3 V, 1 mA, no load capacitor, 1.2 V, crossing at 73 MHz where the model reads 20 to 25 deg high.

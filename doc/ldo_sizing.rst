@@ -69,7 +69,7 @@ The report gives each figure at every corner and temperature it names, and its l
      - 200 mV
 
 ``review/ldo_sweep.py`` runs the loop and step benches of ``ldo/benches`` and the events of ``review/ldo_events.sp`` on the netlist over the five corners, three temperatures and CL of 0 and 100 pF, as the sign-off composes them, and lists the worst cases with their labels (840 loop cases over both VIN, both settings and loads of 0, 0.05, 0.1, 0.2, 0.5, 1 and 10 mA, 120 load steps and 60 event runs).
-Its runs read the kit's spinit, as the sign-off's do, so both give the same figures.
+Its runs set ngspice's HSPICE mode (ngbehavior=hsa), as the kit's spinit does for the sign-off's runs, so both give the same figures.
 The model's loop table covers only 0, 1 and 10 mA, and the least margin on the schematic lies between them, at 0.1 mA (``doc/ldo.rst``).
 
 At commit 77c46ed (``review/ldo_sweep.py --jobs 8``) the least phase margin was 50.0 deg (ff, 125 C, VIN 3.3 V, 1.2 V, 0.1 mA, 100 pF) and the largest undershoot 181.7 mV (sf, 125 C, VIN 2.1 V, 1.8 V, no load capacitor), against the specification's 45 deg and 200 mV.
