@@ -125,3 +125,4 @@ This replaces the plan's 30 core-minutes for the regulator's benches on the sche
 
 ``.ci/run`` on a fresh clone with an empty HOME took 624 s on this machine's 8 cores and 1717 s under ``taskset -c 0,1`` (commit 0abdff0), both green and within the 60 minutes of the plan.
 With the pairs, mirrors, MiM arrays, ladders and pnps of the third step and their range corners (115 cells in ``signoff/primitives.toml``) it took 1210 s under ``taskset -c 2-7`` while other runs shared the machine, and 2390 s under ``taskset -c 0,1`` (commit fc06689), both green.
+With the shutdown bench and the loop bench's seven loads it took 1031 s under ``taskset -c 2-7`` (commit 46adb0e) and 2416 s under ``taskset -c 0,1`` (commit d03a4f8, the same benches), each while the other ran, both green.
